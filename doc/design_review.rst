@@ -1,0 +1,168 @@
+Design review of the residue stage
+==================================
+
+This table follows every finding of the two reviews of the plan and says where the project now
+stands on it. The first review (three readers of the plan, findings 1 to 14) fixed the plan before any
+cell was drawn. The second review (cases S1 to S4) came after. No limit of the specification was
+eased for any of them.
+
+A finding is closed only when the test or run in its last column exists and passes. Until then it
+names the step of the plan's order of work that will cover it, and the open item that stands for it
+in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The AC and DC benches fed the cmfb node and the summing nodes from fixed sources through
+       1 Gohm. The gain from cmfb to the output common mode is several hundred, so the outputs rail
+       at some corner, and the differential loop is open at DC.
+     - serious
+     - Each summing node takes its 1 Gohm from its own output, cmfb is driven through 1 Gohm by a
+       bench amplifier of the common-mode error, and every bench prints its output common mode.
+     - Step 3 (OTA benches): a test that fails a bench run whose outputs sit outside 0.4 to 0.8 V.
+       Open as residue_stage:spec:dc_gain, phase_margin and cm_phase_margin.
+   * - 2
+     - Under a planted layout fault a bench may probe only pins and top-cell labels, so a residue
+       bench that timed settling on inner nets would void the run.
+     - serious
+     - p1, p1e, p2 and their complements are labelled on metal in the stage's top cell, and the
+       residue bench probes only pins and those labels.
+     - Step 6: the first planted layout fault of the stage, run as soon as it has a layout. Open as
+       unbuilt:fault:cs_unit_removed and unbuilt:fault:cmfb_sense_open.
+   * - 3
+     - A 26 um by 0.26 um NMOS pair alone gives 2.12 mV of offset sigma, and the loads add 1 to
+       2.4 mV, against a row of 2.5 mV judged on a 40-sample sigma with 11 % spread.
+     - serious
+     - Pair area of 20 um2 or more (or a PMOS pair), loads at L of 0.5 to 1 um, every signal device
+       budgeted, design target 2.1 mV.
+     - Steps 3 and 5: the offset row with 40 samples at every corner. Open as
+       residue_stage:spec:offset_sigma.
+   * - 4
+     - The settling budget left out the CMFB capacitors, the OTA drains and a realistic input
+       capacitance, and missed 0.5 % at 8 ns by a factor of 4 at the slow corner.
+     - serious
+     - Budget redone at ss, cap wcs, 85 C: beta about 0.135, load 0.77 pF, gm of 4.3 mS or more;
+       Cc and Cr get a smaller unit of their own.
+     - Steps 4 to 6: the settling row at every corner. Open as residue_stage:spec:settling_error.
+   * - 5
+     - An offset sigma taken from printed magnitudes reads 0.60 of the true sigma.
+     - serious
+     - The offset bench prints the signed offset; magnitudes only for rows judged value by value.
+     - Step 3: a test on a planted negative offset, and the mismatch run.
+   * - 6
+     - The quartered-pair fault lowers the DC gain by only about 5 dB, so a design with margin
+       would still pass 55 dB.
+     - serious
+     - The DC gain target comes from the gain-error budget (60 dB at the worst corner); the
+       quartered case is simulated at every corner once sized and stays a listed miss if the row
+       still holds. The OTA is never made weaker to catch it.
+     - Steps 3 and 5, and the [[fault]] entry of step 6. Open as unbuilt:fault:input_pair_quartered.
+   * - 7
+     - vcmi of 0.6 V leaves an NMOS pair's cascoded tail about 0.1 V at ss and 0 C.
+     - serious
+     - vcmi about 0.75 V for an NMOS pair, 0.4 V for a PMOS pair, set from the tail budget.
+     - Step 3: the tail's operating point at ss and 0 C, recorded in runs/.
+   * - 8
+     - The published stage-2 estimator reads k2 + 4 k1 / 7 when stage 1 has an offset, and a
+       stage-1 gain error adds to it.
+     - serious
+     - Estimators derived in sympy with every earlier stage's gain and offset as symbols; the
+       published forms reported beside them.
+     - Step 7: self-test cases with offsets in stages 1 and 2 together. Open as
+       unbuilt:selftest:offset_recovery.
+   * - 9
+     - The pipeline model was to take the OTA's unity-feedback offset and an unsigned gain error.
+     - serious
+     - The residue bench prints the signed stage_gain and stage_offset_mv, kept as stretch rows,
+       and the model reads those.
+     - Step 7: a test on a committed fixture of the sign-off values table. Open as
+       unbuilt:selftest:estimator.
+   * - 10
+     - With Ncyc counted as triangle periods, phases repeat, and an odd j sharing a factor with Ncyc
+       goes unreported.
+     - serious
+     - Ncyc is the number of delayed ramps; the checker reports Ncyc / gcd(j, Ncyc) distinct phases.
+     - Step 7: cases j = 0, j = 2 and j = 3 with Ncyc = 255 reported, j = 1 with Ncyc = 256 not.
+       Open as unbuilt:selftest:repeat_detection.
+   * - 11
+     - The clock gap was read on p1 against p2 only, and p1e's advance was not measured.
+     - minor
+     - The gap is taken over every true and complement pair that drives a switch, and p1e must fall
+       before p1.
+     - Steps 4 and 8: the clock_gap row and the crossing runs. Open as residue_stage:spec:clock_gap.
+   * - 12
+     - An opened sense tie may show only on a full-residue cycle, and a plate held only by
+       capacitors voids the run.
+     - minor
+     - output_cm_error is read on the full-residue cycle, and the cut keeps a DC path through a
+       switch diffusion.
+     - Step 6: the cmfb_sense_open fault.
+   * - 13
+     - The gain error from the long hold misses the settling left at the end of p2.
+     - minor
+     - The gain error is read at the end of p2.
+     - Step 4: the gain_error row.
+   * - 14
+     - CI time had no budget.
+     - minor
+     - One extracted residue run is timed as soon as the stage exists, and CI is held to 60 minutes.
+     - Step 6 for the timing. The CI time of each release is given in its closing note; this
+       release's whole run is the primitives' sign-off.
+
+Cases of the second review
+--------------------------
+
+These cases were read from the plan, with nothing simulated. None of the parts they concern is
+built yet, so each case has become a rule for its part, and the open item of that part names it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - S1
+     - In the AC benches each summing node takes its DC from its own output, so the OTA inputs sit
+       at the output common mode (0.6 V), not at vcmi. An NMOS pair's tail then has 0.1 V at ss and
+       0 C and the OTA is starved, while the printed output common mode still looks healthy.
+     - serious
+     - A bench source of vcmi minus vcm stands in series with each output-to-summing-node
+       resistor, so the inputs sit at vcmi; every OTA bench prints its input common mode too.
+     - Step 3: the OTA benches print both common modes, and a test fails a run whose input common
+       mode is not vcmi. Open in the reasons of residue_stage:spec:dc_gain, phase_margin and
+       cm_phase_margin.
+   * - S2
+     - stage_offset_mv moves the residue but not the sub-ADC thresholds, so a model that adds the
+       offset at the stage input reads a 2.5 mV stage-1 offset as about 10 mV in stage 2.
+     - serious
+     - The pipeline model adds each stage's offset after its sub-ADC decision, with thresholds
+       unmoved; estimators are derived for that and the test offsets are planted the same way.
+     - Step 7. Open in the reasons of unbuilt:selftest:estimator and
+       unbuilt:selftest:offset_recovery.
+   * - S3
+     - The bench load is reset with the outputs, but the real next stage arrives holding its last
+       DAC level, so the output must move up to 0.57 V instead of 0.4 V and misses 0.5 % at 8 ns.
+     - serious
+     - In the residue bench the 400 fF load joins the output through switches during p2 only and
+       is precharged during p1 to the DAC level opposite to the residue (0.3 V differential).
+     - Step 4. Open in the reason of residue_stage:spec:settling_error.
+   * - S4
+     - A gain error taken as the slope between the segment edges sees only plus and minus 0.2 V of
+       residue, so a cascode that leaves saturation at full swing is not caught.
+     - serious
+     - gain_error_pct is the worse magnitude of the slopes from zero residue to +0.4 V and to
+       -0.4 V, with one DAC code, at the end of p2.
+     - Step 4. Open in the reason of residue_stage:spec:gain_error.

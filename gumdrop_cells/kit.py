@@ -1,0 +1,70 @@
+"""IHP SG13G2 facts shared by the generators and the layout check."""
+
+import os
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+GRID_UM = 0.005
+DBU_UM = 0.001
+
+# GDS layer and datatype
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "MIM": (36, 0),
+    "Substrate": (40, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.text": (67, 25),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.text": (126, 25),
+}
+
+# metal stack from the bottom, each with the via above it
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+class KitError(ValueError):
+    pass
+
+
+def check_kit(name):
+    if name != KIT:
+        raise KitError(f"kit {name!r} is not supported; this library is drawn for {KIT}")
+    return name
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise KitError(f"{path} does not exist")
+    return path
+
+
+def klayout_path():
+    return pdk_root() / "libs.tech" / "klayout"

@@ -1,0 +1,403 @@
+"""Centroid, dummy and ring check of a primitive's GDS against its intent file."""
+
+from collections import Counter
+from dataclasses import dataclass, field
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+
+from gumdrop_cells.kit import GRID_UM, LAYERS, METALS, VIAS
+from gumdrop_cells.layoutcheck.intent import LayoutCheckError, read_intent
+
+# Metal1 is tested over the segment's middle, this far in from each long edge
+
+LABEL_DATATYPES = (25, 2)
+
+
+@dataclass
+class Unit:
+    x: Fraction
+    y: Fraction
+    area: Fraction
+    device: str
+    gate: str
+    diffusion: frozenset
+    group: str = None
+    dummy: bool = False
+
+
+@dataclass
+class GroupResult:
+    name: str
+    device: str
+    wanted: int
+    units: list = field(default_factory=list)
+
+    @property
+    def centroid(self):
+        if not self.units:
+            return None
+        area = sum(unit.area for unit in self.units)
+        x = sum(unit.area * unit.x for unit in self.units) / area
+        y = sum(unit.area * unit.y for unit in self.units) / area
+        return x, y
+
+
+@dataclass
+class Report:
+    cell: str
+    dbu: Fraction
+    groups: dict
+    units: list
+    spreads: dict
+    findings: list
+
+    def um(self, value):
+        return float(value * self.dbu)
+
+    def table(self):
+        lines = [f"{'group':<12} {'device':<6} {'units':>5} {'intent':>6} {'x (um)':>10} {'y (um)':>10}"]
+        for result in self.groups.values():
+            centroid = result.centroid
+            if centroid is None:
+                place = f"{'-':>10} {'-':>10}"
+            else:
+                place = f"{self.um(centroid[0]):>10.4f} {self.um(centroid[1]):>10.4f}"
+            lines.append(
+                f"{result.name:<12} {result.device:<6} {len(result.units):>5} {result.wanted:>6} {place}"
+            )
+        for name, (dx, dy) in self.spreads.items():
+            lines.append(f"matched {name}: centroid spread {self.um(dx):.4f} um in x, {self.um(dy):.4f} um in y")
+        dummies = sum(1 for unit in self.units if unit.dummy)
+        lines.append(f"dummy units: {dummies}")
+        return lines
+
+
+# geometry helpers
+
+def centroid_of(polygon):
+    """Exact area and centroid of a polygon with holes, in dbu."""
+    twice_area = 0
+    moment_x = 0
+    moment_y = 0
+    contours = [list(polygon.each_point_hull())]
+    contours += [list(polygon.each_point_hole(index)) for index in range(polygon.holes())]
+
+    # hull and holes run in opposite senses, so the signed sums subtract the holes
+    for points in contours:
+        for first, second in zip(points, points[1:] + points[:1]):
+            cross = first.x * second.y - second.x * first.y
+            twice_area += cross
+            moment_x += (first.x + second.x) * cross
+            moment_y += (first.y + second.y) * cross
+    return (
+        Fraction(abs(twice_area), 2),
+        Fraction(moment_x, 3 * twice_area),
+        Fraction(moment_y, 3 * twice_area),
+    )
+
+
+def inner_point(polygon):
+    """A point of the polygon's own area, for probing its net."""
+    pieces = polygon.decompose_trapezoids()
+    piece = max(pieces, key=lambda item: item.area2())
+    points = list(piece.each_point())
+    x = sum(point.x for point in points) // len(points)
+    y = sum(point.y for point in points) // len(points)
+    return db.Point(x, y)
+
+
+def to_dbu(box_um, dbu):
+    x1, y1, x2, y2 = (round(Fraction(repr(value)) / dbu) for value in box_um)
+    return db.Box(x1, y1, x2, y2)
+
+
+def inset_box(box, inset):
+    """Box shrunk on every edge by the ring metal's inset; left whole when too small for it."""
+    if min(box.width(), box.height()) <= 2 * inset:
+        return box
+    return box.enlarged(-inset, -inset)
+
+
+def contains(box, x, y):
+    return box.left <= x <= box.right and box.bottom <= y <= box.top
+
+
+# input
+
+def load_layout(path, cell_name):
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutCheckError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutCheckError(f"{path}: cannot read GDS ({error})") from None
+    if not layout.has_cell(cell_name):
+        tops = ", ".join(cell.name for cell in layout.top_cells()) or "none"
+        raise LayoutCheckError(f"{path}: no cell {cell_name!r} (top cells: {tops})")
+    top = layout.cell(cell_name)
+    top.flatten(-1, True)
+    return layout, top
+
+
+class Nets:
+    """Net tracing of the flattened top cell, probed by layer and point."""
+
+    def __init__(self, layout, top):
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        make = self.l2n.make_layer
+
+        def layer(name):
+            return make(layout.layer(*LAYERS[name]), name)
+
+        self.poly = layer("GatPoly")
+        activ = layer("Activ")
+        self.diffusion = activ - self.poly
+        self.l2n.register(self.diffusion, "diffusion")
+        cont = layer("Cont")
+        metals = [layer(name) for name in METALS]
+        vias = [layer(name) for name in VIAS]
+        self.metal1 = metals[0]
+
+        # poly and diffusion touch at every gate edge and are never joined
+        pairs = [(self.poly, cont), (self.diffusion, cont), (cont, metals[0])]
+        for lower, via, upper in zip(metals, vias, metals[1:]):
+            pairs += [(lower, via), (via, upper)]
+        for conductor in [self.poly, self.diffusion, cont, *metals, *vias]:
+            self.l2n.connect(conductor)
+        for lower, upper in pairs:
+            self.l2n.connect(lower, upper)
+
+        # labels
+        for name, metal in zip(METALS, metals):
+            number = LAYERS[name][0]
+            for datatype in LABEL_DATATYPES:
+                text = self.l2n.make_text_layer(layout.layer(number, datatype), f"{name}.{datatype}")
+                self.l2n.connect(metal, text)
+
+        self.l2n.extract_netlist()
+
+    def name_at(self, layer, polygon):
+        net = self.l2n.probe_net(layer, inner_point(polygon))
+        if net is None:
+            raise LayoutCheckError(f"no net found under polygon {polygon}")
+        return net.expanded_name()
+
+    def labelled_names(self):
+        counts = Counter()
+        for circuit in self.l2n.netlist().each_circuit():
+            for net in circuit.each_net():
+                if net.name:
+                    counts[net.name] += 1
+        return counts
+
+
+# the check
+
+class Checker:
+    def __init__(self, gds_path, intent_path):
+        self.intent = read_intent(intent_path)
+        self.layout, self.top = load_layout(gds_path, self.intent.cell)
+        self.dbu = Fraction(repr(self.layout.dbu))
+        self.grid = Fraction(repr(GRID_UM)) / self.dbu
+        self.findings = []
+
+    def region(self, name):
+        return db.Region(self.top.begin_shapes_rec(self.layout.layer(*LAYERS[name])))
+
+    def um(self, value):
+        return f"{float(value * self.dbu):.3f}"
+
+    def run(self):
+        self.nets = Nets(self.layout, self.top)
+        self.activ = self.region("Activ")
+        self.poly = self.region("GatPoly")
+        self.psd = self.region("pSD")
+        self.nwell = self.region("NWell")
+        self.metal1 = self.region("Metal1")
+
+        self.check_labels()
+        units = self.find_units()
+        groups = self.assign(units)
+        spreads = self.check_matched(groups)
+        self.check_dummies(units)
+        for ring in self.intent.rings:
+            self.check_ring(ring)
+
+        return Report(
+            cell=self.intent.cell,
+            dbu=self.dbu,
+            groups=groups,
+            units=units,
+            spreads=spreads,
+            findings=self.findings,
+        )
+
+    def intent_nets(self):
+        names = set()
+        for group in self.intent.groups:
+            names |= {group.gate, *group.diffusion}
+        names |= {dummy.net for dummy in self.intent.dummies}
+        names |= {ring.net for ring in self.intent.rings}
+        return names
+
+    def check_labels(self):
+        # one name on two unconnected nets would hide an open
+        counts = self.nets.labelled_names()
+        for name in sorted(self.intent_nets()):
+            if counts[name] > 1:
+                self.findings.append(f"net {name}: label on {counts[name]} unconnected nets")
+
+    def find_units(self):
+        units = []
+        gates = self.activ & self.poly
+        diffusion = self.activ - self.poly
+        for gate in gates.each():
+            area, x, y = centroid_of(gate)
+            gate_region = db.Region(gate)
+            where = f"unit at {self.um(x)}, {self.um(y)}"
+
+            if (gate_region - self.psd).is_empty():
+                device = "pmos"
+            elif (gate_region & self.psd).is_empty():
+                device = "nmos"
+            else:
+                self.findings.append(f"{where}: gate partly covered by pSD")
+                continue
+
+            gate_net = self.nets.name_at(self.nets.poly, gate)
+            touching = diffusion.interacting(gate_region)
+            nets = frozenset(self.nets.name_at(self.nets.diffusion, piece) for piece in touching.each())
+            units.append(Unit(x=x, y=y, area=area, device=device, gate=gate_net, diffusion=nets))
+        units.sort(key=lambda unit: (unit.y, unit.x))
+        return units
+
+    def assign(self, units):
+        groups = {
+            group.name: GroupResult(name=group.name, device=group.device, wanted=group.units)
+            for group in self.intent.groups
+        }
+        by_nets = {(group.device, group.gate, group.diffusion): group.name for group in self.intent.groups}
+        rails = {dummy.net for dummy in self.intent.dummies}
+
+        for unit in units:
+            name = by_nets.get((unit.device, unit.gate, unit.diffusion))
+            if name is not None:
+                unit.group = name
+                groups[name].units.append(unit)
+            elif unit.diffusion and unit.gate in rails and unit.diffusion == {unit.gate}:
+                unit.dummy = True
+            else:
+                diffusion = " ".join(sorted(unit.diffusion)) or "none"
+                self.findings.append(
+                    f"unit at {self.um(unit.x)}, {self.um(unit.y)}: {unit.device} gate {unit.gate}, "
+                    f"diffusion {diffusion} belongs to no group"
+                )
+
+        for result in groups.values():
+            count = len(result.units)
+            if count != result.wanted:
+                noun = "unit" if count == 1 else "units"
+                self.findings.append(f"group {result.name}: {count} {noun}, intent gives {result.wanted}")
+        return groups
+
+    def check_matched(self, groups):
+        spreads = {}
+        for matched in self.intent.matched:
+            centroids = {}
+            for name in matched.groups:
+                centroid = groups[name].centroid
+                if centroid is None:
+                    self.findings.append(f"matched {matched.name}: group {name} has no units")
+                else:
+                    centroids[name] = centroid
+            if len(centroids) < 2:
+                continue
+            spread, finding = compare_centroids(matched.name, centroids, self.grid, self.dbu)
+            spreads[matched.name] = spread
+            if finding:
+                self.findings.append(finding)
+        return spreads
+
+    def check_dummies(self, units):
+        for dummy in self.intent.dummies:
+            box = to_dbu(dummy.box, self.dbu)
+            inside = [unit for unit in units if contains(box, unit.x, unit.y)]
+            if any(
+                unit.dummy and unit.device == dummy.device and unit.diffusion == {dummy.net} and unit.gate == dummy.net
+                for unit in inside
+            ):
+                continue
+            if inside:
+                found = "; ".join(
+                    f"{unit.device} gate {unit.gate}, diffusion {' '.join(sorted(unit.diffusion)) or 'none'}"
+                    for unit in inside
+                )
+                self.findings.append(f"dummy {dummy.name}: missing (box holds {found})")
+            else:
+                self.findings.append(f"dummy {dummy.name}: missing")
+
+    def tap_region(self, tap):
+        if tap == "ptap":
+            return (self.activ & self.psd) - self.nwell
+        return (self.activ - self.psd) & self.nwell
+
+    def check_ring(self, ring):
+        tap = self.tap_region(ring.tap)
+        inset = round(Fraction(repr(ring.metal_inset)) / self.dbu)
+        outline = db.Region()
+
+        for segment in ring.segments:
+            box = to_dbu(segment.box, self.dbu)
+            outline.insert(box)
+            middle = inset_box(box, inset)
+            if not (db.Region(box) - tap).is_empty() or not (db.Region(middle) - self.metal1).is_empty():
+                self.findings.append(f"ring {ring.name}: segment {segment.name} missing")
+                continue
+            names = {
+                self.nets.name_at(self.nets.metal1, piece)
+                for piece in (self.metal1 & db.Region(middle)).each()
+            }
+            for name in sorted(names - {ring.net}):
+                self.findings.append(
+                    f"ring {ring.name}: segment {segment.name} Metal1 is on net {name}, not {ring.net}"
+                )
+
+        if not self.ring_closed(tap & outline, to_dbu(ring.inner, self.dbu)):
+            self.findings.append(f"ring {ring.name}: not closed")
+
+    @staticmethod
+    def ring_closed(taps, inner):
+        pieces = list(taps.merged().each())
+        if len(pieces) != 1 or pieces[0].holes() != 1:
+            return False
+        hole = db.Region(db.Polygon(list(pieces[0].each_point_hole(0))))
+        return (db.Region(inner) - hole).is_empty()
+
+
+def compare_centroids(name, centroids, grid, dbu):
+    """Spread of a matched set's centroids in x and y, and a finding when either exceeds one grid step."""
+    xs = [x for x, _ in centroids.values()]
+    ys = [y for _, y in centroids.values()]
+    spread = (max(xs) - min(xs), max(ys) - min(ys))
+    if spread[0] <= grid and spread[1] <= grid:
+        return spread, None
+    places = ", ".join(
+        f"{group} ({float(x * dbu):.4f}, {float(y * dbu):.4f})" for group, (x, y) in sorted(centroids.items())
+    )
+    finding = (
+        f"matched {name}: centroids differ by {float(spread[0] * dbu):.4f} um in x and "
+        f"{float(spread[1] * dbu):.4f} um in y, more than one grid step ({places})"
+    )
+    return spread, finding
+
+
+def run(gds_path, intent_path):
+    return Checker(gds_path, intent_path).run()
+
+
+def check(gds_path, intent_path):
+    return run(gds_path, intent_path).findings

@@ -1,0 +1,229 @@
+"""Reader for the intent files that the primitive generators write next to their GDS."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from gumdrop_cells.kit import GRID_UM, KitError, check_kit
+
+DEVICES = ("nmos", "pmos")
+RING_METAL_INSET_UM = 0.14
+TAPS = ("ptap", "ntap")
+
+
+class LayoutCheckError(Exception):
+    """The check cannot run (missing or unreadable input)."""
+
+
+@dataclass(frozen=True)
+class Group:
+    name: str
+    device: str
+    gate: str
+    diffusion: frozenset
+    units: int
+
+
+@dataclass(frozen=True)
+class Matched:
+    name: str
+    groups: tuple
+
+
+@dataclass(frozen=True)
+class Dummy:
+    name: str
+    device: str
+    net: str
+    box: tuple
+
+
+@dataclass(frozen=True)
+class Segment:
+    name: str
+    box: tuple
+
+
+@dataclass(frozen=True)
+class Ring:
+    name: str
+    tap: str
+    net: str
+    inner: tuple
+    segments: tuple
+    metal_inset: float
+
+
+@dataclass(frozen=True)
+class Intent:
+    path: Path
+    cell: str
+    kit: str
+    groups: tuple
+    matched: tuple
+    dummies: tuple
+    rings: tuple
+
+
+class _Table:
+    """One TOML table with the file and place named in every error."""
+
+    def __init__(self, path, where, data):
+        if not isinstance(data, dict):
+            raise LayoutCheckError(f"{path}: {where} is not a table")
+        self.path = path
+        self.where = where
+        self.data = data
+
+    def fail(self, message):
+        raise LayoutCheckError(f"{self.path}: {self.where}: {message}")
+
+    def get(self, key, kind, required=True):
+        if key not in self.data:
+            if required:
+                self.fail(f"missing key {key!r}")
+            return None
+        value = self.data[key]
+        if kind is str:
+            if not isinstance(value, str) or not value:
+                self.fail(f"{key} must be a non-empty string")
+        elif kind is int:
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                self.fail(f"{key} must be a positive integer")
+        elif kind is float:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                self.fail(f"{key} must be a positive number")
+        elif kind is list:
+            if not isinstance(value, list) or not value or not all(
+                isinstance(item, str) and item for item in value
+            ):
+                self.fail(f"{key} must be a non-empty list of strings")
+        return value
+
+    def box(self, key):
+        value = self.data.get(key)
+        if value is None:
+            self.fail(f"missing key {key!r}")
+        if (
+            not isinstance(value, list)
+            or len(value) != 4
+            or any(isinstance(item, bool) or not isinstance(item, (int, float)) for item in value)
+        ):
+            self.fail(f"{key} must be four numbers (x1, y1, x2, y2 in um)")
+        x1, y1, x2, y2 = value
+        if x1 >= x2 or y1 >= y2:
+            self.fail(f"{key} {value} is empty or reversed")
+        return tuple(float(item) for item in value)
+
+    def choice(self, key, allowed):
+        value = self.get(key, str)
+        if value not in allowed:
+            self.fail(f"{key} {value!r} is not one of {', '.join(allowed)}")
+        return value
+
+    def tables(self, key, required=False):
+        value = self.data.get(key, [])
+        if not isinstance(value, list) or (required and not value):
+            self.fail(f"{key} must be a non-empty array of tables")
+        return [_Table(self.path, f"{key}[{index}]", item) for index, item in enumerate(value)]
+
+
+def _unique(table, items, what):
+    seen = set()
+    for item in items:
+        if item.name in seen:
+            table.fail(f"{what} {item.name!r} is given twice")
+        seen.add(item.name)
+
+
+def read_intent(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutCheckError(f"{path}: no such intent file")
+    try:
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise LayoutCheckError(f"{path}: not a valid TOML intent file ({error})") from None
+
+    top = _Table(path, "top level", data)
+    cell = top.get("cell", str)
+    kit = top.get("kit", str)
+    try:
+        check_kit(kit)
+    except KitError as error:
+        top.fail(str(error))
+    grid = top.get("grid_um", float, required=False)
+    if grid is not None and abs(grid - GRID_UM) > 1e-12:
+        top.fail(f"grid_um {grid} differs from the kit grid {GRID_UM}")
+
+    groups = []
+    for table in top.tables("group"):
+        groups.append(
+            Group(
+                name=table.get("name", str),
+                device=table.choice("device", DEVICES),
+                gate=table.get("gate", str),
+                diffusion=frozenset(table.get("diffusion", list)),
+                units=table.get("units", int),
+            )
+        )
+    _unique(top, groups, "group")
+    keys = {}
+    for group in groups:
+        key = (group.device, group.gate, group.diffusion)
+        if key in keys:
+            top.fail(f"groups {keys[key]!r} and {group.name!r} have the same device and nets")
+        keys[key] = group.name
+
+    matched = []
+    names = {group.name for group in groups}
+    for table in top.tables("matched"):
+        members = table.get("groups", list)
+        if len(members) < 2 or len(set(members)) != len(members):
+            table.fail("groups must name at least two different groups")
+        for member in members:
+            if member not in names:
+                table.fail(f"group {member!r} is not defined")
+        matched.append(Matched(name=table.get("name", str), groups=tuple(members)))
+    _unique(top, matched, "matched set")
+
+    dummies = []
+    for table in top.tables("dummy"):
+        dummies.append(
+            Dummy(
+                name=table.get("name", str),
+                device=table.choice("device", DEVICES),
+                net=table.get("net", str),
+                box=table.box("box"),
+            )
+        )
+    _unique(top, dummies, "dummy")
+
+    rings = []
+    for table in top.tables("ring"):
+        segments = tuple(
+            Segment(name=segment.get("name", str), box=segment.box("box"))
+            for segment in table.tables("segment", required=True)
+        )
+        _unique(table, segments, "segment")
+        rings.append(
+            Ring(
+                name=table.get("name", str),
+                tap=table.choice("tap", TAPS),
+                net=table.get("net", str),
+                inner=table.box("inner"),
+                segments=segments,
+                metal_inset=table.get("metal_inset", float, required=False) or RING_METAL_INSET_UM,
+            )
+        )
+    _unique(top, rings, "ring")
+
+    return Intent(
+        path=path,
+        cell=cell,
+        kit=kit,
+        groups=tuple(groups),
+        matched=tuple(matched),
+        dummies=tuple(dummies),
+        rings=tuple(rings),
+    )

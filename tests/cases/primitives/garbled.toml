@@ -1,0 +1,3 @@
+kit = "ihp-sg13g2"
+[bad_cell
+generator = "pair"

@@ -1,0 +1,112 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from gumdrop_cells.kit import KitError, check_kit
+from gumdrop_cells.primitives.cells import common_centroid
+from gumdrop_cells.primitives.params import ParameterError, cell_parameters, length_um, read_library
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "primitives"
+
+
+def pair(**changes):
+    entry = {"generator": "pair", "device": "nmos", "w": 2.0, "l": 0.5, "fingers": 2}
+    entry.update(changes)
+    return entry
+
+
+# parameter limits
+
+def test_width_at_the_kit_least_passes_and_just_below_fails():
+    assert cell_parameters("x", pair(w=0.15))["w"] == pytest.approx(0.15)
+    with pytest.raises(ParameterError, match="below the kit's least"):
+        cell_parameters("x", pair(w=0.145))
+
+
+def test_length_at_the_kit_least_passes_and_just_below_fails():
+    assert cell_parameters("x", pair(l=0.13))["l"] == pytest.approx(0.13)
+    with pytest.raises(ParameterError, match="below the kit's least"):
+        cell_parameters("x", pair(l=0.125))
+
+
+def test_lengths_off_the_grid_fail():
+    with pytest.raises(ParameterError, match="grid"):
+        length_um(2.003, "w", 0.15)
+
+
+def test_lengths_as_strings_with_unit():
+    assert length_um("2u", "w", 0.15) == pytest.approx(2.0)
+    assert length_um("0.5", "l", 0.13) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("value", ["wide", "-2u", "", None, True, float("nan"), -2.0])
+def test_widths_that_are_no_length_fail(value):
+    with pytest.raises(ParameterError):
+        cell_parameters("x", pair(w=value))
+
+
+def test_odd_and_missing_finger_counts_fail_for_a_pair():
+    with pytest.raises(ParameterError, match="even"):
+        cell_parameters("x", pair(fingers=3))
+    with pytest.raises(ParameterError):
+        cell_parameters("x", pair(fingers=None))
+    assert cell_parameters("x", pair(fingers=4))["fingers"] == 4
+
+
+def test_unknown_device_generator_and_key_fail():
+    with pytest.raises(ParameterError, match="device 'nfet' is unknown"):
+        cell_parameters("x", pair(device="nfet"))
+    with pytest.raises(ParameterError, match="generator"):
+        cell_parameters("x", pair(generator="spiral"))
+    with pytest.raises(ParameterError, match="unknown keys"):
+        cell_parameters("x", pair(colour="red"))
+
+
+def test_wrong_kit_fails():
+    with pytest.raises(KitError, match="nokit"):
+        check_kit("nokit")
+
+
+def test_library_table_errors():
+    with pytest.raises(ParameterError, match="no such file"):
+        read_library(CASES / "absent.toml")
+    with pytest.raises(ParameterError, match="not valid TOML"):
+        read_library(CASES / "garbled.toml")
+    with pytest.raises(ParameterError, match="no cell"):
+        read_library(ROOT / "design" / "library.toml", ["pair_cc_x"])
+
+
+def test_the_committed_library_table_reads():
+    names = [entry["name"] for entry in read_library(ROOT / "design" / "library.toml")]
+    assert names == ["pair_cc_n", "pair_cc_p", "ring_ptap", "ring_ntap"]
+
+
+# finger order
+
+@pytest.mark.parametrize("fingers", [2, 4, 6, 8])
+def test_common_centroid_order_has_equal_position_sums(fingers):
+    slots = common_centroid(fingers)
+    assert slots.count("a") == slots.count("b") == fingers
+    positions = {name: [index for index, slot in enumerate(slots) if slot == name] for name in "ab"}
+    assert sum(positions["a"]) == sum(positions["b"])
+
+
+def test_common_centroid_of_two_fingers_is_abba():
+    assert common_centroid(2) == ["a", "b", "b", "a"]
+    assert common_centroid(4) == ["a", "b", "b", "a", "b", "a", "a", "b"]
+
+
+# the command writes nothing when a parameter is wrong
+
+@pytest.mark.parametrize("case", ["negative_w", "text_w", "odd_fingers", "unknown_device", "nokit", "garbled"])
+def test_command_rejects_bad_tables_and_writes_nothing(case, tmp_path):
+    out = tmp_path / "out"
+    result = subprocess.run([sys.executable, "-m", "gumdrop_cells.primitives", "--library",
+                             str(CASES / f"{case}.toml"), "--out", str(out)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert result.stderr.startswith("error: ")
+    assert not out.exists()
