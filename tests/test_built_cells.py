@@ -51,31 +51,31 @@ def test_pmos_pair_has_four_fingers_a_device_and_both_rings(built):
     assert sum(unit.dummy for unit in report.units) == 2
 
 
-def planted(built, tmp_path, cell, script, *names):
+def planted(built, tmp_path, cell, *names):
     gds, intent = files(built, cell)
     (tmp_path / "gds").mkdir()
     shutil.copy(gds, tmp_path / "gds" / gds.name)
     shutil.copy(intent, tmp_path / intent.name)
-    subprocess.run([sys.executable, str(ROOT / "tests" / "faults" / script), f"gds/{gds.name}", intent.name, *names],
+    subprocess.run([sys.executable, str(ROOT / "tests" / "faults" / "erase_from_gds.py"), f"gds/{gds.name}", intent.name, *names],
                    cwd=tmp_path, check=True)
     return run(tmp_path / "gds" / gds.name, tmp_path / intent.name).findings
 
 
 @pytest.mark.parametrize("segment", ["bottom", "top", "left", "right"])
 def test_each_deleted_ring_segment_is_named(built, tmp_path, segment):
-    findings = planted(built, tmp_path, "pair_cc_n", "delete_ring_segment.py", "ptap", segment)
+    findings = planted(built, tmp_path, "pair_cc_n", "ring", "ptap", segment)
     assert f"ring ptap: segment {segment} missing" in findings
     assert "ring ptap: not closed" in findings
 
 
 def test_deleted_segment_of_the_well_ring_is_named(built, tmp_path):
-    findings = planted(built, tmp_path, "pair_cc_p", "delete_ring_segment.py", "ntap", "top")
+    findings = planted(built, tmp_path, "pair_cc_p", "ring", "ntap", "top")
     assert "ring ntap: segment top missing" in findings
 
 
 @pytest.mark.parametrize("dummy", ["left", "right"])
 def test_each_deleted_dummy_is_named(built, tmp_path, dummy):
-    findings = planted(built, tmp_path, "pair_cc_n", "delete_dummy.py", dummy)
+    findings = planted(built, tmp_path, "pair_cc_n", "dummy", dummy)
     assert any(finding.startswith(f"dummy {dummy}: missing") for finding in findings)
 
 

@@ -177,9 +177,9 @@ def layout_check(*arguments, cwd=REPO):
     )
 
 
-def fault(script, *arguments, cwd):
+def fault(*arguments, cwd):
     return subprocess.run(
-        [sys.executable, str(FAULTS / script), *arguments],
+        [sys.executable, str(FAULTS / "erase_from_gds.py"), *arguments],
         cwd=cwd,
         env=environment(),
         capture_output=True,
@@ -366,7 +366,7 @@ def copy_case(clean, folder):
 
 def test_deleted_dummy_reported(clean, tmp_path):
     folder = copy_case(clean, tmp_path / "fault")
-    result = fault("delete_dummy.py", "pair.gds", "pair.toml", "left", cwd=folder)
+    result = fault("pair.gds", "pair.toml", "dummy", "left", cwd=folder)
     assert result.returncode == 0, result.stderr
     findings = check(folder / "pair.gds", folder / "pair.toml")
     assert findings == ["dummy left: missing"]
@@ -379,27 +379,28 @@ def test_deleted_dummy_reported(clean, tmp_path):
 
 def test_deleted_ring_segment_reported(clean, tmp_path):
     folder = copy_case(clean, tmp_path / "fault")
-    result = fault("delete_ring_segment.py", "pair.gds", "pair.toml", "ptap", "top", cwd=folder)
+    result = fault("pair.gds", "pair.toml", "ring", "ptap", "top", cwd=folder)
     assert result.returncode == 0, result.stderr
     findings = check(folder / "pair.gds", folder / "pair.toml")
     assert findings == ["ring ptap: segment top missing", "ring ptap: not closed"]
 
 
 @pytest.mark.parametrize(
-    "script, arguments, message",
+    "arguments, message",
     [
-        ("delete_dummy.py", ["gone.gds", "pair.toml", "left"], "gone.gds: no such file"),
-        ("delete_dummy.py", ["pair.gds", "gone.toml", "left"], "gone.toml: no such file"),
-        ("delete_dummy.py", ["pair.gds", "pair.toml", "middle"], "no dummy 'middle'"),
-        ("delete_ring_segment.py", ["pair.gds", "pair.toml", "ntap", "top"], "no ring 'ntap'"),
-        ("delete_ring_segment.py", ["pair.gds", "pair.toml", "ptap", "middle"], "no segment 'middle'"),
-        ("delete_ring_segment.py", ["pair.gds", "pair.toml", "ptap"], "usage"),
+        (["gone.gds", "pair.toml", "dummy", "left"], "gone.gds: no such file"),
+        (["pair.gds", "gone.toml", "dummy", "left"], "gone.toml: no such file"),
+        (["pair.gds", "pair.toml", "dummy", "middle"], "no dummy 'middle'"),
+        (["pair.gds", "pair.toml", "ring", "ntap", "top"], "no ring 'ntap'"),
+        (["pair.gds", "pair.toml", "ring", "ptap", "middle"], "no segment of ring ptap 'middle'"),
+        (["pair.gds", "pair.toml", "ring", "ptap"], "usage"),
+        (["pair.gds", "pair.toml", "spiral", "ptap"], "usage"),
     ],
 )
-def test_fault_scripts_refuse(clean, tmp_path, script, arguments, message):
+def test_fault_script_refuses(clean, tmp_path, arguments, message):
     folder = copy_case(clean, tmp_path / "fault")
     before = (folder / "pair.gds").read_bytes()
-    result = fault(script, *arguments, cwd=folder)
+    result = fault(*arguments, cwd=folder)
     assert result.returncode == 2
     assert message in result.stderr
     assert (folder / "pair.gds").read_bytes() == before
@@ -407,8 +408,8 @@ def test_fault_scripts_refuse(clean, tmp_path, script, arguments, message):
 
 def test_fault_scripts_take_relative_paths_only(clean, tmp_path):
     gds, intent = clean
-    for script, tail in (("delete_dummy.py", ["left"]), ("delete_ring_segment.py", ["ptap", "top"])):
-        result = fault(script, str(gds), str(intent), *tail, cwd=tmp_path)
+    for tail in (["dummy", "left"], ["ring", "ptap", "top"]):
+        result = fault(str(gds), str(intent), *tail, cwd=tmp_path)
         assert result.returncode == 2
         assert "only paths inside the working folder" in result.stderr
 

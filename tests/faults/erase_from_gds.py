@@ -1,4 +1,7 @@
-# Deliberate test bug for the faults check: erases one guard-ring segment from a built GDS.
+# Deliberate test bug for the faults check: erases one guard-ring segment, or one dummy finger,
+# from a built GDS in the copy that signoff or a test makes.
+#   erase_from_gds.py GDS INTENT ring RING SEGMENT    every layer inside the segment's box
+#   erase_from_gds.py GDS INTENT dummy NAME           Activ and GatPoly inside the dummy's box
 
 import sys
 from pathlib import Path
@@ -7,11 +10,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import klayout.db as db  # noqa: E402
 
+from gumdrop_cells.kit import LAYERS  # noqa: E402
 from gumdrop_cells.layoutcheck.intent import LayoutCheckError, read_intent  # noqa: E402
+
+USAGE = "usage: erase_from_gds.py GDS INTENT (ring RING SEGMENT | dummy NAME)"
 
 
 def fail(message):
-    print(f"delete_ring_segment: {message}", file=sys.stderr)
+    print(f"erase_from_gds: {message}", file=sys.stderr)
     sys.exit(2)
 
 
@@ -24,7 +30,14 @@ def relative(argument):
     return path
 
 
-def erase(layout, cell, box, layers):
+def one(items, name, what):
+    found = [item for item in items if item.name == name]
+    if not found:
+        fail(f"no {what} {name!r}")
+    return found[0]
+
+
+def erase(cell, box, layers):
     for layer in layers:
         shapes = cell.shapes(layer)
         kept = db.Region(shapes) - db.Region(box)
@@ -37,21 +50,13 @@ def erase(layout, cell, box, layers):
 
 
 def main(argv):
-    if len(argv) != 4:
-        fail("usage: delete_ring_segment.py GDS INTENT RING SEGMENT")
+    if len(argv) < 3 or (argv[2], len(argv)) not in (("ring", 5), ("dummy", 4)):
+        fail(USAGE)
     gds, intent_path = relative(argv[0]), relative(argv[1])
-    ring_name, segment_name = argv[2], argv[3]
     try:
         intent = read_intent(intent_path)
     except LayoutCheckError as error:
         fail(str(error))
-
-    rings = [ring for ring in intent.rings if ring.name == ring_name]
-    if not rings:
-        fail(f"{intent_path}: no ring {ring_name!r}")
-    segments = [segment for segment in rings[0].segments if segment.name == segment_name]
-    if not segments:
-        fail(f"{intent_path}: ring {ring_name!r} has no segment {segment_name!r}")
 
     layout = db.Layout()
     try:
@@ -63,8 +68,14 @@ def main(argv):
     cell = layout.cell(intent.cell)
     cell.flatten(-1, True)
 
-    box = db.DBox(*segments[0].box).to_itype(layout.dbu)
-    erase(layout, cell, box, layout.layer_indexes())
+    if argv[2] == "ring":
+        ring = one(intent.rings, argv[3], "ring")
+        area = one(ring.segments, argv[4], f"segment of ring {ring.name}").box
+        layers = layout.layer_indexes()
+    else:
+        area = one(intent.dummies, argv[3], "dummy").box
+        layers = [layout.layer(*LAYERS[name]) for name in ("Activ", "GatPoly")]
+    erase(cell, db.DBox(*area).to_itype(layout.dbu), layers)
     layout.write(str(gds))
 
 
