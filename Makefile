@@ -5,13 +5,20 @@ CELLS := pair_cc_n pair_cc_p ring_ptap ring_ntap
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard gumdrop_cells/primitives/*.py) scripts/build_primitives.py design/library.toml
 
-.PHONY: all build cells layout-check kit-lvs test signoff check pending clean
+.PHONY: all setup build cells layout-check kit-lvs test signoff check pending clean
 
 all: build signoff
 
+# Python packages of pyproject.toml; the EDA tools and the kit come with the machine
+setup: build/setup.stamp
+
+build/setup.stamp: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	mkdir -p build && touch $@
+
 build: $(GDS)
 
-$(GDS) &: $(SOURCES)
+$(GDS) &: $(SOURCES) build/setup.stamp
 	$(PYTHON) -m gumdrop_cells.primitives --library design/library.toml --out build $(CELLS)
 
 # copy the generated schematics and intent files over the committed ones
@@ -30,7 +37,7 @@ kit-lvs: build
 	done
 
 test: build
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -p no:cacheprovider
 
 signoff: build
 	signoff run $(CONFIG)

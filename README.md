@@ -27,10 +27,9 @@ devices have d, g, s. Every port is labelled on metal in the top cell.
 
 The main job, on a fresh machine, from the project's root:
 
-    python3 -m pip install -e '.[test]'
     make
 
-`make` draws every layout into build/gds, writes the schematics and intent files into build/cells, and
+`make` installs the Python packages of pyproject.toml once, draws every layout into build/gds, writes the schematics and intent files into build/cells, and
 runs `signoff run signoff/residue_stage.toml`. `make cells` copies the generated schematics and intent
 files over the committed ones in cells/, which is needed after a change of size.
 
