@@ -4,9 +4,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from gumdrop_cells.kit import GRID_UM, KitError, check_kit
+from gumdrop_cells.kit import DEVICES as KIT_DEVICES, GRID_UM, KitError, check_kit
 
-DEVICES = ("nmos", "pmos")
+DEVICES = tuple(KIT_DEVICES)
 RING_METAL_INSET_UM = 0.14
 TAPS = ("ptap", "ntap")
 
