@@ -56,8 +56,8 @@ def planted(built, tmp_path, cell, *names):
     (tmp_path / "gds").mkdir()
     shutil.copy(gds, tmp_path / "gds" / gds.name)
     shutil.copy(intent, tmp_path / intent.name)
-    subprocess.run([sys.executable, str(ROOT / "tests" / "faults" / "erase_from_gds.py"), f"gds/{gds.name}", intent.name, *names],
-                   cwd=tmp_path, check=True)
+    script = ROOT / "tests" / "faults" / "erase_from_gds.py"
+    subprocess.run([sys.executable, str(script), f"gds/{gds.name}", intent.name, *names], cwd=tmp_path, check=True)
     return run(tmp_path / "gds" / gds.name, tmp_path / intent.name).findings
 
 

@@ -29,8 +29,9 @@ The main job, on a fresh machine, from the project's root:
 
     make
 
-`make` installs the Python packages of pyproject.toml once, draws every layout into build/gds, writes the schematics and intent files into build/cells, and
-runs `signoff run signoff/residue_stage.toml`. `make cells` copies the generated schematics and intent
+`make` installs the Python packages of pyproject.toml once, draws every layout into build/gds,
+writes the schematics and intent files into build/cells, and runs
+`signoff run signoff/residue_stage.toml`. `make cells` copies the generated schematics and intent
 files over the committed ones in cells/, which is needed after a change of size.
 
 The test command is
