@@ -1,5 +1,7 @@
 # gumdrop-cells: build every layout and netlist, then sign off
-PYTHON ?= python3
+# every project command runs from a virtual environment of this clone, so two clones never share an install
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIG := signoff/residue_stage.toml
 CELLS := pair_cc_n pair_cc_p ring_ptap ring_ntap
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -13,8 +15,9 @@ all: build signoff
 setup: build/setup.stamp
 
 build/setup.stamp: pyproject.toml
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
-	mkdir -p build && touch $@
+	touch $@
 
 build: $(GDS)
 
@@ -40,11 +43,12 @@ test: build
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
 signoff: build
-	signoff run $(CONFIG)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 
 pending:
-	@echo "Open items (signoff/pending):"
-	@grep -v '^#' signoff/pending | grep -v '^$$'
+	@rows=$$(grep -v -e '^#' -e '^[[:space:]]*$$' signoff/pending || true); \
+	if [ -n "$$rows" ]; then echo "Open items (signoff/pending):"; echo "$$rows"; \
+	else echo "signoff/pending holds no open item"; fi
 
 check: build test layout-check kit-lvs signoff pending
 

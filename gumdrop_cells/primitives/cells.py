@@ -17,6 +17,7 @@ class Description:
     """What a generator drew, for the schematic and intent writers."""
 
     name: str
+    generator: str
     device: str
     w: float
     l: float
@@ -61,8 +62,8 @@ def build(parameters):
         ports = ["d", "g", "s"]
         matched = []
     ports += ["vdd", "vss"] if device == "pmos" and parameters["generator"] == "pair" else [rail]
-    description = Description(name, device, parameters["w"], parameters["l"], ports, slots, groups,
-                              bulk, rail, matched)
+    description = Description(name, parameters["generator"], device, parameters["w"], parameters["l"], ports,
+                              slots, groups, bulk, rail, matched)
 
     canvas = Canvas(name)
     reach = RING_GAP_UM + TAPS[tap][1] / 2

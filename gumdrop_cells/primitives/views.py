@@ -39,7 +39,8 @@ def _quoted(names):
 
 def intent(description):
     d = description
-    lines = [f"# {HEADER}", f'cell = "{d.name}"', f'kit = "{KIT}"', f"grid_um = {GRID_UM}", ""]
+    lines = [f"# {HEADER}", f'cell = "{d.name}"', f'generator = "{d.generator}"', f'kit = "{KIT}"',
+             f"grid_um = {GRID_UM}", ""]
     for name, group in d.groups.items():
         units = sum(1 for slot in d.slots if slot == name)
         diffusion = sorted({group.source, group.drain})
