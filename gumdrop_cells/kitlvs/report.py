@@ -17,8 +17,17 @@ BAD_STATUSES = ("Mismatch", "NoMatch", "Skipped")
 LOG_MATCH = "Congratulations! Netlists match."
 LOG_MISMATCH = "Netlists don't match"
 
-# severity letters of a log entry in the short lvsdb format
-SEVERITIES = {"E": "error", "W": "warning", "I": "info"}
+# klayout reads the short and the long keyword alike, even mixed in one file
+XREF_KEYS = ("Z", "xref")
+CIRCUIT_KEYS = ("X", "circuit")
+LOG_KEYS = ("L", "log")
+ENTRY_KEYS = ("M", "entry")
+DESCRIPTION_KEYS = ("B", "description")
+SEVERITIES = {
+    "E": "error", "error": "error",
+    "W": "warning", "warning": "warning",
+    "I": "info", "info": "info",
+}
 
 DETAIL_MESSAGES = 3
 
@@ -100,7 +109,8 @@ def _tokens(text):
         char = text[position]
         if char.isspace():
             position += 1
-        elif char == "#" and (position == 0 or text[position - 1] == "\n"):
+        elif char == "#":
+            # klayout ends a word at '#' and reads the rest of the line as a comment
             end = text.find("\n", position)
             position = size if end < 0 else end
         elif char in "()":
@@ -124,7 +134,7 @@ def _tokens(text):
             yield ("string", "".join(chars))
         else:
             start = position
-            while position < size and not text[position].isspace() and text[position] not in "()'\"":
+            while position < size and not text[position].isspace() and text[position] not in "()'\"#":
                 position += 1
             yield ("word", text[start:position])
 
@@ -159,8 +169,8 @@ def parse_tree(text):
     return root
 
 
-def _nodes(node, name):
-    return [item for item in node[1] if isinstance(item[1], list) and item[0] == name]
+def _nodes(node, names):
+    return [item for item in node[1] if isinstance(item[1], list) and item[0] in names]
 
 
 def _atoms(node):
@@ -169,11 +179,11 @@ def _atoms(node):
 
 def _entries(log_node, circuit):
     entries = []
-    for message in _nodes(log_node, "M"):
+    for message in _nodes(log_node, ENTRY_KEYS):
         atoms = _atoms(message)
         if not atoms or atoms[0] not in SEVERITIES:
             raise ReportError(f"log entry of {circuit} has no known severity")
-        texts = [_atoms(description) for description in _nodes(message, "B")]
+        texts = [_atoms(description) for description in _nodes(message, DESCRIPTION_KEYS)]
         text = texts[0][0] if texts and texts[0] else ""
         entries.append(LogEntry(circuit, SEVERITIES[atoms[0]], text))
     return entries
@@ -187,16 +197,16 @@ def xref_log_entries(text):
     status still reads Match, so we read them from the text.
     """
     tree = parse_tree(text)
-    sections = _nodes(tree, "Z")
+    sections = _nodes(tree, XREF_KEYS)
     if len(sections) != 1:
         raise ReportError(f"report has {len(sections)} cross-reference sections, expected 1")
 
-    circuits = _nodes(sections[0], "X")
+    circuits = _nodes(sections[0], CIRCUIT_KEYS)
     entries = []
     for circuit in circuits:
         names = _atoms(circuit)
         label = names[0] if names else "-"
-        for log_node in _nodes(circuit, "L"):
+        for log_node in _nodes(circuit, LOG_KEYS):
             entries += _entries(log_node, label)
     return len(circuits), entries
 
