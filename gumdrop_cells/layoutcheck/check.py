@@ -10,9 +10,12 @@ import klayout.db as db
 from gumdrop_cells.kit import GRID_UM, LAYERS, METALS, VIAS
 from gumdrop_cells.layoutcheck.intent import LayoutCheckError, read_intent
 
-# Metal1 is tested over the segment's middle, this far in from each long edge
-
+# texts only, so pin polygons on datatype 2 never join a net
 LABEL_DATATYPES = (25, 2)
+
+# tap PCells step contacts at 0.34 um and stop at most 0.22 um short of a side's end, so one bare pitch is a lost contact
+CONTACT_GAP_UM = 0.34
+CONTACT_END_UM = 0.34
 
 
 @dataclass
@@ -45,12 +48,20 @@ class GroupResult:
 
 
 @dataclass
+class RingResult:
+    name: str
+    gap: Fraction = None
+    end: Fraction = None
+
+
+@dataclass
 class Report:
     cell: str
     dbu: Fraction
     groups: dict
     units: list
     spreads: dict
+    rings: dict
     findings: list
 
     def um(self, value):
@@ -71,6 +82,14 @@ class Report:
             lines.append(f"matched {name}: centroid spread {self.um(dx):.4f} um in x, {self.um(dy):.4f} um in y")
         dummies = sum(1 for unit in self.units if unit.dummy)
         lines.append(f"dummy units: {dummies}")
+        for result in self.rings.values():
+            if result.gap is None:
+                lines.append(f"ring {result.name}: contacts not measured")
+            else:
+                lines.append(
+                    f"ring {result.name}: contacts at most {self.um(result.gap):.3f} um apart, "
+                    f"{self.um(result.end):.3f} um from a side's end"
+                )
         return lines
 
 
@@ -98,10 +117,13 @@ def centroid_of(polygon):
     )
 
 
+def largest_piece(pieces):
+    return max(pieces, key=lambda item: item.area2())
+
+
 def inner_point(polygon):
     """A point of the polygon's own area, for probing its net."""
-    pieces = polygon.decompose_trapezoids()
-    piece = max(pieces, key=lambda item: item.area2())
+    piece = largest_piece(polygon.decompose_trapezoids())
     points = list(piece.each_point())
     x = sum(point.x for point in points) // len(points)
     y = sum(point.y for point in points) // len(points)
@@ -111,13 +133,6 @@ def inner_point(polygon):
 def to_dbu(box_um, dbu):
     x1, y1, x2, y2 = (round(Fraction(repr(value)) / dbu) for value in box_um)
     return db.Box(x1, y1, x2, y2)
-
-
-def inset_box(box, inset):
-    """Box shrunk on every edge by the ring metal's inset; left whole when too small for it."""
-    if min(box.width(), box.height()) <= 2 * inset:
-        return box
-    return box.enlarged(-inset, -inset)
 
 
 def contains(box, x, y):
@@ -218,14 +233,15 @@ class Checker:
         self.psd = self.region("pSD")
         self.nwell = self.region("NWell")
         self.metal1 = self.region("Metal1")
+        self.contacts = self.region("Cont")
 
+        # rings first, because a broken ring also shows as wrong nets on every unit tied to it
+        rings = {ring.name: self.check_ring(ring) for ring in self.intent.rings}
         self.check_labels()
         units = self.find_units()
         groups = self.assign(units)
         spreads = self.check_matched(groups)
         self.check_dummies(units)
-        for ring in self.intent.rings:
-            self.check_ring(ring)
 
         return Report(
             cell=self.intent.cell,
@@ -233,6 +249,7 @@ class Checker:
             groups=groups,
             units=units,
             spreads=spreads,
+            rings=rings,
             findings=self.findings,
         )
 
@@ -348,26 +365,83 @@ class Checker:
     def check_ring(self, ring):
         tap = self.tap_region(ring.tap)
         inset = round(Fraction(repr(ring.metal_inset)) / self.dbu)
+        boxes = {segment.name: to_dbu(segment.box, self.dbu) for segment in ring.segments}
         outline = db.Region()
-
-        for segment in ring.segments:
-            box = to_dbu(segment.box, self.dbu)
+        for box in boxes.values():
             outline.insert(box)
-            middle = inset_box(box, inset)
-            if not (db.Region(box) - tap).is_empty() or not (db.Region(middle) - self.metal1).is_empty():
-                self.findings.append(f"ring {ring.name}: segment {segment.name} missing")
+        outline.merge()
+
+        # the ring's Metal1 must cover the whole outline, metal_inset in from every tap edge
+        band = outline.sized(-inset)
+        missing = [name for name, box in boxes.items() if not (db.Region(box) - tap).is_empty()]
+        for name in missing:
+            self.findings.append(f"ring {ring.name}: segment {name} missing")
+        self.check_ring_metal(ring, band, [boxes[name] for name in missing])
+
+        result = RingResult(ring.name)
+        for name, box in boxes.items():
+            if name in missing:
                 continue
-            names = {
-                self.nets.name_at(self.nets.metal1, piece)
-                for piece in (self.metal1 & db.Region(middle)).each()
-            }
-            for name in sorted(names - {ring.net}):
-                self.findings.append(
-                    f"ring {ring.name}: segment {segment.name} Metal1 is on net {name}, not {ring.net}"
-                )
+            self.check_ring_net(ring, name, band & db.Region(box))
+            gap, end = self.check_ring_contacts(ring, name, box, self.contacts & tap & band)
+            if gap is not None:
+                result.gap = gap if result.gap is None else max(result.gap, gap)
+                result.end = end if result.end is None else max(result.end, end)
 
         if not self.ring_closed(tap & outline, to_dbu(ring.inner, self.dbu)):
             self.findings.append(f"ring {ring.name}: not closed")
+        return result
+
+    def check_ring_metal(self, ring, band, missing):
+        gaps = (band - self.metal1).merged()
+        for gap in gaps.each():
+            if any(gap.bbox().inside(box) for box in missing):
+                continue
+            rest = (band - db.Region(gap)).merged()
+            if rest.is_empty():
+                self.findings.append(f"ring {ring.name}: Metal1 missing")
+                continue
+            still_closed = rest.count() == 1 and next(rest.each()).holes() == 1
+            kind = "narrowed" if still_closed else "open"
+            centre = gap.bbox().center()
+            self.findings.append(f"ring {ring.name}: Metal1 {kind} near {self.um(centre.x)}, {self.um(centre.y)}")
+
+    def check_ring_net(self, ring, name, metal_area):
+        names = {self.nets.name_at(self.nets.metal1, piece) for piece in (self.metal1 & metal_area).each()}
+        for net in sorted(names - {ring.net}):
+            self.findings.append(f"ring {ring.name}: segment {name} Metal1 is on net {net}, not {ring.net}")
+
+    def check_ring_contacts(self, ring, name, box, contacts):
+        """Largest bare run between contacts and from the side's ends, with a finding for each over its limit."""
+        vertical = box.height() > box.width()
+        low, high = (box.bottom, box.top) if vertical else (box.left, box.right)
+        pieces = [piece.bbox() for piece in (contacts & db.Region(box)).each()]
+        spans = sorted((piece.bottom, piece.top) if vertical else (piece.left, piece.right) for piece in pieces)
+        if not spans:
+            self.findings.append(f"ring {ring.name}: segment {name} has no contact to its tap")
+            return None, None
+
+        # bare runs along the side as (start, end, limit)
+        runs = [(low, spans[0][0], CONTACT_END_UM)]
+        reach = spans[0][1]
+        for start, stop in spans[1:]:
+            if start > reach:
+                runs.append((reach, start, CONTACT_GAP_UM))
+            reach = max(reach, stop)
+        runs.append((reach, high, CONTACT_END_UM))
+
+        for start, stop, limit in runs:
+            if stop - start > round(Fraction(repr(limit)) / self.dbu):
+                middle = (start + stop) // 2
+                across = (box.left + box.right) // 2 if vertical else (box.bottom + box.top) // 2
+                x, y = (across, middle) if vertical else (middle, across)
+                self.findings.append(
+                    f"ring {ring.name}: segment {name} has no contact over {self.um(stop - start)} um "
+                    f"near {self.um(x)}, {self.um(y)} (limit {limit:.3f} um)"
+                )
+        gaps = [stop - start for start, stop, limit in runs[1:-1]]
+        ends = [runs[0][1] - runs[0][0], runs[-1][1] - runs[-1][0]]
+        return max(gaps, default=0), max(ends)
 
     @staticmethod
     def ring_closed(taps, inner):

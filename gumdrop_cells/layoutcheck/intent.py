@@ -10,6 +10,24 @@ DEVICES = tuple(KIT_DEVICES)
 RING_METAL_INSET_UM = 0.14
 TAPS = ("ptap", "ntap")
 
+# sections each generator writes, every one required
+GENERATORS = {
+    "pair": ("group", "matched", "dummy", "ring"),
+    "ringed_device": ("group", "ring"),
+}
+SECTIONS = ("group", "matched", "dummy", "ring")
+
+# keys and tables allowed in each table, by its name in the file
+KEYS = {
+    "": ("cell", "generator", "kit", "grid_um"),
+    "group": ("name", "device", "gate", "diffusion", "units"),
+    "matched": ("name", "groups"),
+    "dummy": ("name", "device", "net", "box"),
+    "ring": ("name", "tap", "net", "inner", "metal_inset"),
+    "ring.segment": ("name", "box"),
+}
+TABLES = {"": SECTIONS, "ring": ("segment",)}
+
 
 class LayoutCheckError(Exception):
     """The check cannot run (missing or unreadable input)."""
@@ -58,6 +76,7 @@ class Ring:
 class Intent:
     path: Path
     cell: str
+    generator: str
     kit: str
     groups: tuple
     matched: tuple
@@ -68,12 +87,33 @@ class Intent:
 class _Table:
     """One TOML table with the file and place named in every error."""
 
-    def __init__(self, path, where, data):
+    def __init__(self, path, where, data, name=""):
         if not isinstance(data, dict):
             raise LayoutCheckError(f"{path}: {where} is not a table")
         self.path = path
         self.where = where
         self.data = data
+        self.name = name
+
+    def unknown(self):
+        """Keys and tables of this table that the generators never write."""
+        problems = []
+        for key, value in self.data.items():
+            if key in KEYS[self.name] or key in TABLES.get(self.name, ()):
+                continue
+            full = f"{self.name}.{key}" if self.name else key
+            if isinstance(value, dict):
+                problems.append(f"unknown table [{full}]")
+            elif isinstance(value, list) and value and all(isinstance(item, dict) for item in value):
+                problems.append(f"unknown table [[{full}]]")
+            else:
+                problems.append(f"unknown key {key!r}")
+        return problems
+
+    def refuse_unknown(self):
+        problems = self.unknown()
+        if problems:
+            self.fail("; ".join(problems))
 
     def fail(self, message):
         raise LayoutCheckError(f"{self.path}: {self.where}: {message}")
@@ -125,7 +165,11 @@ class _Table:
         value = self.data.get(key, [])
         if not isinstance(value, list) or (required and not value):
             self.fail(f"{key} must be a non-empty array of tables")
-        return [_Table(self.path, f"{key}[{index}]", item) for index, item in enumerate(value)]
+        name, where = (f"{self.name}.{key}", f"{self.where}.{key}") if self.name else (key, key)
+        tables = [_Table(self.path, f"{where}[{index}]", item, name) for index, item in enumerate(value)]
+        for table in tables:
+            table.refuse_unknown()
+        return tables
 
 
 def _unique(table, items, what):
@@ -146,6 +190,21 @@ def read_intent(path):
         raise LayoutCheckError(f"{path}: not a valid TOML intent file ({error})") from None
 
     top = _Table(path, "top level", data)
+    problems = top.unknown()
+    generator = data.get("generator")
+    if "generator" not in data:
+        problems.append("missing key 'generator'")
+    elif not isinstance(generator, str) or generator not in GENERATORS:
+        problems.append(f"generator {generator!r} is not one of {', '.join(GENERATORS)}")
+    else:
+        for section in SECTIONS:
+            given = isinstance(data.get(section), list) and bool(data[section])
+            if section in GENERATORS[generator] and not given:
+                problems.append(f"no [[{section}]] section, which generator {generator!r} writes")
+            elif section not in GENERATORS[generator] and section in data:
+                problems.append(f"[[{section}]] is not a section of generator {generator!r}")
+    if problems:
+        top.fail("; ".join(problems))
     cell = top.get("cell", str)
     kit = top.get("kit", str)
     try:
@@ -206,6 +265,11 @@ def read_intent(path):
             for segment in table.tables("segment", required=True)
         )
         _unique(table, segments, "segment")
+        inset = table.get("metal_inset", float, required=False) or RING_METAL_INSET_UM
+        for segment in segments:
+            x1, y1, x2, y2 = segment.box
+            if 2 * inset >= min(x2 - x1, y2 - y1):
+                table.fail(f"metal_inset {inset:g} leaves no Metal1 on segment {segment.name}")
         rings.append(
             Ring(
                 name=table.get("name", str),
@@ -213,7 +277,7 @@ def read_intent(path):
                 net=table.get("net", str),
                 inner=table.box("inner"),
                 segments=segments,
-                metal_inset=table.get("metal_inset", float, required=False) or RING_METAL_INSET_UM,
+                metal_inset=inset,
             )
         )
     _unique(top, rings, "ring")
@@ -221,6 +285,7 @@ def read_intent(path):
     return Intent(
         path=path,
         cell=cell,
+        generator=generator,
         kit=kit,
         groups=tuple(groups),
         matched=tuple(matched),

@@ -1,7 +1,11 @@
-# Deliberate test bug for the faults check: erases one guard-ring segment, or one dummy finger,
+# Deliberate test bug for the faults check: erases part of a guard ring, or one dummy finger,
 # from a built GDS in the copy that signoff or a test makes.
-#   erase_from_gds.py GDS INTENT ring RING SEGMENT    every layer inside the segment's box
-#   erase_from_gds.py GDS INTENT dummy NAME           Activ and GatPoly inside the dummy's box
+#   erase_from_gds.py GDS INTENT ring RING SEGMENT       every layer inside the segment's box
+#   erase_from_gds.py GDS INTENT dummy NAME              Activ and GatPoly inside the dummy's box
+#   erase_from_gds.py GDS INTENT metal RING SEGMENT      Metal1, its pins and labels inside the segment's box
+#   erase_from_gds.py GDS INTENT cut RING SEGMENT X Y    Metal1 and its pins, 0.1 um along the segment
+#                                                        and across its box, centred on X, Y (um)
+#   erase_from_gds.py GDS INTENT contacts RING SEGMENT   Cont inside the segment's box
 
 import sys
 from pathlib import Path
@@ -13,7 +17,12 @@ import klayout.db as db  # noqa: E402
 from gumdrop_cells.kit import LAYERS  # noqa: E402
 from gumdrop_cells.layoutcheck.intent import LayoutCheckError, read_intent  # noqa: E402
 
-USAGE = "usage: erase_from_gds.py GDS INTENT (ring RING SEGMENT | dummy NAME)"
+USAGE = (
+    "usage: erase_from_gds.py GDS INTENT (ring RING SEGMENT | dummy NAME | metal RING SEGMENT"
+    " | cut RING SEGMENT X Y | contacts RING SEGMENT)"
+)
+ARGUMENT_COUNTS = {"ring": 5, "dummy": 4, "metal": 5, "cut": 7, "contacts": 5}
+CUT_UM = 0.1
 
 
 def fail(message):
@@ -37,6 +46,13 @@ def one(items, name, what):
     return found[0]
 
 
+def number(argument):
+    try:
+        return float(argument)
+    except ValueError:
+        fail(f"{argument!r} is not a number (um)")
+
+
 def erase(cell, box, layers):
     for layer in layers:
         shapes = cell.shapes(layer)
@@ -49,8 +65,21 @@ def erase(cell, box, layers):
                 shapes.insert(text)
 
 
+def cut_across(segment, x, y):
+    """A strip CUT_UM long along the segment and as wide as its box, centred on x, y where it fits."""
+    x1, y1, x2, y2 = segment
+    if not (x1 <= x <= x2 and y1 <= y <= y2):
+        fail(f"point {x:g}, {y:g} is outside the segment's box {list(segment)}")
+    vertical = y2 - y1 > x2 - x1
+    low, high, along = (y1, y2, y) if vertical else (x1, x2, x)
+    start = min(max(along - CUT_UM / 2, low), high - CUT_UM)
+    if vertical:
+        return (x1, start, x2, start + CUT_UM)
+    return (start, y1, start + CUT_UM, y2)
+
+
 def main(argv):
-    if len(argv) < 3 or (argv[2], len(argv)) not in (("ring", 5), ("dummy", 4)):
+    if len(argv) < 3 or ARGUMENT_COUNTS.get(argv[2]) != len(argv):
         fail(USAGE)
     gds, intent_path = relative(argv[0]), relative(argv[1])
     try:
@@ -68,13 +97,22 @@ def main(argv):
     cell = layout.cell(intent.cell)
     cell.flatten(-1, True)
 
-    if argv[2] == "ring":
-        ring = one(intent.rings, argv[3], "ring")
-        area = one(ring.segments, argv[4], f"segment of ring {ring.name}").box
-        layers = layout.layer_indexes()
-    else:
+    if argv[2] == "dummy":
         area = one(intent.dummies, argv[3], "dummy").box
         layers = [layout.layer(*LAYERS[name]) for name in ("Activ", "GatPoly")]
+    else:
+        ring = one(intent.rings, argv[3], "ring")
+        area = one(ring.segments, argv[4], f"segment of ring {ring.name}").box
+        metal = LAYERS["Metal1"][0]
+        if argv[2] == "ring":
+            layers = layout.layer_indexes()
+        elif argv[2] == "metal":
+            layers = [index for index in layout.layer_indexes() if layout.get_info(index).layer == metal]
+        elif argv[2] == "cut":
+            area = cut_across(area, number(argv[5]), number(argv[6]))
+            layers = [layout.layer(*LAYERS[name]) for name in ("Metal1", "Metal1.pin")]
+        else:
+            layers = [layout.layer(*LAYERS["Cont"])]
     erase(cell, db.DBox(*area).to_itype(layout.dbu), layers)
     layout.write(str(gds))
 
