@@ -3,11 +3,13 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/residue_stage.toml
-CELLS := pair_cc_n pair_cc_p ring_ptap ring_ntap
+PENDING := signoff/pending
+PRIMITIVES := pair_cc_n pair_cc_p ring_ptap ring_ntap
+CELLS := $(PRIMITIVES) primitives_abutted
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard gumdrop_cells/primitives/*.py) scripts/build_primitives.py design/library.toml
 
-.PHONY: all setup build cells layout-check kit-lvs test signoff check pending clean
+.PHONY: all setup build cells layout-check kit-lvs test signoff matched-cap check pending clean
 
 all: build signoff
 
@@ -26,10 +28,10 @@ $(GDS) &: $(SOURCES) build/setup.stamp
 
 # copy the generated schematics and intent files over the committed ones
 cells: build
-	cp $(CELLS:%=build/cells/%.cdl) $(CELLS:%=build/cells/%.intent.toml) cells/
+	cp $(CELLS:%=build/cells/%.cdl) $(PRIMITIVES:%=build/cells/%.intent.toml) cells/
 
 layout-check: build
-	@for cell in $(CELLS); do \
+	@for cell in $(PRIMITIVES); do \
 	  $(PYTHON) -m gumdrop_cells.layoutcheck build/gds/$$cell.gds cells/$$cell.intent.toml || exit 1; \
 	done
 
@@ -45,12 +47,18 @@ test: build
 signoff: build
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 
-pending:
-	@rows=$$(grep -v -e '^#' -e '^[[:space:]]*$$' signoff/pending || true); \
-	if [ -n "$$rows" ]; then echo "Open items (signoff/pending):"; echo "$$rows"; \
-	else echo "signoff/pending holds no open item"; fi
+# matched nets of each pair, from the netlists that signoff extracted
+matched-cap: signoff
+	$(PYTHON) -m gumdrop_cells.netcap --netlists build/signoff/residue_stage/netlists \
+	  cells/pair_cc_n.intent.toml cells/pair_cc_p.intent.toml
 
-check: build test layout-check kit-lvs signoff pending
+pending:
+	@test -f $(PENDING) || { echo "$(PENDING) is missing" >&2; exit 1; }
+	@rows=$$(grep -v -e '^#' -e '^[[:space:]]*$$' $(PENDING) || true); \
+	if [ -n "$$rows" ]; then echo "Open items ($(PENDING)):"; echo "$$rows"; \
+	else echo "$(PENDING) holds no open item"; fi
+
+check: build test layout-check kit-lvs signoff matched-cap pending
 
 clean:
 	rm -rf build

@@ -166,3 +166,93 @@ built yet, so each case has become a rule for its part, and the open item of tha
      - gain_error_pct is the worse magnitude of the slopes from zero residue to +0.4 V and to
        -0.4 V, with one DAC code, at the end of p2.
      - Step 4. Open in the reason of residue_stage:spec:gain_error.
+
+Review of the first cells
+-------------------------
+
+A review of the landed primitives found these faults on a build of the first release. Each case is
+now a test that passes on this release. The tests of R1 and R2 were also run against the first
+release's layout check, where they fail. Figures come from `make check` on this release (signoff's
+extracted netlists, read by `make matched-cap`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The layout check printed PASS on pair_cc_n with its intent cut before ``[[ring]]``, with
+       ``[[matched]]`` deleted, and with ``[[ring]]`` renamed ``[[rings]]``.
+     - serious
+     - Intent files name their generator. The reader refuses unknown keys and tables at every level
+       and each section that the generator writes when it is missing, naming it.
+     - tests/test_layoutcheck.py (test_intent_refused, test_ringed_device_intent_refused) and
+       tests/test_built_cells.py (test_edited_intent_of_the_pair_cannot_run).
+   * - R2
+     - A 0.1 um cut across a ring's Metal1 at a joint passed (ring_ptap left/bottom, pair_cc_p
+       n-well ring right/top), and so did a ring side without contacts. Deleting the labelled bottom
+       metal gave eight lines with the cause among them.
+     - serious
+     - Each ring's Metal1 must cover its whole outline and is reported as open or narrowed with its
+       place. Every side must be contacted along its length, with no bare run over 0.34 um. Ring
+       findings print first.
+     - tests/test_built_cells.py (the two cut tests, test_ring_side_without_contacts,
+       test_erased_ring_metal_is_named_ahead_of_what_follows), and the faults ring_metal_cut and
+       ring_contacts_removed of the sign-off configuration.
+   * - R3
+     - The pair's buses lay s, da, db below the row and ga, gb above it: C(da) 3.17 fF against C(db)
+       2.56 fF in pair_cc_n.
+     - serious
+     - Matched lines lie between two shields on the ring's rail, every matched stub reaches the far
+       edge of the outer matched line, and s lies outside the shields. ABBA alone still left the gate
+       of one device beside both dummies (3.6 % on pair_cc_n), so a pair's finger count must now be
+       a multiple of 4 and pair_cc_n is 4 fingers of 1 um. The largest spread is now 0.80 %
+       (pair_cc_n drains).
+     - `make matched-cap`, and tests/test_netcap.py, whose hand calculation of one Metal2 line
+       (test_metal2_line_against_hand_calculation) agrees with Magic to 0.1 %.
+   * - R4
+     - Two ptap rings placed edge to edge broke Act.b, and ring_ntap beside a ptap ring broke NW.f and
+       NBL.f.
+     - serious
+     - Every cell has a prBoundary box that keeps half of each layer's different-net spacing inside
+       it. primitives_abutted holds every kind of neighbour in both orders and flips.
+     - Signoff's drc, lvs and pex on primitives_abutted, and tests/test_abutment.py (the gaps between
+       neighbours against the table in the README).
+   * - R5
+     - Ports were text labels only.
+     - minor
+     - Each port is a pin shape of its metal under its label.
+     - tests/test_abutment.py (test_every_port_is_a_labelled_pin_shape_on_its_metal).
+   * - R6
+     - The pending target of the Makefile failed on an empty list.
+     - minor
+     - It prints that the list holds no open item and passes, and fails when the file is missing.
+     - tests/test_make.py.
+   * - R7
+     - `make` installed the package editable into the machine's interpreter, so two clones overwrote
+       each other's install.
+     - minor
+     - A virtual environment in build/venv, from which every project command runs.
+     - tests/test_make.py.
+   * - R8
+     - The kit LVS fixtures held the deck's layout extraction.
+     - minor
+     - The match, swap and wide reports are made at test time on the tiny cell that the tests draw.
+       Only the small garbled report is committed.
+     - tests/test_kitlvs.py (test_deck_on_matching_netlist and the reports that follow it).
+   * - R9
+     - Tests were missing for the report reader (circuit count, extraction errors, Skipped, the cut
+       detail at 3 and 4 messages), for the layout check (partial pSD, no net found, the largest
+       trapezoid piece, each refusal of the intent reader), for the primitives command (klayout
+       failing, writing nothing, or stalling) and for fingers = 0. Two tests checked their own
+       arithmetic, and one named a ring it did not test.
+     - minor
+     - The tests were written. Writing them showed that the report reader skipped long keywords and
+       comments as klayout writes them, which could pass a mismatching report, and the reader was
+       repaired.
+     - tests/test_kitlvs.py, tests/test_layoutcheck.py, tests/test_primitives.py and
+       tests/test_built_cells.py.

@@ -26,6 +26,7 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "nBuLay": (32, 0),
     "MIM": (36, 0),
     "Substrate": (40, 0),
     "Via3": (49, 0),
@@ -37,6 +38,7 @@ LAYERS = {
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
     "TopMetal1.text": (126, 25),
+    "prBoundary": (189, 4),
 }
 
 # metal stack from the bottom, each with the via above it
@@ -44,6 +46,28 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+# Least space between shapes of one layer in two neighbouring cells (SG13G2 layout rules, wide-metal
+# values). Each cell keeps half of it inside its boundary, so any two cells may abut.
+EDGE_SPACING_UM = {
+    "Activ": 0.21,      # Act.b
+    "pSD": 0.31,        # pSD.b
+    "NWell": 1.8,       # NW.b1, wells on different nets
+    "nBuLay": 3.2,      # NBL.c, regions on different nets; the ntap1 PCell draws nBuLay
+    "GatPoly": 0.18,    # Gat.b
+    "Cont": 0.18,       # Cnt.b
+    "Metal1": 0.22,     # M1.e
+    "Via1": 0.22,       # V1.b
+    "Metal2": 0.24,     # Mn.e
+    "Via2": 0.22,       # Vn.b
+    "Metal3": 0.24,     # Mn.e
+}
+
+# Rules between layers that the half spacings above must also meet across a boundary
+CROSS_SPACING_UM = {
+    ("NWell", "pSD"): 0.24,     # NW.f, substrate tie to well (the tie's Activ lies inside its pSD)
+    ("nBuLay", "pSD"): 0.5,     # NBL.f
+}
 
 
 class KitError(ValueError):

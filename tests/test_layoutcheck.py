@@ -710,26 +710,6 @@ def test_missing_top_cell(tmp_path, clean):
     assert "pair.gds: no cell 'pair_cc_p' (top cells: pair_cc_n)" in result.stderr
 
 
-@pytest.mark.parametrize(
-    "edit, message",
-    [
-        (lambda text: text.replace(f'cell = "{CELL}"\n', ""), "missing key 'cell'"),
-        (lambda text: text.replace('gate = "gb"\n', ""), "group[1]: missing key 'gate'"),
-        (lambda text: text.replace('tap = "ptap"', 'tap = "nwell"'), "tap 'nwell' is not one of"),
-        (lambda text: text.replace('groups = ["a", "b"]', 'groups = ["a", "c"]'), "group 'c' is not defined"),
-        (lambda text: text.replace("units = 2", "units = 0", 1), "units must be a positive integer"),
-        (lambda text: text.replace("grid_um = 0.005", "grid_um = 0.01"), "differs from the kit grid"),
-        (lambda text: text.replace('kit = "ihp-sg13g2"', 'kit = "nokit"'), "kit 'nokit' is not supported"),
-    ],
-)
-def test_bad_intent_stops(tmp_path, clean, edit, message):
-    bad = tmp_path / "bad.toml"
-    bad.write_text(edit(intent_text()))
-    with pytest.raises(LayoutCheckError, match="bad.toml") as error:
-        check(clean[0], bad)
-    assert message in str(error.value)
-
-
 def without(text, start, stop):
     """The text with the lines from the one holding start up to the one holding stop taken out."""
     lines = text.splitlines(keepends=True)
@@ -797,7 +777,14 @@ SEGMENT_TEXT = '[[ring.segment]]\nname = "bottom"\nbox = [0.0, 0.0, 12.0, 0.8]\n
         (lambda text: text.replace("box = [1.5, 2.5, 2.9, 5.5]", "box = [true, 2.5, 2.9, 5.5]"), "box must be four numbers"),
         (lambda text: text.replace("box = [1.5, 2.5, 2.9, 5.5]", "box = [1.5, 2.5, 2.9]"), "box must be four numbers"),
         (lambda text: text.replace("box = [0.0, 0.0, 12.0, 0.8]", "box = 12.0"), "ring[0].segment[0]: box must be four numbers"),
-    ],
+        (lambda text: text.replace(f'cell = "{CELL}"\n', ""), "missing key 'cell'"),
+        (lambda text: text.replace('gate = "gb"\n', ""), "group[1]: missing key 'gate'"),
+        (lambda text: text.replace('tap = "ptap"', 'tap = "nwell"'), "tap 'nwell' is not one of"),
+        (lambda text: text.replace('groups = ["a", "b"]', 'groups = ["a", "c"]'), "group 'c' is not defined"),
+        (lambda text: text.replace("units = 2", "units = 0", 1), "units must be a positive integer"),
+        (lambda text: text.replace("grid_um = 0.005", "grid_um = 0.01"), "differs from the kit grid"),
+        (lambda text: text.replace('kit = "ihp-sg13g2"', 'kit = "nokit"'), "kit 'nokit' is not supported"),
+        ],
 )
 def test_intent_refused(tmp_path, clean, edit, message):
     bad = tmp_path / "bad.toml"

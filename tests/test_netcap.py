@@ -155,13 +155,13 @@ def test_table(capsys):
     ]
 
 
-def test_mirror_compared_per_unit(capsys):
-    code, lines, _ = run(capsys, CASES / "mirror", CASES / "mirror.intent.toml")
-    assert code == 0
-    spreads = spread_lines(lines)
+def test_mirror_compared_per_unit():
+    # the intent reader knows no mirror generator yet, so the 1:2 mirror's intent is built here
+    intent = sketch_intent(("a", "g", ["da", "s"]), ("b", "g", ["db", "s"]), units=[1, 2], cell="mirror")
+    comparisons = measure(intent, CASES / "mirror")
     # both groups share the gate, so only the drains are compared
-    assert list(spreads) == ["mirror mirror diffusion"]
-    assert "spread 0.00 %" in spreads["mirror mirror diffusion"]
+    assert [comparison.role for comparison in comparisons] == ["diffusion"]
+    assert comparisons[0].spread == pytest.approx(0, abs=1e-12)
 
 
 def test_two_intents_count_findings_together(capsys):
@@ -208,20 +208,20 @@ def test_missing_intent(capsys, tmp_path):
     assert "no such intent file" in error
 
 
-def test_intent_without_matched_set(capsys, tmp_path):
-    text = PAIR.read_text()
-    intent = tmp_path / "pair.intent.toml"
-    intent.write_text(text[: text.index("[[matched]]")])
-    code, _, error = run(capsys, CASES / "past_a", intent)
+def test_intent_without_matched_set(capsys):
+    code, _, error = run(capsys, CASES / "past_a", CASES / "device.intent.toml")
     assert code == 2
     assert "no matched set" in error
 
 
-def sketch_intent(*groups):
-    members = [Group(name, "nmos", gate, frozenset(diffusion), 1) for name, gate, diffusion in groups]
+def sketch_intent(*groups, units=None, cell="sketch"):
+    units = units or [1] * len(groups)
+    members = [Group(name, "nmos", gate, frozenset(diffusion), count)
+               for (name, gate, diffusion), count in zip(groups, units)]
     return Intent(
-        path=Path("sketch.intent.toml"),
-        cell="sketch",
+        path=Path(f"{cell}.intent.toml"),
+        cell=cell,
+        generator="pair",
         kit="ihp-sg13g2",
         groups=tuple(members),
         matched=(Matched("set", tuple(group.name for group in members)),),

@@ -1,19 +1,23 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+import gumdrop_cells.primitives.__main__ as primitives_main
 from gumdrop_cells.kit import KitError, check_kit
 from gumdrop_cells.primitives.cells import common_centroid
 from gumdrop_cells.primitives.params import ParameterError, cell_parameters, length_um, read_library
+
+main = primitives_main.main
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "primitives"
 
 
 def pair(**changes):
-    entry = {"generator": "pair", "device": "nmos", "w": 2.0, "l": 0.5, "fingers": 2}
+    entry = {"generator": "pair", "device": "nmos", "w": 2.0, "l": 0.5, "fingers": 4}
     entry.update(changes)
     return entry
 
@@ -48,12 +52,21 @@ def test_widths_that_are_no_length_fail(value):
         cell_parameters("x", pair(w=value))
 
 
-def test_odd_and_missing_finger_counts_fail_for_a_pair():
-    with pytest.raises(ParameterError, match="even"):
-        cell_parameters("x", pair(fingers=3))
-    with pytest.raises(ParameterError):
-        cell_parameters("x", pair(fingers=None))
+@pytest.mark.parametrize("fingers", [2, 3, 6])
+def test_pair_finger_counts_off_the_abba_baab_step_fail(fingers):
+    with pytest.raises(ParameterError, match="multiple of 4"):
+        cell_parameters("x", pair(fingers=fingers))
+
+
+@pytest.mark.parametrize("fingers", [0, -4, None, 4.0, True])
+def test_pair_finger_counts_that_are_no_count_fail(fingers):
+    with pytest.raises(ParameterError, match="whole number"):
+        cell_parameters("x", pair(fingers=fingers))
+
+
+def test_pair_finger_counts_on_the_step_pass():
     assert cell_parameters("x", pair(fingers=4))["fingers"] == 4
+    assert cell_parameters("x", pair(fingers=8))["fingers"] == 8
 
 
 def test_unknown_device_generator_and_key_fail():
@@ -81,7 +94,46 @@ def test_library_table_errors():
 
 def test_the_committed_library_table_reads():
     names = [entry["name"] for entry in read_library(ROOT / "design" / "library.toml")]
-    assert names == ["pair_cc_n", "pair_cc_p", "ring_ptap", "ring_ntap"]
+    assert names == ["pair_cc_n", "pair_cc_p", "ring_ptap", "ring_ntap", "primitives_abutted"]
+
+
+# abutted rows
+
+LIBRARY = {"one": {"generator": "ringed_device", "device": "nmos", "w": 2.0, "l": 0.5},
+           "two": {"generator": "ringed_device", "device": "pmos", "w": 2.0, "l": 0.5}}
+
+
+def abutted(row, **changes):
+    entry = {"generator": "abutted", "row": row}
+    entry.update(changes)
+    return entry
+
+
+def test_abutted_row_reads_its_parts():
+    checked = cell_parameters("r", abutted([{"cell": "one"}, {"cell": "two", "mirror": True}]), LIBRARY)
+    assert checked["row"] == [("one", False), ("two", True)]
+    assert sorted(checked["parts"]) == ["one", "two"]
+    assert checked["parts"]["two"]["device"] == "pmos"
+
+
+@pytest.mark.parametrize("row, message", [
+    ([{"cell": "one"}], "at least two"),
+    ("one two", "at least two"),
+    ([{"cell": "one"}, {"cell": "spiral"}], "no primitive"),
+    ([{"cell": "one"}, {"cell": "r"}], "no primitive"),
+    ([{"cell": "one"}, {"cell": "two", "mirror": "yes"}], "true or false"),
+    ([{"cell": "one"}, {"cell": "two", "flip": True}], "table of cell"),
+    ([{"cell": "one"}, "two"], "table of cell"),
+])
+def test_abutted_rows_that_fail(row, message):
+    library = dict(LIBRARY, r=abutted([{"cell": "one"}, {"cell": "two"}]))
+    with pytest.raises(ParameterError, match=message):
+        cell_parameters("r", abutted(row), library)
+
+
+def test_abutted_row_with_unknown_key_fails():
+    with pytest.raises(ParameterError, match="unknown keys"):
+        cell_parameters("r", abutted([{"cell": "one"}, {"cell": "two"}], pitch=3), LIBRARY)
 
 
 # finger order
@@ -101,7 +153,8 @@ def test_common_centroid_of_two_fingers_is_abba():
 
 # the command writes nothing when a parameter is wrong
 
-@pytest.mark.parametrize("case", ["negative_w", "text_w", "odd_fingers", "unknown_device", "nokit", "garbled"])
+@pytest.mark.parametrize("case", ["negative_w", "text_w", "odd_fingers", "two_fingers", "unknown_device", "nokit",
+                                  "garbled", "abutted_unknown_part"])
 def test_command_rejects_bad_tables_and_writes_nothing(case, tmp_path):
     out = tmp_path / "out"
     result = subprocess.run([sys.executable, "-m", "gumdrop_cells.primitives", "--library",
@@ -109,4 +162,34 @@ def test_command_rejects_bad_tables_and_writes_nothing(case, tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2
     assert result.stderr.startswith("error: ")
+    assert not out.exists()
+
+
+# the command fails, and writes nothing, when klayout does not deliver
+
+@pytest.fixture
+def stand_in(monkeypatch):
+    def use(name):
+        monkeypatch.setenv("PATH", f"{CASES / name}{os.pathsep}{os.environ['PATH']}")
+    return use
+
+
+@pytest.mark.parametrize("name, message", [
+    ("klayout_fails", "klayout exited 3"),
+    ("klayout_silent", "missing ring_ptap.gds ring_ptap.cdl ring_ptap.intent.toml"),
+])
+def test_command_fails_when_klayout_does_not_deliver(stand_in, tmp_path, capsys, name, message):
+    stand_in(name)
+    out = tmp_path / "out"
+    assert main(["--out", str(out), "ring_ptap"]) == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_command_fails_when_klayout_stalls(stand_in, tmp_path, capsys, monkeypatch):
+    stand_in("klayout_stalls")
+    monkeypatch.setattr(primitives_main, "TIMEOUT_S", 0.5)
+    out = tmp_path / "out"
+    assert main(["--out", str(out), "ring_ptap"]) == 1
+    assert "did not finish" in capsys.readouterr().err
     assert not out.exists()

@@ -1,7 +1,7 @@
 import argparse
 import sys
-import traceback
 
+from gumdrop_cells.guard import guarded
 from gumdrop_cells.layoutcheck.check import run
 from gumdrop_cells.layoutcheck.intent import LayoutCheckError
 
@@ -15,16 +15,10 @@ def main(argv=None):
     parser.add_argument("intent", help="intent file (TOML) written by the generator")
     args = parser.parse_args(argv)
 
-    # exit 2 for anything that stops the check, so a crash never reads as a pass
-    try:
-        report = run(args.gds, args.intent)
-    except LayoutCheckError as error:
-        print(f"layout check: cannot run: {error}", file=sys.stderr)
-        return 2
-    except Exception:
-        traceback.print_exc()
-        print(f"layout check: cannot run: internal error on {args.gds} with {args.intent}", file=sys.stderr)
-        return 2
+    report, status = guarded("layout check", lambda: run(args.gds, args.intent), LayoutCheckError,
+                             f"{args.gds} with {args.intent}")
+    if status:
+        return status
 
     for line in report.table():
         print(line)

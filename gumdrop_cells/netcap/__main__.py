@@ -1,7 +1,7 @@
 import argparse
 import sys
-import traceback
 
+from gumdrop_cells.guard import guarded
 from gumdrop_cells.layoutcheck.intent import LayoutCheckError, read_intent
 from gumdrop_cells.netcap.measure import measure, spread_line, table
 from gumdrop_cells.netcap.spice import NetcapError
@@ -16,18 +16,13 @@ def main(argv=None):
     parser.add_argument("intents", nargs="+", metavar="INTENT", help="intent file (TOML) of a cell")
     args = parser.parse_args(argv)
 
-    # exit 2 for anything that stops the measurement, so a crash never reads as a pass
-    comparisons = []
-    try:
-        for path in args.intents:
-            comparisons += measure(read_intent(path), args.netlists)
-    except (NetcapError, LayoutCheckError) as error:
-        print(f"matched capacitance: cannot run: {error}", file=sys.stderr)
-        return 2
-    except Exception:
-        traceback.print_exc()
-        print(f"matched capacitance: cannot run: internal error on {' '.join(args.intents)}", file=sys.stderr)
-        return 2
+    def compare():
+        return [comparison for path in args.intents for comparison in measure(read_intent(path), args.netlists)]
+
+    comparisons, status = guarded("matched capacitance", compare, (NetcapError, LayoutCheckError),
+                                  " ".join(args.intents))
+    if status:
+        return status
 
     for line in table(comparisons):
         print(line)

@@ -15,6 +15,11 @@ ROOT = Path(__file__).resolve().parents[2]
 TIMEOUT_S = 600
 
 
+def views(entry):
+    # an assembly has no intent file, because the layout check judges primitives only
+    return (".gds", ".cdl") if entry["generator"] == "abutted" else (".gds", ".cdl", ".intent.toml")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gumdrop_cells.primitives")
     parser.add_argument("--library", default="design/library.toml")
@@ -24,14 +29,15 @@ def main(argv=None):
 
     # every parameter is checked before anything is drawn or written
     try:
-        cells = [entry["name"] for entry in read_library(args.library, args.cells)]
+        entries = read_library(args.library, args.cells)
         environment = dict(os.environ, KLAYOUT_PATH=str(klayout_path()))
     except (ParameterError, KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    if not cells:
+    if not entries:
         print(f"error: {args.library} names no cell", file=sys.stderr)
         return 2
+    cells = [entry["name"] for entry in entries]
 
     out = Path(args.out)
     with tempfile.TemporaryDirectory(prefix="primitives-") as staging:
@@ -43,7 +49,7 @@ def main(argv=None):
         except (OSError, subprocess.TimeoutExpired) as error:
             print(f"error: klayout did not finish: {error}", file=sys.stderr)
             return 1
-        wanted = [f"{cell}{suffix}" for cell in cells for suffix in (".gds", ".cdl", ".intent.toml")]
+        wanted = [f"{entry['name']}{suffix}" for entry in entries for suffix in views(entry)]
         missing = [name for name in wanted if not (Path(staging) / name).is_file()]
         if result.returncode or missing:
             print(f"error: klayout exited {result.returncode}; missing {' '.join(missing) or 'nothing'}",

@@ -30,6 +30,7 @@ class Description:
     dummies: dict = field(default_factory=dict)
     rings: list = field(default_factory=list)
     ties: list = field(default_factory=list)    # (tap, net, bulk net, area um2, perimeter um)
+    boundary: object = None
 
 
 def common_centroid(fingers):
@@ -81,4 +82,5 @@ def build(parameters):
             outer = draw_ring(canvas, "ptap", "ptap", "vss", well.enlarged(NWELL_TO_PTAP_UM, NWELL_TO_PTAP_UM))
             description.rings.append(outer)
             description.ties.append(("ptap", "vss", "sub") + ring_tie(outer))
+    description.boundary = canvas.draw_boundary()
     return canvas, description

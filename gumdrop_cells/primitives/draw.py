@@ -1,8 +1,10 @@
 """Drawing helpers on klayout.db, in um. PCells need the kit's SG13_dev library (klayout -zz)."""
 
+import math
+
 import klayout.db as db
 
-from gumdrop_cells.kit import DEVICES, GRID_UM, LAYERS
+from gumdrop_cells.kit import DEVICES, EDGE_SPACING_UM, GRID_UM, LAYERS
 
 VIA1_UM = 0.19
 VIA1_PAD_UM = 0.29
@@ -11,6 +13,11 @@ CONT_UM = 0.16
 
 def snap(value):
     return round(value / GRID_UM) * GRID_UM
+
+
+def margin(layer):
+    """Half the layer's edge spacing, rounded up to the grid."""
+    return math.ceil(round(EDGE_SPACING_UM[layer] / 2 / GRID_UM, 6)) * GRID_UM
 
 
 def box(x1, y1, x2, y2):
@@ -36,6 +43,12 @@ class Canvas:
 
     def label(self, layer, text, x, y):
         self.top.shapes(self.layer(f"{layer}.text")).insert(db.DText(text, snap(x), snap(y)))
+
+    def port(self, layer, text, shape):
+        """A pin shape of layer over shape, with its label at the centre."""
+        self.rect(f"{layer}.pin", shape)
+        centre = shape.center()
+        self.label(layer, text, centre.x, centre.y)
 
     def pcell(self, name, params):
         cell = self.layout.create_cell(name, "SG13_dev", params)
@@ -65,6 +78,20 @@ class Canvas:
         self.rect("GatPoly", box(x - pad, y - half - 0.07, x + pad, y + half + 0.07))
         self.rect("Cont", box(x - half, y - half, x + half, y + half))
         return box(x - half, y - half, x + half, y + half)
+
+    def draw_boundary(self):
+        """prBoundary around every shape, each layer kept its margin inside; returns the box."""
+        outline = db.DBox()
+        for layer in EDGE_SPACING_UM:
+            region = db.Region(self.top.begin_shapes_rec(self.layer(layer)))
+            if not region.is_empty():
+                outline += region.bbox().to_dtype(self.layout.dbu).enlarged(margin(layer), margin(layer))
+        outline = db.DBox(math.floor(round(outline.left / GRID_UM, 6)) * GRID_UM,
+                          math.floor(round(outline.bottom / GRID_UM, 6)) * GRID_UM,
+                          math.ceil(round(outline.right / GRID_UM, 6)) * GRID_UM,
+                          math.ceil(round(outline.top / GRID_UM, 6)) * GRID_UM)
+        self.rect("prBoundary", outline)
+        return outline
 
     def write(self, path):
         self.layout.write(str(path))

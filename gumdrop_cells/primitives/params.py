@@ -9,7 +9,8 @@ from gumdrop_cells.kit import DEVICES, GRID_UM, check_kit
 
 W_MIN_UM = 0.15
 L_MIN_UM = 0.13
-GENERATORS = ("pair", "ringed_device")
+GENERATORS = ("pair", "ringed_device", "abutted")
+PRIMITIVE_GENERATORS = ("pair", "ringed_device")
 
 
 class ParameterError(ValueError):
@@ -41,21 +42,49 @@ def device_type(value):
     return value
 
 
-def finger_count(value, name="fingers", even=False):
+def finger_count(value, name="fingers", step=1):
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
         raise ParameterError(f"{name} must be a whole number of 1 or more, not {value!r}")
-    if even and value % 2:
-        raise ParameterError(f"{name} = {value}: the common-centroid pattern needs an even count")
+    # ABBA alone puts group a at both row ends, so its gate sees both dummies and b's none
+    if value % step:
+        raise ParameterError(f"{name} = {value}: the common-centroid pattern ABBA BAAB needs a multiple of {step}, "
+                             "so each group has one end of the row")
     return value
 
 
-def cell_parameters(name, entry):
-    """Checked parameters of one cell entry of the library table."""
+def placements(name, value, cells):
+    """The row of an abutted cell: inline tables of cell and, optionally, mirror."""
+    if not isinstance(value, list) or len(value) < 2:
+        raise ParameterError(f"{name}: row must list at least two placements")
+    row = []
+    for index, place in enumerate(value):
+        where = f"{name}: row[{index}]"
+        if not isinstance(place, dict) or set(place) - {"cell", "mirror"} or "cell" not in place:
+            raise ParameterError(f"{where} must be a table of cell and, optionally, mirror")
+        cell, mirror = place["cell"], place.get("mirror", False)
+        if not isinstance(mirror, bool):
+            raise ParameterError(f"{where}: mirror must be true or false")
+        if cell not in cells or cells[cell].get("generator") not in PRIMITIVE_GENERATORS:
+            raise ParameterError(f"{where}: {cell!r} is no primitive of this library")
+        row.append((cell, mirror))
+    return row
+
+
+def cell_parameters(name, entry, cells=None):
+    """Checked parameters of one cell entry of the library table; cells are all its entries."""
     if not isinstance(entry, dict):
         raise ParameterError(f"{name}: entry must be a table")
     generator = entry.get("generator")
     if generator not in GENERATORS:
         raise ParameterError(f"{name}: generator {generator!r} is unknown; use one of {', '.join(GENERATORS)}")
+    if generator == "abutted":
+        unknown = sorted(set(entry) - {"generator", "row"})
+        if unknown:
+            raise ParameterError(f"{name}: unknown keys {', '.join(unknown)}")
+        cells = cells or {}
+        row = placements(name, entry.get("row"), cells)
+        parts = [cell_parameters(cell, cells[cell]) for cell in unique_names(cell for cell, _ in row)]
+        return {"name": name, "generator": generator, "row": row, "parts": {part["name"]: part for part in parts}}
     known = {"generator", "device", "w", "l", "fingers"}
     unknown = sorted(set(entry) - known)
     if unknown:
@@ -71,7 +100,7 @@ def cell_parameters(name, entry):
         "l": length_um(entry["l"], f"{name}: l", L_MIN_UM),
     }
     if generator == "pair":
-        checked["fingers"] = finger_count(entry.get("fingers"), f"{name}: fingers", even=True)
+        checked["fingers"] = finger_count(entry.get("fingers"), f"{name}: fingers", step=4)
     return checked
 
 
@@ -85,10 +114,13 @@ def read_library(path, only=None):
     except tomllib.TOMLDecodeError as error:
         raise ParameterError(f"{path}: not valid TOML ({error})") from None
     check_kit(table.get("kit"))
-    cells = {key: value for key, value in table.items() if key != "kit"}
-    if only:
-        missing = [name for name in only if name not in cells]
-        if missing:
-            raise ParameterError(f"{path}: no cell {', '.join(missing)}")
-        cells = {name: cells[name] for name in only}
-    return [cell_parameters(name, entry) for name, entry in cells.items()]
+    every = {key: value for key, value in table.items() if key != "kit"}
+    names = list(only) if only else list(every)
+    missing = [name for name in names if name not in every]
+    if missing:
+        raise ParameterError(f"{path}: no cell {', '.join(missing)}")
+    return [cell_parameters(name, every[name], every) for name in names]
+
+
+def unique_names(names):
+    return list(dict.fromkeys(names))

@@ -43,10 +43,10 @@ def draw_ring(canvas, name, tap, net, inner):
         inset = min([inset] + [metal.left for metal in canvas.shapes_of(cell, "Metal1")])
 
     # closed Metal1 over the taps, as wide as the taps' own
-    canvas.rect("Metal1", box(outer.left + inset, outer.bottom + inset, outer.right - inset, inner.bottom - inset))
+    bottom = box(outer.left + inset, outer.bottom + inset, outer.right - inset, inner.bottom - inset)
+    canvas.rect("Metal1", bottom)
     canvas.rect("Metal1", box(outer.left + inset, inner.top + inset, outer.right - inset, outer.top - inset))
     canvas.rect("Metal1", box(outer.left + inset, outer.bottom + inset, inner.left - inset, outer.top - inset))
     canvas.rect("Metal1", box(inner.right + inset, outer.bottom + inset, outer.right - inset, outer.top - inset))
-    bottom = segments["bottom"]
-    canvas.label("Metal1", net, bottom.center().x, bottom.center().y)
+    canvas.port("Metal1", net, bottom)
     return Ring(name, tap, net, inner, width, segments, inset)

@@ -1,4 +1,4 @@
-"""A row of single-finger MOS devices with Metal2 buses above (gates) and below (diffusions)."""
+"""A row of single-finger MOS devices with Metal2 lines above (gates) and below (diffusions)."""
 
 from dataclasses import dataclass
 
@@ -9,7 +9,9 @@ BUS_WIDTH_UM = 0.5
 BUS_PITCH_UM = 0.8
 BUS_OFFSET_UM = 1.0
 GATE_CONTACT_UM = 0.33
+STUB_HALF_UM = 0.13
 DUMMY = "dummy"
+SHIELD = None
 
 
 @dataclass
@@ -30,17 +32,71 @@ class Row:
     dummies: dict         # name -> DBox around the dummy's gate
     finger_left: float    # x of the first finger's Activ
     finger_right: float   # x of the last finger's Activ edge
+    lines: dict           # net -> DBox of its Metal2 line
 
 
 def unique(items):
     return list(dict.fromkeys(items))
 
 
+@dataclass
+class Side:
+    """The Metal2 lines on one side of the row, from the row outwards."""
+
+    lines: list           # net names, SHIELD for a shield line
+    matched: set          # nets whose stubs all reach to matched_end
+    first_y: float
+    step: float           # +1 above the row, -1 below
+
+    def y(self, index):
+        return self.first_y + self.step * BUS_PITCH_UM * index
+
+    def y_of(self, net):
+        return self.y(self.lines.index(net))
+
+    @property
+    def shields(self):
+        return [self.y(index) for index, net in enumerate(self.lines) if net is SHIELD]
+
+    @property
+    def matched_end(self):
+        """Far edge of the outermost matched line."""
+        last = max(self.lines.index(net) for net in self.matched)
+        return self.y(last) + self.step * BUS_WIDTH_UM / 2
+
+    def end(self, net):
+        """Where the Metal1 stub of net stops."""
+        if net in self.matched:
+            return self.matched_end
+        return self.y_of(net)
+
+
+def plan_side(per_group, shared, first_y, step, shielded):
+    """Lines of one side. With shields, every net that belongs to one group lies between two shields
+    and its stub reaches the outermost of them, so each group's stubs cross the same lines and each
+    group's line has the same two neighbours."""
+    if not shielded:
+        return Side(unique(per_group + shared), set(), first_y, step)
+    lines = [SHIELD] + per_group + [SHIELD] + shared
+    return Side(lines, set(per_group), first_y, step)
+
+
+def split_nets(groups, role):
+    """Nets of one role (gate or diffusion) that belong to one group only, and the shared ones."""
+    nets_of = {group.name: ([group.gate] if role == "gate" else [group.drain, group.source]) for group in groups}
+    counts = {}
+    for nets in nets_of.values():
+        for net in set(nets):
+            counts[net] = counts.get(net, 0) + 1
+    ordered = unique(net for nets in nets_of.values() for net in nets)
+    return [net for net in ordered if counts[net] == 1], [net for net in ordered if counts[net] > 1]
+
+
 def draw_row(canvas, device, w, l, slots, groups, reach):
     """Draw the fingers of slots (group names or DUMMY) from x = 0 at y = 0.
 
     End dummies are strapped on Metal1 out to reach um beyond the row's ends, where the
-    ring that carries their rail lies.
+    ring that carries their rail lies, and so are the shield lines of a row of more than one group.
     """
     finger = canvas.pcell(device, mos_params(device, w, l))
     (activ,) = canvas.shapes_of(finger, "Activ")
@@ -49,11 +105,10 @@ def draw_row(canvas, device, w, l, slots, groups, reach):
     pitch = snap(activ.width() + FINGER_GAP_UM)
     reach_left, reach_right = -reach, (len(slots) - 1) * pitch + activ.right + reach
 
-    active = [groups[slot] for slot in slots if slot != DUMMY]
-    diffusion_nets = unique([group.source for group in active] + [group.drain for group in active])
-    gate_nets = unique(group.gate for group in active)
-    diffusion_bus = {net: -BUS_OFFSET_UM - BUS_PITCH_UM * index for index, net in enumerate(diffusion_nets)}
-    gate_bus = {net: w + BUS_OFFSET_UM + BUS_PITCH_UM * index for index, net in enumerate(gate_nets)}
+    active = [groups[name] for name in unique(slot for slot in slots if slot != DUMMY)]
+    shielded = len(active) > 1 and slots[0] == DUMMY and slots[-1] == DUMMY
+    below = plan_side(*split_nets(active, "diffusion"), -BUS_OFFSET_UM, -1, shielded)
+    above = plan_side(*split_nets(active, "gate"), w + BUS_OFFSET_UM, +1, shielded)
     gate_y = w + GATE_CONTACT_UM
 
     dummies = {}
@@ -74,7 +129,9 @@ def draw_row(canvas, device, w, l, slots, groups, reach):
                 canvas.rect("Metal1", box(strip.left, -0.5, strip.right, strip.bottom))
             span = [strip.left for strip in strips] + [strip.right for strip in strips] + [reach]
             canvas.rect("Metal1", box(min(span), -0.5, max(span), -0.24))
-            canvas.rect("Metal1", box(min(reach, gate_x - 0.13), gate_y - 0.13, max(reach, gate_x + 0.13), gate_y + 0.13))
+            half = STUB_HALF_UM
+            canvas.rect("Metal1", box(min(reach, gate_x - half), gate_y - half,
+                                      max(reach, gate_x + half), gate_y + half))
             dummies[name] = box(x + activ.left, poly.bottom, x + activ.right, poly.top)
             continue
 
@@ -82,20 +139,28 @@ def draw_row(canvas, device, w, l, slots, groups, reach):
         left_x = x + activ.left if left_x is None else left_x
         right_x = x + activ.right
         for strip, net in zip(strips, (group.source, group.drain)):
-            bus_y = diffusion_bus[net]
-            canvas.rect("Metal1", box(strip.left, bus_y, strip.right, strip.bottom))
-            canvas.via1(strip.center().x, bus_y)
-        bus_y = gate_bus[group.gate]
-        canvas.rect("Metal1", box(gate_x - 0.13, gate_y - 0.13, gate_x + 0.13, bus_y))
-        canvas.via1(gate_x, bus_y)
+            canvas.rect("Metal1", box(strip.left, below.end(net), strip.right, strip.bottom))
+            canvas.via1(strip.center().x, below.y_of(net))
+        half = STUB_HALF_UM
+        canvas.rect("Metal1", box(gate_x - half, gate_y - half, gate_x + half, above.end(group.gate)))
+        canvas.via1(gate_x, above.y_of(group.gate))
 
-    # buses over the active fingers
+    # lines over the active fingers; shields reach out to the ring, which carries the rail
     pad = VIA1_PAD_UM / 2
-    bus_left, bus_right = left_x - pad, right_x + pad
-    for net, bus_y in list(diffusion_bus.items()) + list(gate_bus.items()):
-        half = BUS_WIDTH_UM / 2
-        canvas.rect("Metal2", box(bus_left, bus_y - half, bus_right, bus_y + half))
-        canvas.label("Metal2", net, (bus_left + bus_right) / 2, bus_y)
+    half = BUS_WIDTH_UM / 2
+    lines = {}
+    for side in (below, above):
+        for index, net in enumerate(side.lines):
+            y = side.y(index)
+            if net is SHIELD:
+                canvas.rect("Metal2", box(reach_left - pad, y - half, reach_right + pad, y + half))
+                canvas.via1(reach_left, y)
+                canvas.via1(reach_right, y)
+                continue
+            line = box(left_x - pad, y - half, right_x + pad, y + half)
+            canvas.rect("Metal2", line)
+            canvas.port("Metal2", net, line)
+            lines[net] = line
 
     # one implant over the whole row, so the fingers' own pSD leaves no narrow gaps
     implant = canvas.shapes_of(finger, "pSD")
@@ -103,7 +168,7 @@ def draw_row(canvas, device, w, l, slots, groups, reach):
         (implant,) = implant
         canvas.rect("pSD", box(implant.left, implant.bottom, (len(slots) - 1) * pitch + implant.right, implant.top))
 
-    lowest = min(diffusion_bus.values()) - BUS_WIDTH_UM / 2
-    highest = max(gate_bus.values()) + BUS_WIDTH_UM / 2
+    lowest = below.y(len(below.lines) - 1) - half
+    highest = above.y(len(above.lines) - 1) + half
     extent = box(0, lowest, (len(slots) - 1) * pitch + activ.right, highest)
-    return Row(device, w, l, list(slots), extent, dummies, left_x, right_x)
+    return Row(device, w, l, list(slots), extent, dummies, left_x, right_x, lines)

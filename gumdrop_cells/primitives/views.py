@@ -10,22 +10,39 @@ def _um(value):
     return f"{value:.4f}".rstrip("0").rstrip(".")
 
 
-def cdl(description):
+def device_lines(description, net=lambda name: name, start=1):
+    """Device and tie lines of one primitive, its nets renamed by net."""
     d = description
-    lines = [f"* {HEADER}", f".SUBCKT {d.name} {' '.join(d.ports)}"]
     model = DEVICES[d.device]
     size = f"m=1 w={_um(d.w)}u l={_um(d.l)}u ng=1"
-    for index, slot in enumerate(d.slots, start=1):
+    devices, ties = [], []
+    for index, slot in enumerate(d.slots, start=start):
         if slot == DUMMY:
             drain = gate = source = d.rail
         else:
             group = d.groups[slot]
             drain, gate, source = group.drain, group.gate, group.source
-        lines.append(f"M{index} {drain} {gate} {source} {d.bulk} {model} {size}")
+        devices.append(f"M{index} {net(drain)} {net(gate)} {net(source)} {net(d.bulk)} {model} {size}")
     # the kit's LVS deck sees each labelled tap as a tie device between its rail and the bulk
-    for index, (tap, net, bulk, area, perimeter) in enumerate(d.ties, start=1):
-        lines.append(f"R{index} {net} {bulk} {tap}1 A={_um(area)}p P={_um(perimeter)}u")
-    lines.append(".ENDS")
+    for index, (tap, rail, bulk, area, perimeter) in enumerate(d.ties, start=start):
+        ties.append(f"R{index} {net(rail)} {net(bulk)} {tap}1 A={_um(area)}p P={_um(perimeter)}u")
+    return devices, ties
+
+
+def cdl(description):
+    devices, ties = device_lines(description)
+    lines = [f"* {HEADER}", f".SUBCKT {description.name} {' '.join(description.ports)}", *devices, *ties, ".ENDS"]
+    return "\n".join(lines) + "\n"
+
+
+def cdl_assembly(assembly):
+    """One flat subcircuit of every part's devices, each part's own nets prefixed."""
+    devices, ties = [], []
+    for placement in assembly.placements:
+        part_devices, part_ties = device_lines(placement.description, placement.net, start=len(devices) + 1)
+        devices += part_devices
+        ties += part_ties
+    lines = [f"* {HEADER}", f".SUBCKT {assembly.name} {' '.join(assembly.ports)}", *devices, *ties, ".ENDS"]
     return "\n".join(lines) + "\n"
 
 

@@ -8,20 +8,48 @@ OTA. A Python model of the pipeline with a probability-based self-test takes the
 and offset.
 
 This release holds the common-centroid pair and the guard rings, drawn from the kit's SG13_dev PCells,
-with their CDL schematics, a layout check of centroids, dummies and rings, and the project's sign-off
-configuration. The OTA, the stage and the self-test model come next.
+with their CDL schematics, a layout check of centroids, dummies and rings, a measurement of the
+matched nets' wiring capacitance, and the project's sign-off configuration. The OTA, the stage and the
+self-test model come next.
 
 ## Cells
 
 | Cell | Content |
 |---|---|
-| pair_cc_n | NMOS pair, 2 fingers a device in ABBA, one dummy at each end, in a substrate-tap ring |
+| pair_cc_n | NMOS pair, 4 fingers a device in ABBA BAAB, one dummy at each end, in a substrate-tap ring |
 | pair_cc_p | PMOS pair, 4 fingers a device in ABBA BAAB, end dummies, n-well tap ring and an outer substrate ring |
 | ring_ptap | one NMOS in a substrate-tap ring |
 | ring_ntap | one PMOS in its n-well, in an n-well tap ring |
+| primitives_abutted | the cells above in one row, boundary to boundary, joined by Metal3 rails |
 
 Sizes are set in design/library.toml. Pair ports are da, db, ga, gb, s and the supplies; single
-devices have d, g, s. Every port is labelled on metal in the top cell.
+devices have d, g, s. Every port is a pin shape on its metal (Metal1.pin, Metal2.pin) with its label
+in the top cell.
+
+A pair's finger count must be a multiple of 4. ABBA alone puts one device at both ends of the row,
+and its gate then couples to both dummies while the other gate sees none.
+
+The pair's Metal2 lines are drawn so that the two devices see the same wiring. Below the row the
+drain lines da and db lie between two shield lines, with s outside them, and every drain stub runs
+to the far edge of the outer drain line. Above the row the gate lines ga and gb lie between two
+shields in the same way. The shields are on the ring's rail (vss, or vdd for the PMOS pair) and end on
+the ring. `make matched-cap` reads signoff's extracted netlists and fails when the capacitance of
+matched nets differs by more than 2 %.
+
+## Placing cells side by side
+
+Every cell has a boundary on prBoundary (189/4). Each layer keeps half of its spacing rule inside it,
+using the rule for shapes on different nets, so any two cells may be placed boundary to boundary in any
+order and either flip. The least distance between the outermost shapes of two neighbours follows.
+
+| Neighbours | Outermost layers | Least gap |
+|---|---|---|
+| ptap beside ptap | pSD, pSD | 0.31 um (pSD.b) |
+| ntap beside ptap | nBuLay of the ntap1 PCell, pSD | 1.755 um (NBL.c half and pSD.b half) |
+| ntap beside ntap | nBuLay, nBuLay | 3.2 um (NBL.c) |
+
+The cell pitch is therefore the cell's own boundary width. primitives_abutted holds each kind of
+neighbour, in both orders and flips, and passes signoff's DRC, LVS and extraction.
 
 ## Commands
 
@@ -29,8 +57,9 @@ The main job, on a fresh machine, from the project's root:
 
     make
 
-`make` installs the Python packages of pyproject.toml once, draws every layout into build/gds,
-writes the schematics and intent files into build/cells, and runs
+`make` makes a virtual environment in build/venv with the Python packages of pyproject.toml, so two
+clones on one machine never share an install, and runs every project command from it. It draws every
+layout into build/gds, writes the schematics and intent files into build/cells, and runs
 `signoff run signoff/residue_stage.toml`. `make cells` copies the generated schematics and intent
 files over the committed ones in cells/, which is needed after a change of size.
 
@@ -38,9 +67,9 @@ The test command is
 
     make check
 
-It builds, runs pytest, the layout check and the kit's KLayout LVS deck on every cell, then the whole
-sign-off run, and prints the open items of signoff/pending. `bash .ci/run` installs what these need and
-calls `make check`.
+It builds, runs pytest, the layout check and the kit's KLayout LVS deck on every cell, the whole
+sign-off run and the matched-capacitance measurement, then prints the open items of signoff/pending.
+`bash .ci/run` installs what these need and calls `make check`.
 
 ## Sign-off
 
