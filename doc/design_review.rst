@@ -1,10 +1,10 @@
 Design review of the residue stage
 ==================================
 
-This table follows every finding of the two reviews of the plan and says where the project now
-stands on it. The first review (three readers of the plan, findings 1 to 14) fixed the plan before any
-cell was drawn. The second review (cases S1 to S4) came after. No limit of the specification was
-eased for any of them.
+These tables follow every finding of the reviews and say where the project now stands on each.
+The first review of the plan (findings 1 to 14) fixed the plan before any cell was drawn, and the
+second (cases S1 to S4) came after it. The third (R1 to R9) was a review of the first cells as built.
+No limit of the specification was eased for any of them.
 
 A finding is closed only when the test or run in its last column exists and passes. Until then it
 names the step of the plan's order of work that will cover it, and the open item that stands for it
