@@ -83,7 +83,7 @@ def cell_parameters(name, entry, cells=None):
             raise ParameterError(f"{name}: unknown keys {', '.join(unknown)}")
         cells = cells or {}
         row = placements(name, entry.get("row"), cells)
-        parts = [cell_parameters(cell, cells[cell]) for cell in unique_names(cell for cell, _ in row)]
+        parts = [cell_parameters(cell, cells[cell]) for cell in dict.fromkeys(cell for cell, _ in row)]
         return {"name": name, "generator": generator, "row": row, "parts": {part["name"]: part for part in parts}}
     known = {"generator", "device", "w", "l", "fingers"}
     unknown = sorted(set(entry) - known)
@@ -120,7 +120,3 @@ def read_library(path, only=None):
     if missing:
         raise ParameterError(f"{path}: no cell {', '.join(missing)}")
     return [cell_parameters(name, every[name], every) for name in names]
-
-
-def unique_names(names):
-    return list(dict.fromkeys(names))
