@@ -55,10 +55,6 @@ class Side:
         return self.y(self.lines.index(net))
 
     @property
-    def shields(self):
-        return [self.y(index) for index, net in enumerate(self.lines) if net is SHIELD]
-
-    @property
     def matched_end(self):
         """Far edge of the outermost matched line."""
         last = max(self.lines.index(net) for net in self.matched)
@@ -72,9 +68,9 @@ class Side:
 
 
 def plan_side(per_group, shared, first_y, step, shielded):
-    """Lines of one side. With shields, every net that belongs to one group lies between two shields
-    and its stub reaches the outermost of them, so each group's stubs cross the same lines and each
-    group's line has the same two neighbours."""
+    """Lines of one side. With shields, the nets that belong to one group lie between two shields and
+    their stubs all reach the far edge of the outermost of these nets, so each group's stubs cross the
+    same lines and each group's line has the same two neighbours."""
     if not shielded:
         return Side(unique(per_group + shared), set(), first_y, step)
     lines = [SHIELD] + per_group + [SHIELD] + shared
