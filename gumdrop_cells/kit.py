@@ -31,19 +31,27 @@ LAYERS = {
     "Substrate": (40, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
     "Metal4.text": (50, 25),
     "Via4": (66, 0),
     "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
     "Metal5.text": (67, 25),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
     "TopMetal1.text": (126, 25),
+    "Vmim": (129, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
+    "TopMetal2.text": (134, 25),
     "prBoundary": (189, 4),
 }
 
 # metal stack from the bottom, each with the via above it
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
@@ -61,6 +69,15 @@ EDGE_SPACING_UM = {
     "Metal2": 0.24,     # Mn.e
     "Via2": 0.22,       # Vn.b
     "Metal3": 0.24,     # Mn.e
+    "Via3": 0.22,       # Vn.b
+    "Metal4": 0.24,     # Mn.e
+    "Via4": 0.22,       # Vn.b
+    "Metal5": 0.24,     # Mn.e
+    "MIM": 0.6,         # MIM.b
+    "TopVia1": 0.42,    # TV1.b
+    "TopMetal1": 1.64,  # TM1.b
+    "TopVia2": 1.06,    # TV2.b
+    "TopMetal2": 2.0,   # TM2.b
 }
 
 # Rules between layers that the half spacings above must also meet across a boundary

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, root)  # noqa: F821 (set by -rd)
 
 from gumdrop_cells.primitives.abutted import build_abutted
-from gumdrop_cells.primitives.cells import build
+from gumdrop_cells.primitives.generators import build
 from gumdrop_cells.primitives.params import read_library
 from gumdrop_cells.primitives.views import cdl, cdl_assembly, intent
 

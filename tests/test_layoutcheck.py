@@ -192,10 +192,12 @@ def intent_text(matched=("a", "b"), device="nmos", units=(2, 2), segments=None, 
             f'name = "{name}"',
             f'device = "{device}"',
             f'gate = "{gate}"',
-            f'diffusion = ["s", "{drain}"]',
+            f'drain = "{drain}"',
+            'source = "s"',
             f"units = {count}",
         ]
-    lines += ["[[matched]]", 'name = "pair"', "groups = [" + ", ".join(f'"{name}"' for name in matched) + "]"]
+    lines += ["[[matched]]", 'name = "pair"', "groups = [" + ", ".join(f'"{name}"' for name in matched) + "]",
+              "wiring = true"]
     for name, box in DUMMY_BOXES.items():
         lines += ["[[dummy]]", f'name = "{name}"', 'device = "nmos"', 'net = "vss"', f"box = {list(box)}"]
     lines += ["[[ring]]", 'name = "ptap"', 'tap = "ptap"', 'net = "vss"', f"inner = {list(inner)}"]
@@ -407,7 +409,7 @@ def test_dummy_with_open_diffusion(tmp_path):
     findings = check(gds, write_intent(tmp_path / "pair.toml"))
     assert len(findings) == 2
     assert re.fullmatch(r"unit at 2\.200, 4\.000: nmos gate vss, diffusion \$\d+ vss belongs to no group", findings[0])
-    assert re.fullmatch(r"dummy left: missing \(box holds nmos gate vss, diffusion \$\d+ vss\)", findings[1])
+    assert re.fullmatch(r"dummy left: missing at 2\.200, 4\.000 \(box holds nmos gate vss, diffusion \$\d+ vss\)", findings[1])
 
 
 # rings
@@ -417,7 +419,8 @@ def test_ring_metal_on_wrong_net(tmp_path):
     findings = check(gds, write_intent(tmp_path / "pair.toml"))
     for name in RING_SEGMENTS:
         assert f"ring ptap: segment {name} Metal1 is on net vdd, not vss" in findings
-    assert "dummy left: missing (box holds nmos gate vdd, diffusion vdd)" in findings
+    assert any(finding.startswith("dummy left: missing at ") and finding.endswith("(box holds nmos gate vdd, diffusion vdd)")
+               for finding in findings)
 
 
 def test_ring_open_in_intent(tmp_path):
@@ -549,11 +552,11 @@ def test_deleted_dummy_reported(clean, tmp_path):
     result = fault("pair.gds", "pair.toml", "dummy", "left", cwd=folder)
     assert result.returncode == 0, result.stderr
     findings = check(folder / "pair.gds", folder / "pair.toml")
-    assert findings == ["dummy left: missing"]
+    assert findings == ["dummy left: missing at 2.200, 4.000"]
 
     result = layout_check("pair.gds", "pair.toml", cwd=folder)
     assert result.returncode == 1
-    assert "dummy left: missing" in result.stdout.splitlines()
+    assert "dummy left: missing at 2.200, 4.000" in result.stdout.splitlines()
     assert result.stdout.splitlines()[-1] == f"layout check {CELL}: FAIL (1 findings)"
 
 
@@ -755,12 +758,12 @@ SEGMENT_TEXT = '[[ring.segment]]\nname = "bottom"\nbox = [0.0, 0.0, 12.0, 0.8]\n
          "ring[0]: metal_inset 0.4 leaves no Metal1 on segment bottom"),
         # names
         (lambda text: text.replace('name = "b"', 'name = "a"'), "group 'a' is given twice"),
-        (lambda text: text.replace("[[dummy]]", '[[matched]]\nname = "pair"\ngroups = ["b", "a"]\n[[dummy]]', 1),
+        (lambda text: text.replace("[[dummy]]", '[[matched]]\nname = "pair"\ngroups = ["b", "a"]\nwiring = true\n[[dummy]]', 1),
          "matched set 'pair' is given twice"),
         (lambda text: text.replace('name = "right"', 'name = "left"'), "dummy 'left' is given twice"),
         (lambda text: text + RING_TEXT + SEGMENT_TEXT, "ring 'ptap' is given twice"),
         (lambda text: text.replace('name = "top"', 'name = "bottom"'), "ring[0]: segment 'bottom' is given twice"),
-        (lambda text: text.replace('gate = "gb"', 'gate = "ga"').replace('["s", "db"]', '["da", "s"]'),
+        (lambda text: text.replace('gate = "gb"', 'gate = "ga"').replace('drain = "db"', 'drain = "da"'),
          "groups 'a' and 'b' have the same device and nets"),
         # matched sets
         (lambda text: text.replace('groups = ["a", "b"]', 'groups = ["a"]'), "groups must name at least two different groups"),
@@ -812,7 +815,7 @@ def test_ringed_device_intent_read():
         (lambda text: without(text, "[[group]]", "units ="), "no [[group]] section, which generator 'ringed_device' writes"),
         (lambda text: text + '[[dummy]]\nname = "left"\ndevice = "nmos"\nnet = "vss"\nbox = [0, 0, 1, 1]\n',
          "[[dummy]] is not a section of generator 'ringed_device'"),
-        (lambda text: text + '[[matched]]\nname = "pair"\ngroups = ["a", "b"]\n',
+        (lambda text: text + '[[matched]]\nname = "pair"\ngroups = ["a", "b"]\nwiring = true\n',
          "[[matched]] is not a section of generator 'ringed_device'"),
         (lambda text: text.replace("[[ring.segment]]", "[[ring.segments]]", 1), "ring[0]: unknown table [[ring.segments]]"),
     ],

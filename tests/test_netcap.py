@@ -114,7 +114,7 @@ def test_continued_port_line():
 @pytest.mark.parametrize("case, largest, least", [("past_a", "da", "db"), ("past_b", "db", "da")])
 def test_spread_in_both_orders(case, largest, least):
     comparisons = measure(read_intent(PAIR), CASES / case)
-    diffusion = next(comparison for comparison in comparisons if comparison.role == "diffusion")
+    diffusion = next(comparison for comparison in comparisons if comparison.role == "drain")
     assert diffusion.largest.net == largest
     assert diffusion.least.net == least
     assert diffusion.spread == pytest.approx(0.021, rel=1e-6)
@@ -127,7 +127,7 @@ def test_just_past_the_limit(capsys, case):
     assert code == 1
     assert lines[-1] == "matched capacitance: FAIL (2 findings)"
     spreads = spread_lines(lines)
-    assert set(spreads) == {"pair pair gate", "pair pair diffusion"}
+    assert set(spreads) == {"pair pair gate", "pair pair drain"}
     for line in spreads.values():
         assert "spread 2.10 %" in line
         assert line.endswith("limit 2 %: FAIL")
@@ -150,17 +150,17 @@ def test_table(capsys):
     assert rows == [
         ["pair", "pair", "gate", "ga", "2.0420", "1.0210"],
         ["pair", "pair", "gate", "gb", "2.0000", "1.0000"],
-        ["pair", "pair", "diffusion", "da", "2.0420", "1.0210"],
-        ["pair", "pair", "diffusion", "db", "2.0000", "1.0000"],
+        ["pair", "pair", "drain", "da", "2.0420", "1.0210"],
+        ["pair", "pair", "drain", "db", "2.0000", "1.0000"],
     ]
 
 
 def test_mirror_compared_per_unit():
-    # the intent reader knows no mirror generator yet, so the 1:2 mirror's intent is built here
+    # a 1:2 mirror sketched here, with groups of unequal unit counts
     intent = sketch_intent(("a", "g", ["da", "s"]), ("b", "g", ["db", "s"]), units=[1, 2], cell="mirror")
     comparisons = measure(intent, CASES / "mirror")
     # both groups share the gate, so only the drains are compared
-    assert [comparison.role for comparison in comparisons] == ["diffusion"]
+    assert [comparison.role for comparison in comparisons] == ["drain"]
     assert comparisons[0].spread == pytest.approx(0, abs=1e-12)
 
 
@@ -211,20 +211,20 @@ def test_missing_intent(capsys, tmp_path):
 def test_intent_without_matched_set(capsys):
     code, _, error = run(capsys, CASES / "past_a", CASES / "device.intent.toml")
     assert code == 2
-    assert "no matched set" in error
+    assert "no matched set with wiring = true" in error
 
 
 def sketch_intent(*groups, units=None, cell="sketch"):
     units = units or [1] * len(groups)
-    members = [Group(name, "nmos", gate, frozenset(diffusion), count)
-               for (name, gate, diffusion), count in zip(groups, units)]
+    members = [Group(name, "nmos", (("gate", gate), ("drain", drain), ("source", source)), count)
+               for (name, gate, (drain, source)), count in zip(groups, units)]
     return Intent(
         path=Path(f"{cell}.intent.toml"),
         cell=cell,
         generator="pair",
         kit="ihp-sg13g2",
         groups=tuple(members),
-        matched=(Matched("set", tuple(group.name for group in members)),),
+        matched=(Matched("set", tuple(group.name for group in members), True),),
         dummies=(),
         rings=(),
     )
@@ -235,20 +235,30 @@ def test_roles_of_a_pair():
     found = roles(intent, intent.matched[0])
     assert [(role, [net for _, net in members]) for role, members in found] == [
         ("gate", ["ga", "gb"]),
-        ("diffusion", ["da", "db"]),
+        ("drain", ["da", "db"]),
     ]
 
 
 def test_gate_shared_by_some_groups_only():
     intent = sketch_intent(("a", "g1", ["da", "s"]), ("b", "g1", ["db", "s"]), ("c", "g2", ["dc", "s"]))
-    with pytest.raises(NetcapError, match="some groups share a gate"):
+    with pytest.raises(NetcapError, match="some groups share their gate net"):
         roles(intent, intent.matched[0])
 
 
-def test_diffusion_nets_that_cannot_be_paired():
-    intent = sketch_intent(("a", "ga", ["da", "sa"]), ("b", "gb", ["db", "sb"]))
-    with pytest.raises(NetcapError, match="cannot be paired"):
+def test_sources_shared_by_some_groups_only():
+    intent = sketch_intent(("a", "ga", ["da", "s"]), ("b", "gb", ["db", "s"]), ("c", "gc", ["dc", "s2"]))
+    with pytest.raises(NetcapError, match="some groups share their source net"):
         roles(intent, intent.matched[0])
+
+
+def test_drain_and_source_of_their_own():
+    # a cascode's groups own both their source and their drain, and each is compared
+    intent = sketch_intent(("a", "g", ["da", "xa"]), ("b", "g", ["db", "xb"]), units=[2, 2])
+    found = roles(intent, intent.matched[0])
+    assert [(role, [net for _, net in members]) for role, members in found] == [
+        ("drain", ["da", "db"]),
+        ("source", ["xa", "xb"]),
+    ]
 
 
 def test_groups_with_nothing_of_their_own():

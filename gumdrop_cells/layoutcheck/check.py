@@ -20,14 +20,39 @@ CONTACT_END_UM = 0.34
 
 @dataclass
 class Unit:
+    """One device found in the layout: a MOS gate, or a MIM with its top and bottom plate nets."""
+
     x: Fraction
     y: Fraction
     area: Fraction
     device: str
-    gate: str
-    diffusion: frozenset
+    gate: str = None
+    diffusion: frozenset = frozenset()
+    top: str = None
+    bottom: str = None
     group: str = None
     dummy: bool = False
+
+    @property
+    def key(self):
+        if self.device == "cmim":
+            return (self.device, self.top, self.bottom)
+        return (self.device, self.gate, self.diffusion)
+
+    @property
+    def nets(self):
+        return {self.top, self.bottom} if self.device == "cmim" else {self.gate, *self.diffusion}
+
+    def on_rail(self, rails):
+        """Every terminal on one net of rails, as a dummy's are."""
+        if self.device == "cmim":
+            return self.top is not None and self.top == self.bottom and self.top in rails
+        return bool(self.diffusion) and self.gate in rails and self.diffusion == {self.gate}
+
+    def describe(self):
+        if self.device == "cmim":
+            return f"cmim top {self.top or 'none'}, bottom {self.bottom or 'none'}"
+        return f"{self.device} gate {self.gate}, diffusion {' '.join(sorted(self.diffusion)) or 'none'}"
 
 
 @dataclass
@@ -169,6 +194,9 @@ class Nets:
             return make(layout.layer(*LAYERS[name]), name)
 
         self.poly = layer("GatPoly")
+        # a MIM is its capacitor's top plate, reached through Vmim from TopMetal1; its bottom plate is Metal5
+        self.mim = layer("MIM")
+        vmim = layer("Vmim")
         activ = layer("Activ")
         self.diffusion = activ - self.poly
         self.l2n.register(self.diffusion, "diffusion")
@@ -176,12 +204,14 @@ class Nets:
         metals = [layer(name) for name in METALS]
         vias = [layer(name) for name in VIAS]
         self.metal1 = metals[0]
+        self.metal5 = metals[METALS.index("Metal5")]
 
         # poly and diffusion touch at every gate edge and are never joined
         pairs = [(self.poly, cont), (self.diffusion, cont), (cont, metals[0])]
         for lower, via, upper in zip(metals, vias, metals[1:]):
             pairs += [(lower, via), (via, upper)]
-        for conductor in [self.poly, self.diffusion, cont, *metals, *vias]:
+        pairs += [(self.mim, vmim), (vmim, metals[METALS.index("TopMetal1")])]
+        for conductor in [self.poly, self.diffusion, cont, self.mim, vmim, *metals, *vias]:
             self.l2n.connect(conductor)
         for lower, upper in pairs:
             self.l2n.connect(lower, upper)
@@ -195,9 +225,11 @@ class Nets:
 
         self.l2n.extract_netlist()
 
-    def name_at(self, layer, polygon):
+    def name_at(self, layer, polygon, required=True):
         net = self.l2n.probe_net(layer, inner_point(polygon))
         if net is None:
+            if not required:
+                return None
             raise LayoutCheckError(f"no net found under polygon {polygon}")
         return net.expanded_name()
 
@@ -256,7 +288,7 @@ class Checker:
     def intent_nets(self):
         names = set()
         for group in self.intent.groups:
-            names |= {group.gate, *group.diffusion}
+            names |= group.all_nets
         names |= {dummy.net for dummy in self.intent.dummies}
         names |= {ring.net for ring in self.intent.rings}
         return names
@@ -289,7 +321,20 @@ class Checker:
             touching = diffusion.interacting(gate_region)
             nets = frozenset(self.nets.name_at(self.nets.diffusion, piece) for piece in touching.each())
             units.append(Unit(x=x, y=y, area=area, device=device, gate=gate_net, diffusion=nets))
+        units += self.find_capacitors()
         units.sort(key=lambda unit: (unit.y, unit.x))
+        return units
+
+    def find_capacitors(self):
+        """Every MIM polygon is one capacitor unit; its bottom plate is the Metal5 under its middle."""
+        units = []
+        for mim in self.region("MIM").merged().each():
+            area, x, y = centroid_of(mim)
+            top = self.nets.name_at(self.nets.mim, mim)
+            bottom = self.nets.name_at(self.nets.metal5, mim, required=False)
+            if bottom is None:
+                self.findings.append(f"capacitor at {self.um(x)}, {self.um(y)}: no Metal5 bottom plate")
+            units.append(Unit(x=x, y=y, area=area, device="cmim", top=top, bottom=bottom))
         return units
 
     def assign(self, units):
@@ -297,21 +342,19 @@ class Checker:
             group.name: GroupResult(name=group.name, device=group.device, wanted=group.units)
             for group in self.intent.groups
         }
-        by_nets = {(group.device, group.gate, group.diffusion): group.name for group in self.intent.groups}
+        by_nets = {group.key: group.name for group in self.intent.groups}
         rails = {dummy.net for dummy in self.intent.dummies}
 
         for unit in units:
-            name = by_nets.get((unit.device, unit.gate, unit.diffusion))
+            name = by_nets.get(unit.key)
             if name is not None:
                 unit.group = name
                 groups[name].units.append(unit)
-            elif unit.diffusion and unit.gate in rails and unit.diffusion == {unit.gate}:
+            elif unit.on_rail(rails):
                 unit.dummy = True
             else:
-                diffusion = " ".join(sorted(unit.diffusion)) or "none"
                 self.findings.append(
-                    f"unit at {self.um(unit.x)}, {self.um(unit.y)}: {unit.device} gate {unit.gate}, "
-                    f"diffusion {diffusion} belongs to no group"
+                    f"unit at {self.um(unit.x)}, {self.um(unit.y)}: {unit.describe()} belongs to no group"
                 )
 
         for result in groups.values():
@@ -343,19 +386,15 @@ class Checker:
         for dummy in self.intent.dummies:
             box = to_dbu(dummy.box, self.dbu)
             inside = [unit for unit in units if contains(box, unit.x, unit.y)]
-            if any(
-                unit.dummy and unit.device == dummy.device and unit.diffusion == {dummy.net} and unit.gate == dummy.net
-                for unit in inside
-            ):
+            if any(unit.dummy and unit.device == dummy.device and unit.on_rail({dummy.net}) for unit in inside):
                 continue
+            centre = box.center()
+            where = f"at {self.um(centre.x)}, {self.um(centre.y)}"
             if inside:
-                found = "; ".join(
-                    f"{unit.device} gate {unit.gate}, diffusion {' '.join(sorted(unit.diffusion)) or 'none'}"
-                    for unit in inside
-                )
-                self.findings.append(f"dummy {dummy.name}: missing (box holds {found})")
+                found = "; ".join(unit.describe() for unit in inside)
+                self.findings.append(f"dummy {dummy.name}: missing {where} (box holds {found})")
             else:
-                self.findings.append(f"dummy {dummy.name}: missing")
+                self.findings.append(f"dummy {dummy.name}: missing {where}")
 
     def tap_region(self, tap):
         if tap == "ptap":

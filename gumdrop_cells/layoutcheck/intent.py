@@ -6,7 +6,10 @@ from pathlib import Path
 
 from gumdrop_cells.kit import DEVICES as KIT_DEVICES, GRID_UM, KitError, check_kit
 
-DEVICES = tuple(KIT_DEVICES)
+MOS = tuple(KIT_DEVICES)
+DEVICES = MOS + ("cmim",)
+# the terminals that name a group of each kind of device
+TERMINALS = {"nmos": ("gate", "drain", "source"), "pmos": ("gate", "drain", "source"), "cmim": ("top", "bottom")}
 RING_METAL_INSET_UM = 0.14
 TAPS = ("ptap", "ntap")
 
@@ -14,14 +17,17 @@ TAPS = ("ptap", "ntap")
 GENERATORS = {
     "pair": ("group", "matched", "dummy", "ring"),
     "ringed_device": ("group", "ring"),
+    "mirror_cascode": ("group", "matched", "dummy", "ring"),
+    "cap_array": ("group", "matched", "dummy", "ring"),
+    "cap_row": ("group", "ring"),
 }
 SECTIONS = ("group", "matched", "dummy", "ring")
 
 # keys and tables allowed in each table, by its name in the file
 KEYS = {
     "": ("cell", "generator", "kit", "grid_um"),
-    "group": ("name", "device", "gate", "diffusion", "units"),
-    "matched": ("name", "groups"),
+    "group": ("name", "device", "gate", "drain", "source", "top", "bottom", "units"),
+    "matched": ("name", "groups", "wiring"),
     "dummy": ("name", "device", "net", "box"),
     "ring": ("name", "tap", "net", "inner", "metal_inset"),
     "ring.segment": ("name", "box"),
@@ -37,15 +43,38 @@ class LayoutCheckError(Exception):
 class Group:
     name: str
     device: str
-    gate: str
-    diffusion: frozenset
+    nets: tuple           # (terminal, net) in the order of TERMINALS[device]
     units: int
+
+    def net(self, terminal):
+        return dict(self.nets)[terminal]
+
+    @property
+    def gate(self):
+        return self.net("gate") if self.device in MOS else None
+
+    @property
+    def diffusion(self):
+        """Drain and source, which the layout cannot tell apart."""
+        return frozenset((self.net("drain"), self.net("source"))) if self.device in MOS else frozenset()
+
+    @property
+    def key(self):
+        """What identifies a unit of this group in the layout."""
+        if self.device in MOS:
+            return (self.device, self.gate, self.diffusion)
+        return (self.device, self.net("top"), self.net("bottom"))
+
+    @property
+    def all_nets(self):
+        return {net for _, net in self.nets}
 
 
 @dataclass(frozen=True)
 class Matched:
     name: str
     groups: tuple
+    wiring: bool
 
 
 @dataclass(frozen=True)
@@ -130,6 +159,9 @@ class _Table:
         elif kind is int:
             if isinstance(value, bool) or not isinstance(value, int) or value < 1:
                 self.fail(f"{key} must be a positive integer")
+        elif kind is bool:
+            if not isinstance(value, bool):
+                self.fail(f"{key} must be true or false")
         elif kind is float:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
                 self.fail(f"{key} must be a positive number")
@@ -217,19 +249,17 @@ def read_intent(path):
 
     groups = []
     for table in top.tables("group"):
-        groups.append(
-            Group(
-                name=table.get("name", str),
-                device=table.choice("device", DEVICES),
-                gate=table.get("gate", str),
-                diffusion=frozenset(table.get("diffusion", list)),
-                units=table.get("units", int),
-            )
-        )
+        device = table.choice("device", DEVICES)
+        foreign = [key for key in table.data if key in KEYS["group"] and key not in
+                   ("name", "device", "units", *TERMINALS[device])]
+        if foreign:
+            table.fail(f"{', '.join(foreign)} is no terminal of a {device} group")
+        nets = tuple((terminal, table.get(terminal, str)) for terminal in TERMINALS[device])
+        groups.append(Group(name=table.get("name", str), device=device, nets=nets, units=table.get("units", int)))
     _unique(top, groups, "group")
     keys = {}
     for group in groups:
-        key = (group.device, group.gate, group.diffusion)
+        key = group.key
         if key in keys:
             top.fail(f"groups {keys[key]!r} and {group.name!r} have the same device and nets")
         keys[key] = group.name
@@ -243,7 +273,7 @@ def read_intent(path):
         for member in members:
             if member not in names:
                 table.fail(f"group {member!r} is not defined")
-        matched.append(Matched(name=table.get("name", str), groups=tuple(members)))
+        matched.append(Matched(name=table.get("name", str), groups=tuple(members), wiring=table.get("wiring", bool)))
     _unique(top, matched, "matched set")
 
     dummies = []

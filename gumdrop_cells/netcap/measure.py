@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from gumdrop_cells.layoutcheck.intent import TERMINALS
 from gumdrop_cells.netcap.spice import NetcapError, read_subcircuit
 
 LIMIT = 0.02
@@ -46,27 +47,23 @@ class Comparison:
 
 
 def roles(intent, matched):
-    """The nets of one group only in a matched set, as (role, [(group, net), ...])."""
+    """The terminals whose nets differ from group to group in a matched set, as (terminal, [(group, net), ...]).
+
+    A terminal on one net in every group (a shared source or gate) is not compared; one that some groups
+    share and others do not cannot be paired and stops the measurement."""
     groups = {group.name: group for group in intent.groups}
     members = [groups[name] for name in matched.groups]
     where = f"{intent.path}: matched set {matched.name}"
+    devices = {group.device for group in members}
+    if len(devices) != 1:
+        raise NetcapError(f"{where}: its groups are of different devices ({', '.join(sorted(devices))})")
     found = []
-
-    gates = [group.gate for group in members]
-    if len(set(gates)) == len(gates):
-        found.append(("gate", [(group, group.gate) for group in members]))
-    elif len(set(gates)) != 1:
-        raise NetcapError(f"{where}: some groups share a gate and some do not ({', '.join(gates)})")
-
-    shared = frozenset.intersection(*(group.diffusion for group in members))
-    own = [sorted(group.diffusion - shared) for group in members]
-    if all(len(nets) == 1 for nets in own):
-        found.append(("diffusion", [(group, nets[0]) for group, nets in zip(members, own)]))
-    elif any(own):
-        # two or more nets of one group cannot be paired with those of the others
-        listed = "; ".join(f"{group.name}: {', '.join(nets) or 'none'}" for group, nets in zip(members, own))
-        raise NetcapError(f"{where}: the diffusion nets of one group only cannot be paired ({listed})")
-
+    for terminal in TERMINALS[devices.pop()]:
+        nets = [group.net(terminal) for group in members]
+        if len(set(nets)) == len(nets):
+            found.append((terminal, [(group, group.net(terminal)) for group in members]))
+        elif len(set(nets)) != 1:
+            raise NetcapError(f"{where}: some groups share their {terminal} net and some do not ({', '.join(nets)})")
     if not found:
         raise NetcapError(f"{where}: its groups have no net of their own to compare")
     return found
@@ -74,16 +71,17 @@ def roles(intent, matched):
 
 def measure(intent, netlists):
     """Compare every matched set of intent on the netlist netlists/CELL.spice."""
-    if not intent.matched:
-        raise NetcapError(f"{intent.path}: no matched set")
+    wired = [matched for matched in intent.matched if matched.wiring]
+    if not wired:
+        raise NetcapError(f"{intent.path}: no matched set with wiring = true")
     subcircuit = read_subcircuit(Path(netlists) / f"{intent.cell}.spice", intent.cell)
 
     comparisons = []
-    for matched in intent.matched:
+    for matched in wired:
         # every net of the set must be in the netlist, shared ones too
         for name in matched.groups:
             group = next(group for group in intent.groups if group.name == name)
-            for net in sorted({group.gate, *group.diffusion}):
+            for net in sorted(group.all_nets):
                 if net not in subcircuit.nets:
                     raise NetcapError(
                         f"{subcircuit.path}: net {net!r} of group {name} is not in subcircuit {intent.cell}"

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from gumdrop_cells.primitives.cells import build
+from gumdrop_cells.primitives.generators import build
 from gumdrop_cells.primitives.draw import VIA1_PAD_UM, VIA1_UM, Canvas, box
 
 RAIL_WIDTH_UM = 0.5

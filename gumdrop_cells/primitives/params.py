@@ -9,8 +9,8 @@ from gumdrop_cells.kit import DEVICES, GRID_UM, check_kit
 
 W_MIN_UM = 0.15
 L_MIN_UM = 0.13
-GENERATORS = ("pair", "ringed_device", "abutted")
-PRIMITIVE_GENERATORS = ("pair", "ringed_device")
+GENERATORS = ("pair", "ringed_device", "mirror_cascode", "cap_array", "cap_row", "abutted")
+PRIMITIVE_GENERATORS = ("pair", "ringed_device", "mirror_cascode", "cap_array", "cap_row")
 
 
 class ParameterError(ValueError):
@@ -85,6 +85,8 @@ def cell_parameters(name, entry, cells=None):
         row = placements(name, entry.get("row"), cells)
         parts = [cell_parameters(cell, cells[cell]) for cell in dict.fromkeys(cell for cell, _ in row)]
         return {"name": name, "generator": generator, "row": row, "parts": {part["name"]: part for part in parts}}
+    if generator in OWN_CHECKS:
+        return OWN_CHECKS[generator](name, entry)
     known = {"generator", "device", "w", "l", "fingers"}
     unknown = sorted(set(entry) - known)
     if unknown:
@@ -102,6 +104,24 @@ def cell_parameters(name, entry, cells=None):
     if generator == "pair":
         checked["fingers"] = finger_count(entry.get("fingers"), f"{name}: fingers", step=4)
     return checked
+
+
+def mirror_parameters(name, entry):
+    """Checked parameters of a mirror_cascode entry."""
+    raise ParameterError(f"{name}: the mirror_cascode generator is not written yet")
+
+
+def cap_array_parameters(name, entry):
+    """Checked parameters of a cap_array entry."""
+    raise ParameterError(f"{name}: the cap_array generator is not written yet")
+
+
+def cap_row_parameters(name, entry):
+    """Checked parameters of a cap_row entry."""
+    raise ParameterError(f"{name}: the cap_row generator is not written yet")
+
+
+OWN_CHECKS = {"mirror_cascode": mirror_parameters, "cap_array": cap_array_parameters, "cap_row": cap_row_parameters}
 
 
 def read_library(path, only=None):

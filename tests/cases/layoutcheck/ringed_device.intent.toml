@@ -8,7 +8,8 @@ grid_um = 0.005
 name = "a"
 device = "nmos"
 gate = "g"
-diffusion = ["d", "s"]
+drain = "d"
+source = "s"
 units = 1
 
 [[ring]]

@@ -8,7 +8,8 @@ grid_um = 0.005
 name = "a"
 device = "nmos"
 gate = "ga"
-diffusion = ["da", "s"]
+drain = "da"
+source = "s"
 units = 1
 
 [[ring]]

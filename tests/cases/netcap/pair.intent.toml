@@ -8,19 +8,22 @@ grid_um = 0.005
 name = "a"
 device = "nmos"
 gate = "ga"
-diffusion = ["da", "s"]
+drain = "da"
+source = "s"
 units = 2
 
 [[group]]
 name = "b"
 device = "nmos"
 gate = "gb"
-diffusion = ["db", "s"]
+drain = "db"
+source = "s"
 units = 2
 
 [[matched]]
 name = "pair"
 groups = ["a", "b"]
+wiring = true
 
 [[dummy]]
 name = "left"
