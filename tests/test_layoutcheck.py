@@ -826,3 +826,182 @@ def test_ringed_device_intent_refused(tmp_path, edit, message):
     with pytest.raises(LayoutCheckError, match="bad.toml") as error:
         read_intent(bad)
     assert message in str(error.value)
+
+
+# capacitor units
+
+# MIM units 2 um square at a 3.2 um pitch, three columns by two rows; "D" is a dummy
+CAP_ORDER = [["D", "c1", "c2"], ["c2", "c1", "D"]]
+CAP_NETS = {"c1": ("t", "b1"), "c2": ("t", "b2")}
+CAP_COLUMNS = [1.6, 4.8, 8.0]
+CAP_ROWS = [2.0, 5.6]
+MIM_UM = 2.0
+PLATE_UM = 0.3
+
+
+def stack(sketch, x, y):
+    """Vias from Metal1 up to Metal5 at x, y."""
+    for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+        sketch.box(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    for layer in ("Via1", "Via2", "Via3", "Via4"):
+        sketch.box(layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def draw_caps(path, order=CAP_ORDER, no_plate=(), dummy_top=None, dummy_label=True):
+    """Capacitor units in a ptap ring, placed as order gives, each group's plates joined."""
+    sketch = Sketch("caps")
+    tops = []
+    for row, names in enumerate(order):
+        for column, name in enumerate(names):
+            x, y = CAP_COLUMNS[column], CAP_ROWS[row]
+            if name is None:
+                continue
+            sketch.box("MIM", x, y, x + MIM_UM, y + MIM_UM)
+            sketch.box("Vmim", x + 0.8, y + 0.8, x + 1.2, y + 1.2)
+            sketch.box("TopMetal1", x + 0.2, y + 0.2, x + MIM_UM - 0.2, y + MIM_UM - 0.2)
+            if (row, column) not in no_plate:
+                sketch.box("Metal5", x - PLATE_UM, y - PLATE_UM, x + MIM_UM + PLATE_UM, y + MIM_UM + PLATE_UM)
+            if name == "D":
+                # top plate to its own Metal5 outside the MIM, the plate reaching over the ring
+                edge = 0.2 if column == 0 else 11.8
+                sketch.box("Metal5", min(edge, x), y, max(edge, x + MIM_UM), y + 0.6)
+                sketch.box("TopMetal1", x + 0.2 if column else x - 0.3, y + 0.2, x + MIM_UM + 0.25 if column else x + 0.6,
+                           y + 0.6)
+                via_x = x + MIM_UM + 0.1 if column else x - 0.2
+                if dummy_top is None:
+                    sketch.box("TopVia1", via_x - 0.05, y + 0.35, via_x + 0.05, y + 0.45)
+                else:
+                    sketch.label("TopMetal1.text", dummy_top, x + 1.0, y + 1.0)
+                stack(sketch, 0.4 if column == 0 else 11.6, y + 0.3)
+            else:
+                tops.append((x, y))
+
+    # top plates of every active unit joined over TopMetal2, bottoms by Metal4 a group
+    for x, y in tops:
+        sketch.box("TopVia2", x + 0.8, y + 0.8, x + 1.2, y + 1.2)
+        sketch.box("TopMetal2", x + 0.7, y + 0.7, x + 1.3, 8.6)
+    sketch.box("TopMetal2", min(x for x, _ in tops) + 0.7, 8.2, max(x for x, _ in tops) + 1.3, 8.6)
+    sketch.label("TopMetal1.text", "t", tops[0][0] + 1.0, tops[0][1] + 1.0)
+    for group, level, offset in (("c1", 9.0, 0.1), ("c2", 9.6, 1.6)):
+        places = [(CAP_COLUMNS[c] + offset, CAP_ROWS[r]) for r, names in enumerate(order)
+                  for c, name in enumerate(names) if name == group]
+        for x, y in places:
+            sketch.box("Metal4", x, y, x + 0.2, level)
+            sketch.box("Via4", x + 0.05, y + 0.05, x + 0.15, y + 0.15)
+        if places:
+            xs = [x for x, _ in places]
+            sketch.box("Metal4", min(xs), level - 0.2, max(xs) + 0.2, level)
+            sketch.label("Metal4.text", CAP_NETS[group][1], min(xs) + 0.1, level - 0.1)
+
+    for name, box in RING_SEGMENTS.items():
+        for layer in ("Activ", "pSD", "Metal1"):
+            sketch.box(layer, *box)
+        sketch.ring_contacts(name, side_row(name))
+    if dummy_label:
+        sketch.label("Metal1.text", "vss", 0.4, 5.0)
+    return sketch.write(path)
+
+
+def cap_intent_text(matched=("c1", "c2"), units=(2, 2), dummies=((0, 0), (1, 2))):
+    lines = ['cell = "caps"', 'generator = "cap_array"', 'kit = "ihp-sg13g2"', "grid_um = 0.005"]
+    for (name, (top, bottom)), count in zip(CAP_NETS.items(), units):
+        lines += ["[[group]]", f'name = "{name}"', 'device = "cmim"', f'top = "{top}"', f'bottom = "{bottom}"',
+                  f"units = {count}"]
+    lines += ["[[matched]]", 'name = "array"', "groups = [" + ", ".join(f'"{name}"' for name in matched) + "]",
+              "wiring = false"]
+    for row, column in dummies:
+        x, y = CAP_COLUMNS[column], CAP_ROWS[row]
+        lines += ["[[dummy]]", f'name = "row{row}_col{column}"', 'device = "cmim"', 'net = "vss"',
+                  f"box = [{x}, {y}, {x + MIM_UM}, {y + MIM_UM}]"]
+    lines += ["[[ring]]", 'name = "ptap"', 'tap = "ptap"', 'net = "vss"', f"inner = {list(RING_INNER)}"]
+    for name, box in RING_SEGMENTS.items():
+        lines += ["[[ring.segment]]", f'name = "{name}"', f"box = {list(box)}"]
+    return "\n".join(lines) + "\n"
+
+
+def write_cap_intent(path, **options):
+    path.write_text(cap_intent_text(**options))
+    return path
+
+
+def test_clean_capacitors_pass(tmp_path):
+    report = run(draw_caps(tmp_path / "caps.gds"), write_cap_intent(tmp_path / "caps.toml"))
+    assert report.findings == []
+    assert [len(group.units) for group in report.groups.values()] == [2, 2]
+    assert sum(unit.dummy for unit in report.units) == 2
+    for group in report.groups.values():
+        assert group.centroid == (Fraction(5800), Fraction(4800))
+
+
+def test_capacitor_plates_traced(tmp_path):
+    report = run(draw_caps(tmp_path / "caps.gds"), write_cap_intent(tmp_path / "caps.toml"))
+    units = {(unit.top, unit.bottom) for unit in report.units if not unit.dummy}
+    assert units == {("t", "b1"), ("t", "b2")}
+
+
+@pytest.mark.parametrize("matched", [("c1", "c2"), ("c2", "c1")])
+def test_exchanged_capacitors_fail_either_order(tmp_path, matched):
+    # c1 and c2 exchanged in the second row: c1 in two columns, c2 in one, so the centroids part
+    order = [["D", "c1", "c2"], ["c1", "c2", "D"]]
+    findings = check(draw_caps(tmp_path / "caps.gds", order=order), write_cap_intent(tmp_path / "caps.toml",
+                                                                                     matched=matched))
+    assert findings == ["matched array: centroids differ by 3.2000 um in x and 0.0000 um in y, more than one grid "
+                        "step (c1 (4.2000, 4.8000), c2 (7.4000, 4.8000))"]
+
+
+def test_capacitor_count_against_intent(tmp_path):
+    findings = check(draw_caps(tmp_path / "caps.gds"), write_cap_intent(tmp_path / "caps.toml", units=(2, 3)))
+    assert findings == ["group c2: 2 units, intent gives 3"]
+
+
+def test_removed_capacitor_dummy_reported_by_position(tmp_path):
+    order = [[None, "c1", "c2"], ["c2", "c1", "D"]]
+    findings = check(draw_caps(tmp_path / "caps.gds", order=order), write_cap_intent(tmp_path / "caps.toml"))
+    assert findings == ["dummy row0_col0: missing at 2.600, 3.000"]
+
+
+def test_capacitor_dummy_off_its_rail(tmp_path):
+    # the dummy's top plate left on a net of its own
+    gds = draw_caps(tmp_path / "caps.gds", dummy_top="loose")
+    findings = check(gds, write_cap_intent(tmp_path / "caps.toml"))
+    assert findings == [
+        "unit at 2.600, 3.000: cmim top loose, bottom vss belongs to no group",
+        "unit at 9.000, 6.600: cmim top loose, bottom vss belongs to no group",
+        "dummy row0_col0: missing at 2.600, 3.000 (box holds cmim top loose, bottom vss)",
+        "dummy row1_col2: missing at 9.000, 6.600 (box holds cmim top loose, bottom vss)",
+    ]
+
+
+def test_capacitor_without_bottom_plate(tmp_path):
+    findings = check(draw_caps(tmp_path / "caps.gds", no_plate=[(0, 1)]), write_cap_intent(tmp_path / "caps.toml"))
+    assert findings[0] == "capacitor at 5.800, 3.000: no Metal5 bottom plate"
+    assert "group c1: 1 unit, intent gives 2" in findings
+
+
+CAP_INTENT_EDITS = [
+    (lambda text: text.replace('top = "t"\nbottom = "b1"', 'gate = "t"\nbottom = "b1"', 1),
+     "group[0]: gate is no terminal of a cmim group"),
+    (lambda text: text.replace('bottom = "b1"\n', '', 1), "group[0]: missing key 'bottom'"),
+    (lambda text: text.replace("units = 2", "units = 0", 1), "group[0]: units must be a positive integer"),
+    (lambda text: text.replace('device = "cmim"', 'device = "mim"', 1), "group[0]: device 'mim' is not one of"),
+    (lambda text: text.replace("wiring = false", 'wiring = "no"'), "matched[0]: wiring must be true or false"),
+    (lambda text: text.replace("wiring = false\n", ""), "matched[0]: missing key 'wiring'"),
+    (lambda text: text.replace('bottom = "b2"', 'bottom = "b1"'), "groups 'c1' and 'c2' have the same device and nets"),
+]
+
+
+@pytest.mark.parametrize("edit, message", CAP_INTENT_EDITS)
+def test_capacitor_intent_refused(tmp_path, edit, message):
+    intent = tmp_path / "caps.toml"
+    intent.write_text(edit(cap_intent_text()))
+    result = layout_check(draw_caps(tmp_path / "caps.gds"), intent)
+    assert result.returncode == 2, result.stdout
+    assert message in result.stderr
+
+
+def test_mos_group_with_a_plate_refused(tmp_path, clean):
+    intent = tmp_path / "pair.toml"
+    intent.write_text(intent_text().replace('source = "s"', 'source = "s"\ntop = "t"', 1))
+    result = layout_check(clean[0], intent)
+    assert result.returncode == 2
+    assert "group[0]: top is no terminal of a nmos group" in result.stderr

@@ -327,3 +327,42 @@ def test_metal2_line_against_hand_calculation(tmp_path):
     perimeter = 2 * (LINE_WIDTH_UM + LINE_LENGTH_UM)
     hand = (area * METAL2_AREA_AF_UM2 + perimeter * METAL2_FRINGE_AF_UM) * 1e-18
     assert subcircuit.capacitance("wire") == pytest.approx(hand, rel=0.15)
+
+
+def capacitor_intent(*groups, wiring=True):
+    members = [Group(name, "cmim", (("top", top), ("bottom", bottom)), units) for name, top, bottom, units in groups]
+    return Intent(path=Path("caps.intent.toml"), cell="caps", generator="cap_array", kit="ihp-sg13g2",
+                  groups=tuple(members), matched=(Matched("set", tuple(group.name for group in members), wiring),),
+                  dummies=(), rings=())
+
+
+def test_capacitor_roles():
+    # two sides' sampling capacitors: top and bottom plates both their own
+    intent = capacitor_intent(("csp", "sp", "bsp", 8), ("csn", "sn", "bsn", 8))
+    found = roles(intent, intent.matched[0])
+    assert [(role, [net for _, net in members]) for role, members in found] == [
+        ("top", ["sp", "sn"]),
+        ("bottom", ["bsp", "bsn"]),
+    ]
+
+
+def test_capacitors_of_one_summing_node():
+    # Cs and Ca of one side share the top plate, so only their bottoms are compared
+    intent = capacitor_intent(("csp", "sp", "bsp", 8), ("cap", "sp", "bap", 2))
+    found = roles(intent, intent.matched[0])
+    assert [role for role, _ in found] == ["bottom"]
+
+
+def test_set_of_two_kinds_of_device():
+    members = (Group("a", "nmos", (("gate", "ga"), ("drain", "da"), ("source", "s")), 1),
+               Group("c", "cmim", (("top", "t"), ("bottom", "b")), 1))
+    intent = Intent(path=Path("mixed.intent.toml"), cell="mixed", generator="pair", kit="ihp-sg13g2", groups=members,
+                    matched=(Matched("set", ("a", "c"), True),), dummies=(), rings=())
+    with pytest.raises(NetcapError, match="different devices"):
+        roles(intent, intent.matched[0])
+
+
+def test_sets_without_matched_wiring_are_not_measured():
+    intent = capacitor_intent(("csp", "sp", "bsp", 8), ("csn", "sn", "bsn", 8), wiring=False)
+    with pytest.raises(NetcapError, match="no matched set with wiring = true"):
+        measure(intent, CASES / "past_a")
