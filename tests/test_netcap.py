@@ -366,3 +366,19 @@ def test_sets_without_matched_wiring_are_not_measured():
     intent = capacitor_intent(("csp", "sp", "bsp", 8), ("csn", "sn", "bsn", 8), wiring=False)
     with pytest.raises(NetcapError, match="no matched set with wiring = true"):
         measure(intent, CASES / "past_a")
+
+
+def test_instances_read_with_their_parameters(tmp_path):
+    netlist = tmp_path / "caps.spice"
+    netlist.write_text(".subckt caps sp bsp vss\nX0 sp__label0xt0 bsp cap_cmim w=5.75u l=5.75u\n"
+                       "C0 sp vss 1.5f\n.ends\n")
+    (instance,) = read_subcircuit(netlist, "caps").instances
+    assert (instance.name, instance.nets, instance.model) == ("X0", ("sp", "bsp"), "cap_cmim")
+    assert instance.parameters == {"w": "5.75u", "l": "5.75u"}
+
+
+def test_garbled_instance_parameter(tmp_path):
+    netlist = tmp_path / "caps.spice"
+    netlist.write_text(".subckt caps sp bsp vss\nX0 sp bsp cap_cmim w=5.75u =2\nC0 sp vss 1.5f\n.ends\n")
+    with pytest.raises(NetcapError, match="line 2: parameter '=2' not understood"):
+        read_subcircuit(netlist, "caps")

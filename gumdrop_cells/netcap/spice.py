@@ -59,11 +59,23 @@ class Capacitor:
 
 
 @dataclass(frozen=True)
+class Instance:
+    """A device or subcircuit line (X): its nets, model and parameters as written."""
+
+    name: str
+    nets: tuple
+    model: str
+    parameters: dict
+    line: int
+
+
+@dataclass(frozen=True)
 class Subcircuit:
     path: Path
     cell: str
     nets: frozenset
     capacitors: tuple
+    instances: tuple = ()
 
     def capacitance(self, net):
         """Capacitance from net to every other net, in farads."""
@@ -109,7 +121,13 @@ def _tokens(statement):
 def _instance_parts(tokens):
     ends = [index for index, token in enumerate(tokens) if "=" in token]
     last = ends[0] if ends else len(tokens)
-    return tokens[1 : last - 1], tokens[last - 1]
+    parameters = {}
+    for token in tokens[last:]:
+        key, equals, value = token.partition("=")
+        if not equals or not key or not value:
+            raise ValueError(f"parameter {token!r} not understood")
+        parameters[key.lower()] = value
+    return tokens[1 : last - 1], tokens[last - 1], parameters
 
 
 def read_subcircuit(path, cell):
@@ -170,11 +188,12 @@ def read_subcircuit(path, cell):
                     raise ValueError("resistor line not understood")
                 nets.update(net_of(node) for node in tokens[1:3])
             elif keyword.startswith("x"):
-                nodes, model = _instance_parts(tokens)
+                nodes, model, parameters = _instance_parts(tokens)
                 if not nodes:
                     raise ValueError("instance line not understood")
-                nets.update(net_of(node) for node in nodes)
-                instances.append((number, model))
+                nodes = tuple(net_of(node) for node in nodes)
+                nets.update(nodes)
+                instances.append(Instance(tokens[0], nodes, model, parameters, number))
             elif not keyword.startswith("."):
                 raise ValueError("line not understood")
         except ValueError as error:
@@ -186,10 +205,12 @@ def read_subcircuit(path, cell):
         raise NetcapError(f"{path}: subcircuit {cell} has no .ends")
 
     # the capacitors of a child subcircuit would be left out of the sums
-    for number, model in instances:
-        if model in defined:
-            raise NetcapError(f"{path}: line {number}: {cell} instantiates subcircuit {model}; a flat netlist is needed")
+    for instance in instances:
+        if instance.model in defined:
+            raise NetcapError(f"{path}: line {instance.line}: {cell} instantiates subcircuit {instance.model}; "
+                              "a flat netlist is needed")
 
     if not capacitors:
         raise NetcapError(f"{path}: subcircuit {cell} holds no capacitor")
-    return Subcircuit(path=path, cell=cell, nets=frozenset(nets), capacitors=tuple(capacitors))
+    return Subcircuit(path=path, cell=cell, nets=frozenset(nets), capacitors=tuple(capacitors),
+                      instances=tuple(instances))
