@@ -830,13 +830,20 @@ def test_ringed_device_intent_refused(tmp_path, edit, message):
 
 # capacitor units
 
-# MIM units 2 um square at a 3.2 um pitch, three columns by two rows; "D" is a dummy
-CAP_ORDER = [["D", "c1", "c2"], ["c2", "c1", "D"]]
+# MIM units 2 um square at a 3.2 um pitch, four by four with a ring of dummies ("D") around four units
+CAP_ORDER = [["D", "D", "D", "D"], ["D", "c1", "c2", "D"], ["D", "c2", "c1", "D"], ["D", "D", "D", "D"]]
 CAP_NETS = {"c1": ("t", "b1"), "c2": ("t", "b2")}
-CAP_COLUMNS = [1.6, 4.8, 8.0]
-CAP_ROWS = [2.0, 5.6]
+CAP_PLACES = [1.6, 4.8, 8.0, 11.2]
 MIM_UM = 2.0
 PLATE_UM = 0.3
+CAP_RING = {
+    "bottom": (0.0, 0.0, 14.8, 0.8),
+    "top": (0.0, 14.0, 14.8, 14.8),
+    "left": (0.0, 0.8, 0.8, 14.0),
+    "right": (14.0, 0.8, 14.8, 14.0),
+}
+CAP_RING_INNER = (0.8, 0.8, 14.0, 14.0)
+INNER_HOLE = (4.4, 4.4, 10.4, 10.4)
 
 
 def stack(sketch, x, y):
@@ -847,74 +854,87 @@ def stack(sketch, x, y):
         sketch.box(layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
 
-def draw_caps(path, order=CAP_ORDER, no_plate=(), dummy_top=None, dummy_label=True):
-    """Capacitor units in a ptap ring, placed as order gives, each group's plates joined."""
+def frame(sketch, layer, outer):
+    hole = db.Region(db.DBox(*INNER_HOLE).to_itype(0.001))
+    region = db.Region(db.DBox(*outer).to_itype(0.001)) - hole
+    sketch.shapes(layer).insert(region)
+
+
+def draw_caps(path, order=CAP_ORDER, no_plate=(), dummy_top=None):
+    """Capacitor units in a ptap ring as order gives, each group's plates joined, the dummies'
+    plates joined into frames on vss."""
     sketch = Sketch("caps")
     tops = []
     for row, names in enumerate(order):
         for column, name in enumerate(names):
-            x, y = CAP_COLUMNS[column], CAP_ROWS[row]
+            x, y = CAP_PLACES[column], CAP_PLACES[row]
             if name is None:
                 continue
             sketch.box("MIM", x, y, x + MIM_UM, y + MIM_UM)
             sketch.box("Vmim", x + 0.8, y + 0.8, x + 1.2, y + 1.2)
             sketch.box("TopMetal1", x + 0.2, y + 0.2, x + MIM_UM - 0.2, y + MIM_UM - 0.2)
-            if (row, column) not in no_plate:
+            if name != "D" and (row, column) not in no_plate:
                 sketch.box("Metal5", x - PLATE_UM, y - PLATE_UM, x + MIM_UM + PLATE_UM, y + MIM_UM + PLATE_UM)
-            if name == "D":
-                # top plate to its own Metal5 outside the MIM, the plate reaching over the ring
-                edge = 0.2 if column == 0 else 11.8
-                sketch.box("Metal5", min(edge, x), y, max(edge, x + MIM_UM), y + 0.6)
-                sketch.box("TopMetal1", x + 0.2 if column else x - 0.3, y + 0.2, x + MIM_UM + 0.25 if column else x + 0.6,
-                           y + 0.6)
-                via_x = x + MIM_UM + 0.1 if column else x - 0.2
-                if dummy_top is None:
-                    sketch.box("TopVia1", via_x - 0.05, y + 0.35, via_x + 0.05, y + 0.45)
-                else:
-                    sketch.label("TopMetal1.text", dummy_top, x + 1.0, y + 1.0)
-                stack(sketch, 0.4 if column == 0 else 11.6, y + 0.3)
-            else:
+            if name != "D":
                 tops.append((x, y))
 
-    # top plates of every active unit joined over TopMetal2, bottoms by Metal4 a group
+    # dummies: both plates on frames, tied by TopVia1 between two dummies and stacked down to the ring
+    frame(sketch, "Metal5", (1.3, 1.3, 13.5, 13.5))
+    frame(sketch, "TopMetal1", (1.8, 1.8, 13.0, 13.0))
+    if dummy_top is None:
+        sketch.box("TopVia1", 4.15, 2.55, 4.25, 2.65)
+    else:
+        sketch.label("TopMetal1.text", dummy_top, 2.6, 2.6)
+    sketch.box("Metal5", 0.2, 6.0, 1.4, 6.8)
+    stack(sketch, 0.4, 6.4)
+
+    # active top plates joined over TopMetal2, bottoms by Metal4 up to a Metal3 bar a group
     for x, y in tops:
         sketch.box("TopVia2", x + 0.8, y + 0.8, x + 1.2, y + 1.2)
-        sketch.box("TopMetal2", x + 0.7, y + 0.7, x + 1.3, 8.6)
-    sketch.box("TopMetal2", min(x for x, _ in tops) + 0.7, 8.2, max(x for x, _ in tops) + 1.3, 8.6)
+        sketch.box("TopMetal2", x + 0.7, y + 0.7, x + 1.3, 16.6)
+    sketch.box("TopMetal2", min(x for x, _ in tops) + 0.7, 16.2, max(x for x, _ in tops) + 1.3, 16.6)
     sketch.label("TopMetal1.text", "t", tops[0][0] + 1.0, tops[0][1] + 1.0)
-    for group, level, offset in (("c1", 9.0, 0.1), ("c2", 9.6, 1.6)):
-        places = [(CAP_COLUMNS[c] + offset, CAP_ROWS[r]) for r, names in enumerate(order)
+    for group, level, offset in (("c1", 15.4, 0.1), ("c2", 16.0, 1.6)):
+        places = [(CAP_PLACES[c] + offset, CAP_PLACES[r]) for r, names in enumerate(order)
                   for c, name in enumerate(names) if name == group]
         for x, y in places:
             sketch.box("Metal4", x, y, x + 0.2, level)
             sketch.box("Via4", x + 0.05, y + 0.05, x + 0.15, y + 0.15)
+            sketch.box("Via3", x + 0.05, level - 0.15, x + 0.15, level - 0.05)
         if places:
             xs = [x for x, _ in places]
-            sketch.box("Metal4", min(xs), level - 0.2, max(xs) + 0.2, level)
-            sketch.label("Metal4.text", CAP_NETS[group][1], min(xs) + 0.1, level - 0.1)
+            sketch.box("Metal3", min(xs), level - 0.2, max(xs) + 0.2, level)
+            sketch.label("Metal3.text", CAP_NETS[group][1], min(xs) + 0.1, level - 0.1)
 
-    for name, box in RING_SEGMENTS.items():
+    for name, box in CAP_RING.items():
         for layer in ("Activ", "pSD", "Metal1"):
             sketch.box(layer, *box)
-        sketch.ring_contacts(name, side_row(name))
-    if dummy_label:
-        sketch.label("Metal1.text", "vss", 0.4, 5.0)
+        x1, y1, x2, y2 = box
+        starts = contact_row(y1, y2) if name in ("left", "right") else contact_row(x1, x2)
+        for start in starts:
+            if name in ("left", "right"):
+                sketch.box("Cont", (x1 + x2) / 2 - CONTACT / 2, start, (x1 + x2) / 2 + CONTACT / 2, start + CONTACT)
+            else:
+                sketch.box("Cont", start, (y1 + y2) / 2 - CONTACT / 2, start + CONTACT, (y1 + y2) / 2 + CONTACT / 2)
+    sketch.label("Metal1.text", "vss", 0.4, 5.0)
     return sketch.write(path)
 
 
-def cap_intent_text(matched=("c1", "c2"), units=(2, 2), dummies=((0, 0), (1, 2))):
+def cap_intent_text(matched=("c1", "c2"), units=(2, 2)):
     lines = ['cell = "caps"', 'generator = "cap_array"', 'kit = "ihp-sg13g2"', "grid_um = 0.005"]
     for (name, (top, bottom)), count in zip(CAP_NETS.items(), units):
         lines += ["[[group]]", f'name = "{name}"', 'device = "cmim"', f'top = "{top}"', f'bottom = "{bottom}"',
                   f"units = {count}"]
     lines += ["[[matched]]", 'name = "array"', "groups = [" + ", ".join(f'"{name}"' for name in matched) + "]",
               "wiring = false"]
-    for row, column in dummies:
-        x, y = CAP_COLUMNS[column], CAP_ROWS[row]
-        lines += ["[[dummy]]", f'name = "row{row}_col{column}"', 'device = "cmim"', 'net = "vss"',
-                  f"box = [{x}, {y}, {x + MIM_UM}, {y + MIM_UM}]"]
-    lines += ["[[ring]]", 'name = "ptap"', 'tap = "ptap"', 'net = "vss"', f"inner = {list(RING_INNER)}"]
-    for name, box in RING_SEGMENTS.items():
+    for row, names in enumerate(CAP_ORDER):
+        for column, name in enumerate(names):
+            if name == "D":
+                x, y = CAP_PLACES[column], CAP_PLACES[row]
+                lines += ["[[dummy]]", f'name = "row{row}_col{column}"', 'device = "cmim"', 'net = "vss"',
+                          f"box = [{x}, {y}, {x + MIM_UM}, {y + MIM_UM}]"]
+    lines += ["[[ring]]", 'name = "ptap"', 'tap = "ptap"', 'net = "vss"', f"inner = {list(CAP_RING_INNER)}"]
+    for name, box in CAP_RING.items():
         lines += ["[[ring.segment]]", f'name = "{name}"', f"box = {list(box)}"]
     return "\n".join(lines) + "\n"
 
@@ -924,13 +944,18 @@ def write_cap_intent(path, **options):
     return path
 
 
+def replaced(order, row, column, name):
+    return [[name if (r, c) == (row, column) else item for c, item in enumerate(names)]
+            for r, names in enumerate(order)]
+
+
 def test_clean_capacitors_pass(tmp_path):
     report = run(draw_caps(tmp_path / "caps.gds"), write_cap_intent(tmp_path / "caps.toml"))
     assert report.findings == []
     assert [len(group.units) for group in report.groups.values()] == [2, 2]
-    assert sum(unit.dummy for unit in report.units) == 2
+    assert sum(unit.dummy for unit in report.units) == 12
     for group in report.groups.values():
-        assert group.centroid == (Fraction(5800), Fraction(4800))
+        assert group.centroid == (Fraction(7400), Fraction(7400))
 
 
 def test_capacitor_plates_traced(tmp_path):
@@ -941,12 +966,12 @@ def test_capacitor_plates_traced(tmp_path):
 
 @pytest.mark.parametrize("matched", [("c1", "c2"), ("c2", "c1")])
 def test_exchanged_capacitors_fail_either_order(tmp_path, matched):
-    # c1 and c2 exchanged in the second row: c1 in two columns, c2 in one, so the centroids part
-    order = [["D", "c1", "c2"], ["c1", "c2", "D"]]
+    # c1 and c2 exchanged in the upper row, so c1 fills one column and c2 the other
+    order = replaced(replaced(CAP_ORDER, 2, 1, "c1"), 2, 2, "c2")
     findings = check(draw_caps(tmp_path / "caps.gds", order=order), write_cap_intent(tmp_path / "caps.toml",
                                                                                      matched=matched))
     assert findings == ["matched array: centroids differ by 3.2000 um in x and 0.0000 um in y, more than one grid "
-                        "step (c1 (4.2000, 4.8000), c2 (7.4000, 4.8000))"]
+                        "step (c1 (5.8000, 7.4000), c2 (9.0000, 7.4000))"]
 
 
 def test_capacitor_count_against_intent(tmp_path):
@@ -955,26 +980,39 @@ def test_capacitor_count_against_intent(tmp_path):
 
 
 def test_removed_capacitor_dummy_reported_by_position(tmp_path):
-    order = [[None, "c1", "c2"], ["c2", "c1", "D"]]
+    order = replaced(CAP_ORDER, 0, 3, None)
     findings = check(draw_caps(tmp_path / "caps.gds", order=order), write_cap_intent(tmp_path / "caps.toml"))
-    assert findings == ["dummy row0_col0: missing at 2.600, 3.000"]
+    assert findings == ["dummy row0_col3: missing at 12.200, 2.600",
+                        "dummy ring: no capacitor unit at 12.200, 2.600 of the 4 by 4 grid"]
+
+
+def test_active_capacitor_on_the_edge(tmp_path):
+    order = replaced(CAP_ORDER, 0, 1, "c1")
+    findings = check(draw_caps(tmp_path / "caps.gds", order=order), write_cap_intent(tmp_path / "caps.toml"))
+    assert "dummy ring: cmim top vss, bottom vss at 5.800, 2.600 stands on the array's edge" not in findings
+    assert any(finding.startswith("dummy row0_col1: missing at 5.800, 2.600") for finding in findings)
+
+
+def test_dummy_ring_of_units_too_small():
+    checker = check_module.Checker.__new__(check_module.Checker)
+    checker.findings, checker.dbu = [], Fraction(1, 1000)
+    units = [check_module.Unit(x=Fraction(x), y=Fraction(y), area=Fraction(1), device="cmim", top="vss",
+                               bottom="vss", dummy=True) for x in (0, 3200) for y in (0, 3200)]
+    checker.check_dummy_ring(units)
+    assert checker.findings == ["dummy ring: 2 by 2 units leave no active unit inside"]
 
 
 def test_capacitor_dummy_off_its_rail(tmp_path):
-    # the dummy's top plate left on a net of its own
-    gds = draw_caps(tmp_path / "caps.gds", dummy_top="loose")
-    findings = check(gds, write_cap_intent(tmp_path / "caps.toml"))
-    assert findings == [
-        "unit at 2.600, 3.000: cmim top loose, bottom vss belongs to no group",
-        "unit at 9.000, 6.600: cmim top loose, bottom vss belongs to no group",
-        "dummy row0_col0: missing at 2.600, 3.000 (box holds cmim top loose, bottom vss)",
-        "dummy row1_col2: missing at 9.000, 6.600 (box holds cmim top loose, bottom vss)",
-    ]
+    # the dummies' top plates left on a net of their own
+    findings = check(draw_caps(tmp_path / "caps.gds", dummy_top="loose"), write_cap_intent(tmp_path / "caps.toml"))
+    assert "unit at 2.600, 2.600: cmim top loose, bottom vss belongs to no group" in findings
+    assert "dummy row0_col0: missing at 2.600, 2.600 (box holds cmim top loose, bottom vss)" in findings
+    assert sum(finding.startswith("dummy row") for finding in findings) == 12
 
 
 def test_capacitor_without_bottom_plate(tmp_path):
-    findings = check(draw_caps(tmp_path / "caps.gds", no_plate=[(0, 1)]), write_cap_intent(tmp_path / "caps.toml"))
-    assert findings[0] == "capacitor at 5.800, 3.000: no Metal5 bottom plate"
+    findings = check(draw_caps(tmp_path / "caps.gds", no_plate=[(1, 1)]), write_cap_intent(tmp_path / "caps.toml"))
+    assert findings[0] == "capacitor at 5.800, 5.800: no Metal5 bottom plate"
     assert "group c1: 1 unit, intent gives 2" in findings
 
 

@@ -274,6 +274,8 @@ class Checker:
         groups = self.assign(units)
         spreads = self.check_matched(groups)
         self.check_dummies(units)
+        if any(dummy.device == "cmim" for dummy in self.intent.dummies):
+            self.check_dummy_ring([unit for unit in units if unit.device == "cmim"])
 
         return Report(
             cell=self.intent.cell,
@@ -395,6 +397,25 @@ class Checker:
                 self.findings.append(f"dummy {dummy.name}: missing {where} (box holds {found})")
             else:
                 self.findings.append(f"dummy {dummy.name}: missing {where}")
+
+    def check_dummy_ring(self, units):
+        """Capacitor units must fill a whole grid whose outer rows and columns are dummies, so that
+        every active unit has the same neighbours."""
+        columns = sorted({unit.x for unit in units})
+        rows = sorted({unit.y for unit in units})
+        places = {(unit.x, unit.y): unit for unit in units}
+        for y in rows:
+            for x in columns:
+                unit = places.get((x, y))
+                edge = x in (columns[0], columns[-1]) or y in (rows[0], rows[-1])
+                if unit is None:
+                    self.findings.append(f"dummy ring: no capacitor unit at {self.um(x)}, {self.um(y)} of the "
+                                         f"{len(columns)} by {len(rows)} grid")
+                elif edge and not unit.dummy:
+                    self.findings.append(f"dummy ring: {unit.describe()} at {self.um(x)}, {self.um(y)} stands on "
+                                         "the array's edge")
+        if len(columns) < 3 or len(rows) < 3:
+            self.findings.append(f"dummy ring: {len(columns)} by {len(rows)} units leave no active unit inside")
 
     def tap_region(self, tap):
         if tap == "ptap":
