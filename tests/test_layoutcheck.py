@@ -986,20 +986,38 @@ def test_removed_capacitor_dummy_reported_by_position(tmp_path):
                         "dummy ring: no capacitor unit at 12.200, 2.600 of the 4 by 4 grid"]
 
 
-def test_active_capacitor_on_the_edge(tmp_path):
-    order = replaced(CAP_ORDER, 0, 1, "c1")
-    findings = check(draw_caps(tmp_path / "caps.gds", order=order), write_cap_intent(tmp_path / "caps.toml"))
-    assert "dummy ring: cmim top vss, bottom vss at 5.800, 2.600 stands on the array's edge" not in findings
-    assert any(finding.startswith("dummy row0_col1: missing at 5.800, 2.600") for finding in findings)
+def grid_findings(places, active=()):
+    """Findings of the dummy ring check on capacitor units at the given (x, y) places in nm."""
+    checker = check_module.Checker.__new__(check_module.Checker)
+    checker.findings, checker.dbu = [], Fraction(1, 1000)
+    units = [check_module.Unit(x=Fraction(x), y=Fraction(y), area=Fraction(1), device="cmim",
+                               top="t" if (x, y) in active else "vss", bottom="b" if (x, y) in active else "vss",
+                               dummy=(x, y) not in active) for x, y in places]
+    checker.check_dummy_ring(units)
+    return checker.findings
+
+
+GRID = [(x, y) for x in (0, 3200, 6400) for y in (0, 3200, 6400)]
+
+
+def test_dummy_ring_around_one_unit():
+    assert grid_findings(GRID, active={(3200, 3200)}) == []
+
+
+@pytest.mark.parametrize("place", [(0, 3200), (6400, 3200), (3200, 0), (3200, 6400), (6400, 6400)])
+def test_active_capacitor_on_the_edge(place):
+    assert grid_findings(GRID, active={(3200, 3200), place}) == [
+        f"dummy ring: cmim top t, bottom b at {place[0] / 1000:.3f}, {place[1] / 1000:.3f} stands on the array's edge"]
+
+
+def test_hole_in_the_unit_grid():
+    assert grid_findings([place for place in GRID if place != (6400, 0)], active={(3200, 3200)}) == [
+        "dummy ring: no capacitor unit at 6.400, 0.000 of the 3 by 3 grid"]
 
 
 def test_dummy_ring_of_units_too_small():
-    checker = check_module.Checker.__new__(check_module.Checker)
-    checker.findings, checker.dbu = [], Fraction(1, 1000)
-    units = [check_module.Unit(x=Fraction(x), y=Fraction(y), area=Fraction(1), device="cmim", top="vss",
-                               bottom="vss", dummy=True) for x in (0, 3200) for y in (0, 3200)]
-    checker.check_dummy_ring(units)
-    assert checker.findings == ["dummy ring: 2 by 2 units leave no active unit inside"]
+    assert grid_findings([(0, 0), (0, 3200), (3200, 0), (3200, 3200)]) == [
+        "dummy ring: 2 by 2 units leave no active unit inside"]
 
 
 def test_capacitor_dummy_off_its_rail(tmp_path):
