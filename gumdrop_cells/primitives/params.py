@@ -111,14 +111,103 @@ def mirror_parameters(name, entry):
     raise ParameterError(f"{name}: the mirror_cascode generator is not written yet")
 
 
+MIM_MIN_UM = 1.14           # MIM.a
+MIM_AREA_MAX_UM2 = 5625.0   # MIM.g
+TOPMETAL1_MIN_UM = 1.64     # TM1.a
+CAP_ARRAY_KEYS = ("generator", "unit", "cs", "ca", "columns")
+CAP_ROW_KEYS = ("generator", "unit", "caps")
+CAP_KEYS = ("name", "top", "bottom")
+NET_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+RAIL = "vss"
+
+
+def cmim_topmetal1_um(side):
+    """Width of the TopMetal1 that the kit's cmim draws over a MIM side: one 1.26 um step a Vmim column."""
+    columns = math.floor((side - 2 * 0.36 + 0.84) / 1.26 + 1e-6)
+    return columns * 1.26
+
+
+def mim_side(value, name):
+    side = length_um(value, name, MIM_MIN_UM)
+    if side * side > MIM_AREA_MAX_UM2:
+        raise ParameterError(f"{name} = {side:g} um gives {side * side:g} um2 of MIM, above the kit's most "
+                             f"{MIM_AREA_MAX_UM2:g} um2")
+    # the kit's cmim then draws one Vmim column and too narrow a TopMetal1
+    if cmim_topmetal1_um(side) < TOPMETAL1_MIN_UM:
+        raise ParameterError(f"{name} = {side:g} um: the kit's cmim draws {cmim_topmetal1_um(side):g} um of "
+                             f"TopMetal1 on it, under the kit's least {TOPMETAL1_MIN_UM:g} um; use 2.4 um or more")
+    return side
+
+
+def known_keys(name, entry, keys):
+    unknown = sorted(set(entry) - set(keys))
+    if unknown:
+        raise ParameterError(f"{name}: unknown keys {', '.join(unknown)}")
+    missing = [key for key in keys if key not in entry]
+    if missing:
+        raise ParameterError(f"{name}: missing key {missing[0]!r}")
+
+
+def net_name(value, name):
+    if not isinstance(value, str) or not NET_NAME.fullmatch(value):
+        raise ParameterError(f"{name} must be a name of letters, digits and _, not {value!r}")
+    return value
+
+
 def cap_array_parameters(name, entry):
     """Checked parameters of a cap_array entry."""
-    raise ParameterError(f"{name}: the cap_array generator is not written yet")
+    known_keys(name, entry, CAP_ARRAY_KEYS)
+    unit = mim_side(entry["unit"], f"{name}: unit")
+    cs, ca, columns = (finger_count(entry[key], f"{name}: {key}") for key in ("cs", "ca", "columns"))
+    refused = f"{name}: cannot be placed in common centroid"
+    for key, units in (("cs", cs), ("ca", ca)):
+        if units % 2:
+            raise ParameterError(f"{refused}: {key} = {units} is odd, so its units cannot pair about the centre")
+    if (cs + ca) % columns:
+        raise ParameterError(f"{refused}: cs + ca = {cs + ca} units a side do not fill whole rows of {columns} columns")
+    rows = (cs + ca) // columns
+    if rows % 2:
+        raise ParameterError(f"{refused}: {rows} rows a side is odd, and side p needs as many rows below side n "
+                             "as above it")
+    return {"name": name, "generator": "cap_array", "unit": unit, "cs": cs, "ca": ca, "columns": columns}
 
 
 def cap_row_parameters(name, entry):
     """Checked parameters of a cap_row entry."""
-    raise ParameterError(f"{name}: the cap_row generator is not written yet")
+    known_keys(name, entry, CAP_ROW_KEYS)
+    unit = mim_side(entry["unit"], f"{name}: unit")
+    value = entry["caps"]
+    if not isinstance(value, list) or not value:
+        raise ParameterError(f"{name}: caps must be a non-empty array of tables of name, top and bottom")
+    caps = []
+    for index, cap in enumerate(value):
+        where = f"{name}: caps[{index}]"
+        if not isinstance(cap, dict) or set(cap) != set(CAP_KEYS):
+            raise ParameterError(f"{where} must be a table of exactly name, top and bottom")
+        checked = {key: net_name(cap[key], f"{where}: {key}") for key in CAP_KEYS}
+        if checked["top"] == checked["bottom"]:
+            raise ParameterError(f"{where}: top and bottom are both {checked['top']!r}")
+        if RAIL in (checked["top"], checked["bottom"]):
+            raise ParameterError(f"{where}: {RAIL} is the ring's net, not a plate's")
+        caps.append(checked)
+
+    # the row joins neighbouring top plates only, and wires no bottom plate to another
+    names = [cap["name"] for cap in caps]
+    for cap in caps:
+        if names.count(cap["name"]) > 1:
+            raise ParameterError(f"{name}: cap name {cap['name']!r} is given twice")
+    tops = [cap["top"] for cap in caps]
+    bottoms = [cap["bottom"] for cap in caps]
+    for net in bottoms:
+        if bottoms.count(net) > 1:
+            raise ParameterError(f"{name}: bottom net {net!r} is on two caps; each bottom plate is its own port")
+        if net in tops:
+            raise ParameterError(f"{name}: net {net!r} is a top plate and a bottom plate")
+    for net in tops:
+        first, last = tops.index(net), len(tops) - 1 - tops[::-1].index(net)
+        if tops[first : last + 1] != [net] * (last - first + 1):
+            raise ParameterError(f"{name}: caps with top net {net!r} must be neighbours, so their top plates join")
+    return {"name": name, "generator": "cap_row", "unit": unit, "caps": caps}
 
 
 OWN_CHECKS = {"mirror_cascode": mirror_parameters, "cap_array": cap_array_parameters, "cap_row": cap_row_parameters}

@@ -1,7 +1,8 @@
-# Deliberate test bug for the faults check: erases part of a guard ring, or one dummy finger,
+# Deliberate test bug for the faults check: erases part of a guard ring, or one dummy finger or capacitor unit,
 # from a built GDS in the copy that signoff or a test makes.
 #   erase_from_gds.py GDS INTENT ring RING SEGMENT       every layer inside the segment's box
-#   erase_from_gds.py GDS INTENT dummy NAME              Activ and GatPoly inside the dummy's box
+#   erase_from_gds.py GDS INTENT dummy NAME              Activ and GatPoly inside the dummy's box, or MIM and
+#                                                        Vmim for a capacitor dummy
 #   erase_from_gds.py GDS INTENT metal RING SEGMENT      Metal1, its pins and labels inside the segment's box
 #   erase_from_gds.py GDS INTENT cut RING SEGMENT X Y    Metal1 and its pins, 0.1 um along the segment
 #                                                        and across its box, centred on X, Y (um)
@@ -22,6 +23,7 @@ USAGE = (
     " | cut RING SEGMENT X Y | contacts RING SEGMENT)"
 )
 ARGUMENT_COUNTS = {"ring": 5, "dummy": 4, "metal": 5, "cut": 7, "contacts": 5}
+DUMMY_LAYERS = {"cmim": ("MIM", "Vmim")}
 CUT_UM = 0.1
 
 
@@ -98,8 +100,9 @@ def main(argv):
     cell.flatten(-1, True)
 
     if argv[2] == "dummy":
-        area = one(intent.dummies, argv[3], "dummy").box
-        layers = [layout.layer(*LAYERS[name]) for name in ("Activ", "GatPoly")]
+        dummy = one(intent.dummies, argv[3], "dummy")
+        area = dummy.box
+        layers = [layout.layer(*LAYERS[name]) for name in DUMMY_LAYERS.get(dummy.device, ("Activ", "GatPoly"))]
     else:
         ring = one(intent.rings, argv[3], "ring")
         area = one(ring.segments, argv[4], f"segment of ring {ring.name}").box
