@@ -4,12 +4,12 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/residue_stage.toml
 PENDING := signoff/pending
-PRIMITIVES := pair_cc_n pair_cc_p ring_ptap ring_ntap
+PRIMITIVES := pair_cc_n pair_cc_p ring_ptap ring_ntap cap_array cap_cmfb
 CELLS := $(PRIMITIVES) primitives_abutted
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard gumdrop_cells/primitives/*.py) scripts/build_primitives.py design/library.toml
 
-.PHONY: all setup build cells layout-check kit-lvs test signoff matched-cap check pending clean
+.PHONY: all setup build cells layout-check kit-lvs test signoff matched-cap extracted check pending clean
 
 all: build signoff
 
@@ -47,10 +47,15 @@ test: build
 signoff: build
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 
-# matched nets of each pair, from the netlists that signoff extracted
+# matched nets of the pairs, the mirrors' outputs and the array's two sides, from signoff's extracted netlists
+MATCHED := pair_cc_n pair_cc_p cap_array
 matched-cap: signoff
 	$(PYTHON) -m gumdrop_cells.netcap --netlists build/signoff/residue_stage/netlists \
-	  cells/pair_cc_n.intent.toml cells/pair_cc_p.intent.toml
+	  $(MATCHED:%=cells/%.intent.toml)
+
+# tests of signoff's extracted netlists, against hand calculations
+extracted: signoff
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/extracted/check_cap_array.py
 
 pending:
 	@test -f $(PENDING) || { echo "$(PENDING) is missing" >&2; exit 1; }
@@ -58,7 +63,7 @@ pending:
 	if [ -n "$$rows" ]; then echo "Open items ($(PENDING)):"; echo "$$rows"; \
 	else echo "$(PENDING) holds no open item"; fi
 
-check: build test layout-check kit-lvs signoff matched-cap pending
+check: build test layout-check kit-lvs signoff matched-cap extracted pending
 
 clean:
 	rm -rf build

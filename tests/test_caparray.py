@@ -260,7 +260,8 @@ def test_erased_dummy_unit_is_named_with_its_place(built, tmp_path):
 
     x1, y1, x2, y2 = next(dummy.box for dummy in read_intent(intent).dummies if dummy.name == "row0_col3")
     findings = run(tmp_path / "gds" / gds.name, tmp_path / intent.name).findings
-    assert findings == [f"dummy row0_col3: missing at {(x1 + x2) / 2:.3f}, {(y1 + y2) / 2:.3f}"]
+    place = f"{(x1 + x2) / 2:.3f}, {(y1 + y2) / 2:.3f}"
+    assert findings == [f"dummy row0_col3: missing at {place}", f"dummy ring: no capacitor unit at {place} of the 7 by 6 grid"]
 
 
 # intent files missing or garbled
