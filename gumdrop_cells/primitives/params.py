@@ -106,9 +106,61 @@ def cell_parameters(name, entry, cells=None):
     return checked
 
 
+MIRROR_KEYS = ("generator", "device", "w", "l", "wc", "lc", "ratios", "unit_fingers")
+OUTPUT_NAMES = list("abcdefghijklmnopqstuvwxyz")
+# the kit's single-finger MOS PCell puts its gate 0.34 um and its contact strip's inner edge 0.23 um in from the Activ edge
+PCELL_GATE_UM = 0.34
+PCELL_STRIP_UM = 0.23
+METAL1_SPACE_UM = 0.18
+VIA1_PAD_UM = 0.29
+
+
+def gate_pad_room(length):
+    """Metal1 space from a gate's Via1 pad to the contact strip beside it, whose stub runs past the pad."""
+    return PCELL_GATE_UM + length / 2 - VIA1_PAD_UM / 2 - PCELL_STRIP_UM
+
+
+def mirror_ratios(name, value):
+    if not isinstance(value, list) or len(value) < 2:
+        raise ParameterError(f"{name}: ratios must list at least two branches, the reference first, not {value!r}")
+    if len(value) > 1 + len(OUTPUT_NAMES):
+        raise ParameterError(f"{name}: ratios lists {len(value)} branches; at most {1 + len(OUTPUT_NAMES)} are named")
+    for index, ratio in enumerate(value):
+        if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
+            raise ParameterError(f"{name}: ratios[{index}] must be a whole number of 1 or more, not {ratio!r}")
+    return list(value)
+
+
 def mirror_parameters(name, entry):
-    """Checked parameters of a mirror_cascode entry."""
-    raise ParameterError(f"{name}: the mirror_cascode generator is not written yet")
+    """Checked parameters of a mirror_cascode entry; branches are (name, ratio, fingers), the reference r first."""
+    unknown = sorted(set(entry) - set(MIRROR_KEYS))
+    if unknown:
+        raise ParameterError(f"{name}: unknown keys {', '.join(unknown)}")
+    for key in MIRROR_KEYS:
+        if key not in entry:
+            raise ParameterError(f"{name}: missing key {key!r}")
+    checked = {"name": name, "generator": entry["generator"], "device": device_type(entry["device"])}
+    for key, least in (("w", W_MIN_UM), ("l", L_MIN_UM), ("wc", W_MIN_UM), ("lc", L_MIN_UM)):
+        checked[key] = length_um(entry[key], f"{name}: {key}", least)
+    for key in ("l", "lc"):
+        room = gate_pad_room(checked[key])
+        if room < METAL1_SPACE_UM - 1e-9:
+            least = 2 * (METAL1_SPACE_UM - gate_pad_room(0))
+            raise ParameterError(f"{name}: {key} = {checked[key]:g} um does not fit: each gate's Via1 pad would lie "
+                                 f"{room:.3f} um from the diffusion stub beside it, under the Metal1 space "
+                                 f"{METAL1_SPACE_UM} um, so {key} must be {least:.2f} um or more")
+
+    ratios = mirror_ratios(name, entry["ratios"])
+    unit = finger_count(entry["unit_fingers"], f"{name}: unit_fingers")
+    names = ["r"] + OUTPUT_NAMES[:len(ratios) - 1]
+    branches = [(branch, ratio, ratio * unit) for branch, ratio in zip(names, ratios)]
+    odd = [f"{branch} ({fingers})" for branch, _, fingers in branches if fingers % 2]
+    if len(odd) > 1:
+        raise ParameterError(f"{name}: ratios {ratios} with unit_fingers = {unit} cannot be placed in common centroid: "
+                             f"branches {', '.join(odd)} have odd finger counts, and a mirror-symmetric row has "
+                             "only one middle finger")
+    checked.update(ratios=ratios, unit_fingers=unit, branches=branches)
+    return checked
 
 
 def cap_array_parameters(name, entry):
