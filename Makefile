@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/residue_stage.toml
 PENDING := signoff/pending
-PRIMITIVES := pair_cc_n pair_cc_p ring_ptap ring_ntap cap_array cap_cmfb
+PRIMITIVES := pair_cc_n pair_cc_p ring_ptap ring_ntap mirror_cascode_n mirror_cascode_p cap_array cap_cmfb
 CELLS := $(PRIMITIVES) primitives_abutted
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard gumdrop_cells/primitives/*.py) scripts/build_primitives.py design/library.toml
@@ -48,7 +48,7 @@ signoff: build
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 
 # matched nets of the pairs, the mirrors' outputs and the array's two sides, from signoff's extracted netlists
-MATCHED := pair_cc_n pair_cc_p cap_array
+MATCHED := pair_cc_n pair_cc_p mirror_cascode_n mirror_cascode_p cap_array
 matched-cap: signoff
 	$(PYTHON) -m gumdrop_cells.netcap --netlists build/signoff/residue_stage/netlists \
 	  $(MATCHED:%=cells/%.intent.toml)

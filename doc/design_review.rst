@@ -4,6 +4,7 @@ Design review of the residue stage
 These tables follow every finding of the reviews and say where the project now stands on each.
 The first review of the plan (findings 1 to 14) fixed the plan before any cell was drawn, and the
 second (cases S1 to S4) came after it. The third (R1 to R9) was a review of the first cells as built.
+The last table (M1 to M5) holds what was found while the mirrors and the capacitor array were drawn.
 No limit of the specification was eased for any of them.
 
 A finding is closed only when the test or run in its last column exists and passes. Until then it
@@ -53,7 +54,8 @@ Findings of the first review
      - serious
      - Budget redone at ss, cap wcs, 85 C: beta about 0.135, load 0.77 pF, gm of 4.3 mS or more;
        Cc and Cr get a smaller unit of their own.
-     - Steps 4 to 6: the settling row at every corner. Open as residue_stage:spec:settling_error.
+     - The unit exists: cap_cmfb, 4 um cap_cmim units of 24.6 fF, signed off with the primitives.
+       Steps 4 to 6: the settling row at every corner. Open as residue_stage:spec:settling_error.
    * - 5
      - An offset sigma taken from printed magnitudes reads 0.60 of the true sigma.
      - serious
@@ -256,3 +258,56 @@ extracted netlists, read by `make matched-cap`).
        repaired.
      - tests/test_kitlvs.py, tests/test_layoutcheck.py, tests/test_primitives.py and
        tests/test_built_cells.py.
+
+Found while drawing the mirrors and the capacitor array
+-------------------------------------------------------
+
+These were found while the mirror and array generators were written. Each case is now a test or a
+figure of `make check` on this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - In a 1:2:2 mirror every branch line spans the row, so the one-finger reference carries a whole
+       line. Per unit, xr has 4.57 fF against 2.82 fF for xa and xb in mirror_cascode_n, and no
+       placement of lines makes ratioed branches equal per unit.
+     - minor
+     - Only branches of one ratio are marked as wired alike (mirror_outputs and cascode_outputs),
+       and the reference line lies between the outputs so both see the same neighbours. The
+       reference's figure is given in the README.
+     - `make matched-cap`: 0.16 % or less on both mirrors.
+   * - M2
+     - Without shields between the array's rows, side p's rows face the vss dummy rows while side
+       n's two rows face each other, and the summing nodes' capacitance differs by well over 2 %.
+     - serious
+     - A TopMetal1 and a Metal5 shield on vss in every gap between rows.
+     - `make matched-cap`: top plates 1.10 %, bottom plates 0.42 % or less.
+   * - M3
+     - Below 2.4 um the kit's cmim PCell draws its TopMetal1 pad 1.26 um wide, under TM1.a.
+     - minor
+     - The array and the CMFB row refuse a unit under 2.4 um, and one under the kit's 1.14 um with
+       the kit's limit named.
+     - tests/test_caparray.py (the unit-size cases).
+   * - M4
+     - The dummies of the intent file come from the generator, so a generator that left a ring
+       place empty, or put an active unit on the edge, would pass the dummy check.
+     - serious
+     - The layout check requires the capacitor units to fill a whole grid whose outer rows and
+       columns are dummies, from the GDS alone.
+     - tests/test_layoutcheck.py (test_hole_in_the_unit_grid, test_active_capacitor_on_the_edge,
+       test_removed_capacitor_dummy_reported_by_position).
+   * - M5
+     - With the gate lines outside the diffusion lines, a gate stub passes a via pad, and the least
+       L that fits is 0.53 um, which refuses the cascode's 0.5 um.
+     - minor
+     - Gate lines lie next to their row (gc first above the cascodes, g before s below the mirror),
+       so the least L is 0.43 um, and a shorter one is refused with the reason.
+     - tests/test_mirror.py (the size cases).
+

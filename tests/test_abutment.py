@@ -3,10 +3,11 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from gumdrop_cells.kit import CROSS_SPACING_UM, EDGE_SPACING_UM, LAYERS
+from gumdrop_cells.kit import CROSS_SPACING_UM, EDGE_SPACING_UM, LAYERS, METALS
 from gumdrop_cells.primitives.draw import margin
 
-PRIMITIVES = ["pair_cc_n", "pair_cc_p", "ring_ptap", "ring_ntap"]
+PRIMITIVES = ["pair_cc_n", "pair_cc_p", "ring_ptap", "ring_ntap", "mirror_cascode_n", "mirror_cascode_p", "cap_array",
+              "cap_cmfb"]
 ASSEMBLY = "primitives_abutted"
 
 
@@ -108,7 +109,7 @@ def test_abutted_parts_share_their_boundary_edges(built):
 
 def labels(layout, cell):
     found = []
-    for name in ("Metal1", "Metal2", "Metal3"):
+    for name in METALS:
         for shape in cell.shapes(layout.layer(*LAYERS[f"{name}.text"])).each():
             found.append((name, shape.dtext))
     return found

@@ -94,7 +94,8 @@ def test_library_table_errors():
 
 def test_the_committed_library_table_reads():
     names = [entry["name"] for entry in read_library(ROOT / "design" / "library.toml")]
-    assert names == ["pair_cc_n", "pair_cc_p", "ring_ptap", "ring_ntap", "primitives_abutted", "cap_array", "cap_cmfb"]
+    assert names == ["pair_cc_n", "pair_cc_p", "ring_ptap", "ring_ntap", "mirror_cascode_n", "mirror_cascode_p",
+                     "primitives_abutted", "cap_array", "cap_cmfb"]
 
 
 # abutted rows

@@ -7,10 +7,12 @@ differential range. The stage is a fully differential switched-capacitor MDAC ar
 OTA. A Python model of the pipeline with a probability-based self-test takes the stage's measured gain
 and offset.
 
-This release holds the common-centroid pair and the guard rings, drawn from the kit's SG13_dev PCells,
-with their CDL schematics, a layout check of centroids, dummies and rings, a measurement of the
-matched nets' wiring capacitance, and the project's sign-off configuration. The OTA, the stage and the
-self-test model come next.
+This release holds the matched primitives of the stage, drawn from the kit's SG13_dev PCells: the
+common-centroid pair, the interdigitated cascode mirror, the capacitor unit array with its dummy
+ring, the CMFB capacitors and the guard rings. Each comes with its CDL schematic and an intent file,
+and the library has a layout check of centroids, unit counts, dummies and rings, a measurement of
+the matched nets' wiring capacitance, and the project's sign-off configuration. The OTA, the stage
+and the self-test model come next.
 
 ## Cells
 
@@ -20,11 +22,27 @@ self-test model come next.
 | pair_cc_p | PMOS pair, 4 fingers a device in ABBA BAAB, end dummies, n-well tap ring and an outer substrate ring |
 | ring_ptap | one NMOS in a substrate-tap ring |
 | ring_ntap | one PMOS in its n-well, in an n-well tap ring |
-| primitives_abutted | the cells above in one row, boundary to boundary, joined by Metal3 rails |
+| mirror_cascode_n | NMOS cascode mirror 1:2:2 (mirror 2 um / 1 um, cascode 2 um / 0.5 um a finger), end dummies, substrate-tap ring |
+| mirror_cascode_p | PMOS cascode mirror 1:2:2 (4 um / 1 um and 4 um / 0.5 um), end dummies, n-well tap ring and outer substrate ring |
+| cap_array | Csp and Csn of 8 units, Cap and Can of 2 units, 5.75 um cap_cmim units (50.5 fF), a ring of 22 dummy units, substrate-tap ring |
+| cap_cmfb | the CMFB's Cr and Cc of each side, one 4 um cap_cmim (24.6 fF) each, in a substrate-tap ring |
+| primitives_abutted | the pairs and ringed devices in one row, boundary to boundary, joined by Metal3 rails |
 
-Sizes are set in design/library.toml. Pair ports are da, db, ga, gb, s and the supplies; single
-devices have d, g, s. Every port is a pin shape on its metal (Metal1.pin, Metal2.pin) with its label
-in the top cell.
+Sizes are set in design/library.toml. Every port is a pin shape on its metal with its label in the
+top cell.
+
+| Cell | Ports |
+|---|---|
+| pair_cc_n, pair_cc_p | da db ga gb s, vss (and vdd for the PMOS pair) |
+| ring_ptap, ring_ntap | d g s, and the ring's rail |
+| mirror_cascode_n, mirror_cascode_p | g gc s xr xa xb dr da db, vss (and vdd) |
+| cap_array | sp sn bsp bap bsn ban vss |
+| cap_cmfb | crpt crpb cmfb ccp ccn crnt crnb vss |
+
+In the mirror, g and gc are the mirror and cascode gates, s the mirror sources, x the node between a
+branch's mirror and cascode devices, and d the cascode drains. Branch r is the reference and a and b
+the outputs. In the array, sp and sn are the summing nodes on the top plates, bsp and bsn the
+sampling capacitors' bottom plates and bap and ban the feedback capacitors' bottom plates.
 
 A pair's finger count must be a multiple of 4. ABBA alone puts one device at both ends of the row,
 and its gate then couples to both dummies while the other gate sees none.
@@ -35,6 +53,70 @@ to the far edge of the outer drain line. Above the row the gate lines ga and gb 
 shields in the same way. The shields are on the ring's rail (vss, or vdd for the PMOS pair) and end on
 the ring. `make matched-cap` reads signoff's extracted netlists and fails when the capacitance of
 matched nets differs by more than 2 %.
+
+## The cascode mirror
+
+The mirror devices form one row and the cascodes a second row above it, in the same order, so each
+cascode finger stands over its own branch. The order is mirror-symmetric, so every branch has its
+centroid at the middle of the row. For 1:2:2 with one finger a unit it is b a r a b. A ratio set
+with more than one odd finger count has no such order and is refused. One dummy stands at each end
+of each row.
+
+Between the rows, the lines xa, xr and xb lie between two shields, and every drain-to-source strap
+crosses all three. Below the mirror row lie g and s, and above the cascode row gc and then da, dr,
+db between shields. The gate lines come first so that no gate stub passes a diffusion via, which
+keeps the least L at 0.43 um (a shorter one is refused). The reference line sits between the two
+outputs, so the outputs see the same neighbours. The outputs match, but the reference cannot match
+them per unit. Every line spans the row, so a one-finger reference carries a whole line. After
+extraction, xa and xb of mirror_cascode_n differ by 0.16 %, while xr carries 4.57 fF a finger
+against 2.82 fF. Only branches of one ratio are marked as wired alike in the intent file.
+
+## The capacitor array
+
+Side p fills two rows and side n two rows. The rows run p n n p, and within a side the units pair
+up about the array's centre, with Ca on the middle column. Csp, Cap, Csn and Can therefore share one
+centroid. A complete ring of dummy units of the same size and pitch surrounds them, with both plates
+on vss.
+
+The top plates face the summing nodes. Each active row has a TopMetal1 stripe, and the rows of one
+side are joined by TopMetal2 over the dummy column: side p on the left and side n on the right. The
+summing-node straps therefore pass only over vss dummies. The bottom plates drop through Via4 to
+Metal3 lines under their row, and the lines reach Metal2 buses under the dummy columns. Every gap
+between rows holds a TopMetal1 and a Metal5 shield on vss. Without these shields, side p's rows
+would face the dummy rows and side n's rows each other, and the top plates would differ by far more
+than 2 %. Units must be at least 2.4 um. Below that, the kit's cmim draws a TopMetal1 pad narrower
+than TM1.a.
+
+| Figure (make check of this release) | sp side | sn side |
+|---|---|---|
+| Cs, devices at the model value plus extracted coupling | 408.68 fF | 408.72 fF |
+| Ca, the same | 102.32 fF | 102.33 fF |
+| top plate to vss | 18.06 fF | 17.78 fF |
+
+Eight units at the kit's cmim_core value give 404.11 fF. The coupling from each summing node to its own
+Cs bottom plates adds 4.6 fF, so Cs/Ca is 3.994 rather than 4, a gain error of 0.15 % that the
+stage budgets under other gain errors. `make extracted` compares each side's Cs with eight model
+units within 5 %.
+
+cap_cmfb puts Crp, Ccp, Ccn and Crn in one row. The two sense capacitors are in the middle and
+share their cmfb top plate on TopMetal1.
+
+## Layout check
+
+`python3 -m gumdrop_cells.layoutcheck GDS INTENT` traces the nets of the GDS with klayout.db, from
+poly and diffusion up to TopMetal2, including MIM and Vmim for capacitor top plates. It finds each
+MOS gate and each MIM, and gives every unit to the group whose terminal nets it carries (gate, drain
+and source, or top and bottom plate). Membership never comes from the intent file. The check prints
+each group's unit count and centroid and fails when:
+
+- a count differs from the intent file;
+- the centroids of a matched set differ by more than one grid step (0.005 um);
+- a dummy is missing (named, with its place);
+- the capacitor units do not fill a whole grid whose outer rows and columns are dummies;
+- a ring is open, narrowed, missing a segment, or has a side without contacts.
+
+The intent file names its generator, and a file with an unknown key or without a section of its
+generator stops the check with exit 2.
 
 ## Placing cells side by side
 
@@ -49,7 +131,10 @@ order and either flip. The least distance between the outermost shapes of two ne
 | ntap beside ntap | nBuLay, nBuLay | 3.2 um (NBL.c) |
 
 The cell pitch is therefore the cell's own boundary width. primitives_abutted holds each kind of
-neighbour, in both orders and flips, and passes signoff's DRC, LVS and extraction.
+neighbour, in both orders and flips, and passes signoff's DRC, LVS and extraction. The mirrors and
+the capacitor cells have a substrate-tap ring outermost, as the pairs do, and the same margins on
+their upper metals. They are not in primitives_abutted, because its Metal3 rails would cross the
+array's Metal3 lines.
 
 ## Commands
 
@@ -68,7 +153,8 @@ The test command is
     make check
 
 It builds, runs pytest, the layout check and the kit's KLayout LVS deck on every cell, the whole
-sign-off run and the matched-capacitance measurement, then prints the open items of signoff/pending.
+sign-off run, the matched-capacitance measurement and the tests of the extracted netlists
+(`make extracted`), then prints the open items of signoff/pending.
 `bash .ci/run` installs what these need and calls `make check`.
 
 ## Sign-off
