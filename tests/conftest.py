@@ -13,3 +13,9 @@ def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("built")
     subprocess.run([sys.executable, "-m", "gumdrop_cells.primitives", "--out", str(out)], cwd=ROOT, check=True)
     return out
+
+
+def primitives_command(library, out):
+    """The primitives command on a library table, writing into out."""
+    return subprocess.run([sys.executable, "-m", "gumdrop_cells.primitives", "--library", str(library), "--out",
+                           str(out)], cwd=ROOT, capture_output=True, text=True)

@@ -10,6 +10,7 @@ from gumdrop_cells.kitlvs import MATCH, run_deck
 from gumdrop_cells.layoutcheck import read_intent, run
 from gumdrop_cells.primitives.caparray import array_rows, side_pattern
 from gumdrop_cells.primitives.params import ParameterError, cell_parameters
+from conftest import primitives_command
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "caparray"
@@ -130,9 +131,7 @@ def test_row_names_given_twice_and_unknown_keys_fail():
 def test_command_refuses_the_case_and_writes_nothing(case, message, tmp_path):
     out = tmp_path / "out"
     out.mkdir()
-    result = subprocess.run([sys.executable, "-m", "gumdrop_cells.primitives", "--library",
-                             str(CASES / f"{case}.toml"), "--out", str(out)],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = primitives_command(CASES / f"{case}.toml", out)
     assert result.returncode == 2
     assert result.stderr.startswith("error: ")
     assert message in result.stderr

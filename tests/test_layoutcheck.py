@@ -177,6 +177,13 @@ def draw_pair(path, order="ABBA", shift=None, length=None, ring_label="vss", psd
     return sketch.write(path)
 
 
+def ring_lines(inner, segments):
+    lines = ["[[ring]]", 'name = "ptap"', 'tap = "ptap"', 'net = "vss"', f"inner = {list(inner)}"]
+    for name, box in segments.items():
+        lines += ["[[ring.segment]]", f'name = "{name}"', f"box = {list(box)}"]
+    return lines
+
+
 def intent_text(matched=("a", "b"), device="nmos", units=(2, 2), segments=None, inner=RING_INNER, kit="ihp-sg13g2"):
     segments = RING_SEGMENTS if segments is None else segments
     lines = [
@@ -200,10 +207,7 @@ def intent_text(matched=("a", "b"), device="nmos", units=(2, 2), segments=None, 
               "wiring = true"]
     for name, box in DUMMY_BOXES.items():
         lines += ["[[dummy]]", f'name = "{name}"', 'device = "nmos"', 'net = "vss"', f"box = {list(box)}"]
-    lines += ["[[ring]]", 'name = "ptap"', 'tap = "ptap"', 'net = "vss"', f"inner = {list(inner)}"]
-    for name, box in segments.items():
-        lines += ["[[ring.segment]]", f'name = "{name}"', f"box = {list(box)}"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + ring_lines(inner, segments)) + "\n"
 
 
 def write_intent(path, **options):
@@ -933,10 +937,7 @@ def cap_intent_text(matched=("c1", "c2"), units=(2, 2)):
                 x, y = CAP_PLACES[column], CAP_PLACES[row]
                 lines += ["[[dummy]]", f'name = "row{row}_col{column}"', 'device = "cmim"', 'net = "vss"',
                           f"box = [{x}, {y}, {x + MIM_UM}, {y + MIM_UM}]"]
-    lines += ["[[ring]]", 'name = "ptap"', 'tap = "ptap"', 'net = "vss"', f"inner = {list(CAP_RING_INNER)}"]
-    for name, box in CAP_RING.items():
-        lines += ["[[ring.segment]]", f'name = "{name}"', f"box = {list(box)}"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + ring_lines(CAP_RING_INNER, CAP_RING)) + "\n"
 
 
 def write_cap_intent(path, **options):

@@ -10,6 +10,7 @@ from gumdrop_cells.kit import GRID_UM
 from gumdrop_cells.layoutcheck import read_intent, run
 from gumdrop_cells.primitives.mirror import around_reference, finger_order, matched_sets
 from gumdrop_cells.primitives.params import ParameterError, cell_parameters
+from conftest import primitives_command
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "mirror"
@@ -114,9 +115,7 @@ def test_unknown_and_missing_keys_and_devices_fail():
 ])
 def test_command_rejects_bad_mirrors_and_writes_nothing(case, message, tmp_path):
     out = tmp_path / "out"
-    result = subprocess.run([sys.executable, "-m", "gumdrop_cells.primitives", "--library",
-                             str(CASES / f"{case}.toml"), "--out", str(out)],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = primitives_command(CASES / f"{case}.toml", out)
     assert result.returncode == 2
     assert result.stderr.startswith("error: bad_mirror: ")
     assert message in result.stderr

@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import gumdrop_cells.primitives.__main__ as primitives_main
 from gumdrop_cells.kit import KitError, check_kit
 from gumdrop_cells.primitives.cells import common_centroid
 from gumdrop_cells.primitives.params import ParameterError, cell_parameters, length_um, read_library
+from conftest import primitives_command
 
 main = primitives_main.main
 
@@ -158,9 +158,7 @@ def test_common_centroid_of_two_fingers_is_abba():
                                   "garbled", "abutted_unknown_part"])
 def test_command_rejects_bad_tables_and_writes_nothing(case, tmp_path):
     out = tmp_path / "out"
-    result = subprocess.run([sys.executable, "-m", "gumdrop_cells.primitives", "--library",
-                             str(CASES / f"{case}.toml"), "--out", str(out)],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = primitives_command(CASES / f"{case}.toml", out)
     assert result.returncode == 2
     assert result.stderr.startswith("error: ")
     assert not out.exists()

@@ -8,7 +8,7 @@ from gumdrop_cells.primitives.draw import VIA1_PAD_UM, Canvas, box, mos_params, 
 from gumdrop_cells.primitives.params import METAL1_SPACE_UM
 from gumdrop_cells.primitives.rings import TAPS
 from gumdrop_cells.primitives.row import (BUS_OFFSET_UM, BUS_WIDTH_UM, DUMMY, FINGER_GAP_UM, SHIELD,
-                                          STUB_HALF_UM, Group, Side)
+                                          STUB_HALF_UM, Group, Side, draw_lines)
 
 GATE_PAD_HALF_UM = 0.15     # half height of the GatPoly pad that Canvas.gate_contact draws
 STRAP_BRIDGE_UM = 0.2
@@ -93,22 +93,6 @@ def check_room(finger, name):
     room = finger.poly.center().x - VIA1_PAD_UM / 2 - finger.left.right
     if room < METAL1_SPACE_UM - 1e-9:
         raise ValueError(f"{name} = {finger.length:g} um leaves {room:.3f} um of Metal1 space at a gate's Via1 pad")
-
-
-def draw_lines(canvas, side, left_x, right_x, reach_left, reach_right):
-    """Metal2 lines of one side: nets over the active fingers with their pins, shields out to the ring."""
-    pad = VIA1_PAD_UM / 2
-    half = BUS_WIDTH_UM / 2
-    for index, net in enumerate(side.lines):
-        y = side.y(index)
-        if net is SHIELD:
-            canvas.rect("Metal2", box(reach_left - pad, y - half, reach_right + pad, y + half))
-            canvas.via1(reach_left, y)
-            canvas.via1(reach_right, y)
-            continue
-        line = box(left_x - pad, y - half, right_x + pad, y + half)
-        canvas.rect("Metal2", line)
-        canvas.port("Metal2", net, line)
 
 
 def build_mirror(parameters):

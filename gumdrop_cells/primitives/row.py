@@ -88,6 +88,26 @@ def split_nets(groups, role):
     return [net for net in ordered if counts[net] == 1], [net for net in ordered if counts[net] > 1]
 
 
+def draw_lines(canvas, side, left_x, right_x, reach_left, reach_right):
+    """Metal2 lines of one side: nets over the active fingers with their pins, and shields out to the ring,
+    which carries the rail. Returns each net's line."""
+    pad = VIA1_PAD_UM / 2
+    half = BUS_WIDTH_UM / 2
+    lines = {}
+    for index, net in enumerate(side.lines):
+        y = side.y(index)
+        if net is SHIELD:
+            canvas.rect("Metal2", box(reach_left - pad, y - half, reach_right + pad, y + half))
+            canvas.via1(reach_left, y)
+            canvas.via1(reach_right, y)
+            continue
+        line = box(left_x - pad, y - half, right_x + pad, y + half)
+        canvas.rect("Metal2", line)
+        canvas.port("Metal2", net, line)
+        lines[net] = line
+    return lines
+
+
 def draw_row(canvas, device, w, l, slots, groups, reach):
     """Draw the fingers of slots (group names or DUMMY) from x = 0 at y = 0.
 
@@ -141,22 +161,9 @@ def draw_row(canvas, device, w, l, slots, groups, reach):
         canvas.rect("Metal1", box(gate_x - half, gate_y - half, gate_x + half, above.end(group.gate)))
         canvas.via1(gate_x, above.y_of(group.gate))
 
-    # lines over the active fingers; shields reach out to the ring, which carries the rail
-    pad = VIA1_PAD_UM / 2
-    half = BUS_WIDTH_UM / 2
     lines = {}
     for side in (below, above):
-        for index, net in enumerate(side.lines):
-            y = side.y(index)
-            if net is SHIELD:
-                canvas.rect("Metal2", box(reach_left - pad, y - half, reach_right + pad, y + half))
-                canvas.via1(reach_left, y)
-                canvas.via1(reach_right, y)
-                continue
-            line = box(left_x - pad, y - half, right_x + pad, y + half)
-            canvas.rect("Metal2", line)
-            canvas.port("Metal2", net, line)
-            lines[net] = line
+        lines.update(draw_lines(canvas, side, left_x, right_x, reach_left, reach_right))
 
     # one implant over the whole row, so the fingers' own pSD leaves no narrow gaps
     implant = canvas.shapes_of(finger, "pSD")
