@@ -171,7 +171,7 @@ def draw_row(canvas, device, w, l, slots, groups, reach):
         (implant,) = implant
         canvas.rect("pSD", box(implant.left, implant.bottom, (len(slots) - 1) * pitch + implant.right, implant.top))
 
-    lowest = below.y(len(below.lines) - 1) - half
-    highest = above.y(len(above.lines) - 1) + half
+    lowest = below.y(len(below.lines) - 1) - BUS_WIDTH_UM / 2
+    highest = above.y(len(above.lines) - 1) + BUS_WIDTH_UM / 2
     extent = box(0, lowest, (len(slots) - 1) * pitch + activ.right, highest)
     return Row(device, w, l, list(slots), extent, dummies, left_x, right_x, lines)
