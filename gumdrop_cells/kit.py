@@ -55,6 +55,9 @@ VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
+# terminals that name a matched group of each kind of device, in intent files (the bulk is the ring's)
+GROUP_TERMINALS = {"nmos": ("gate", "drain", "source"), "pmos": ("gate", "drain", "source"), "cmim": ("top", "bottom")}
+
 # Least space between shapes of one layer in two neighbouring cells (SG13G2 layout rules, wide-metal
 # values). Each cell keeps half of it inside its boundary, so any two cells may abut.
 EDGE_SPACING_UM = {

@@ -39,10 +39,6 @@ class Unit:
             return (self.device, self.top, self.bottom)
         return (self.device, self.gate, self.diffusion)
 
-    @property
-    def nets(self):
-        return {self.top, self.bottom} if self.device == "cmim" else {self.gate, *self.diffusion}
-
     def on_rail(self, rails):
         """Every terminal on one net of rails, as a dummy's are."""
         if self.device == "cmim":

@@ -4,12 +4,12 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from gumdrop_cells.kit import DEVICES as KIT_DEVICES, GRID_UM, KitError, check_kit
+from gumdrop_cells.kit import DEVICES as KIT_DEVICES, GRID_UM, GROUP_TERMINALS, KitError, check_kit
 
 MOS = tuple(KIT_DEVICES)
 DEVICES = MOS + ("cmim",)
 # the terminals that name a group of each kind of device
-TERMINALS = {"nmos": ("gate", "drain", "source"), "pmos": ("gate", "drain", "source"), "cmim": ("top", "bottom")}
+TERMINALS = GROUP_TERMINALS
 RING_METAL_INSET_UM = 0.14
 TAPS = ("ptap", "ntap")
 

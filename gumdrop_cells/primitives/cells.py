@@ -14,9 +14,6 @@ BULK = {"nmos": ("ptap", "vss", "sub"), "pmos": ("ntap", "vdd", "nw")}
 # terminals of each kind of device, in the order of its CDL line
 TERMINALS = {"nmos": ("drain", "gate", "source", "bulk"), "pmos": ("drain", "gate", "source", "bulk"),
              "cmim": ("top", "bottom")}
-# terminals that name a matched group in the intent file (the bulk is the ring's)
-GROUP_TERMINALS = {"nmos": ("gate", "drain", "source"), "pmos": ("gate", "drain", "source"),
-                   "cmim": ("top", "bottom")}
 
 
 @dataclass

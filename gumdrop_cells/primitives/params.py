@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 from gumdrop_cells.kit import DEVICES, GRID_UM, check_kit
+from gumdrop_cells.primitives.draw import VIA1_PAD_UM
 
 W_MIN_UM = 0.15
 L_MIN_UM = 0.13
@@ -106,13 +107,21 @@ def cell_parameters(name, entry, cells=None):
     return checked
 
 
+def known_keys(name, entry, keys):
+    unknown = sorted(set(entry) - set(keys))
+    if unknown:
+        raise ParameterError(f"{name}: unknown keys {', '.join(unknown)}")
+    missing = [key for key in keys if key not in entry]
+    if missing:
+        raise ParameterError(f"{name}: missing key {missing[0]!r}")
+
+
 MIRROR_KEYS = ("generator", "device", "w", "l", "wc", "lc", "ratios", "unit_fingers")
 OUTPUT_NAMES = list("abcdefghijklmnopqstuvwxyz")
 # the kit's single-finger MOS PCell puts its gate 0.34 um and its contact strip's inner edge 0.23 um in from the Activ edge
 PCELL_GATE_UM = 0.34
 PCELL_STRIP_UM = 0.23
 METAL1_SPACE_UM = 0.18
-VIA1_PAD_UM = 0.29
 
 
 def gate_pad_room(length):
@@ -133,12 +142,7 @@ def mirror_ratios(name, value):
 
 def mirror_parameters(name, entry):
     """Checked parameters of a mirror_cascode entry; branches are (name, ratio, fingers), the reference r first."""
-    unknown = sorted(set(entry) - set(MIRROR_KEYS))
-    if unknown:
-        raise ParameterError(f"{name}: unknown keys {', '.join(unknown)}")
-    for key in MIRROR_KEYS:
-        if key not in entry:
-            raise ParameterError(f"{name}: missing key {key!r}")
+    known_keys(name, entry, MIRROR_KEYS)
     checked = {"name": name, "generator": entry["generator"], "device": device_type(entry["device"])}
     for key, least in (("w", W_MIN_UM), ("l", L_MIN_UM), ("wc", W_MIN_UM), ("lc", L_MIN_UM)):
         checked[key] = length_um(entry[key], f"{name}: {key}", least)
@@ -189,15 +193,6 @@ def mim_side(value, name):
         raise ParameterError(f"{name} = {side:g} um: the kit's cmim draws {cmim_topmetal1_um(side):g} um of "
                              f"TopMetal1 on it, under the kit's least {TOPMETAL1_MIN_UM:g} um; use 2.4 um or more")
     return side
-
-
-def known_keys(name, entry, keys):
-    unknown = sorted(set(entry) - set(keys))
-    if unknown:
-        raise ParameterError(f"{name}: unknown keys {', '.join(unknown)}")
-    missing = [key for key in keys if key not in entry]
-    if missing:
-        raise ParameterError(f"{name}: missing key {missing[0]!r}")
 
 
 def net_name(value, name):

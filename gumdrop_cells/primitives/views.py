@@ -1,7 +1,7 @@
 """CDL schematic and intent file of a drawn primitive."""
 
-from gumdrop_cells.kit import DEVICES, GRID_UM, KIT
-from gumdrop_cells.primitives.cells import GROUP_TERMINALS, TERMINALS
+from gumdrop_cells.kit import DEVICES, GRID_UM, GROUP_TERMINALS, KIT
+from gumdrop_cells.primitives.cells import TERMINALS
 
 CMIM = "cap_cmim"
 
