@@ -8,8 +8,14 @@ PRIMITIVES := pair_cc_n pair_cc_p ring_ptap ring_ntap mirror_cascode_n mirror_ca
 CELLS := $(PRIMITIVES) primitives_abutted
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard gumdrop_cells/primitives/*.py) scripts/build_primitives.py design/library.toml
+# schematics of the stage, not laid out yet
+STAGE := ota_fc ota_bias
+STAGE_CDL := $(STAGE:%=build/cells/%.cdl)
+STAGE_SOURCES := $(wildcard gumdrop_cells/stage/*.py) design/residue_stage.toml
+BENCHES := ota_ac loop_gain offset ota_psrr
 
-.PHONY: all setup build cells layout-check kit-lvs test signoff matched-cap extracted check pending clean
+.PHONY: all setup build cells layout-check kit-lvs test signoff matched-cap extracted check pending clean \
+	ota-corners pair-choice quartered-pair sizing-steps
 
 all: build signoff
 
@@ -21,14 +27,17 @@ build/setup.stamp: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-build: $(GDS)
+build: $(GDS) $(STAGE_CDL)
 
 $(GDS) &: $(SOURCES) build/setup.stamp
 	$(PYTHON) -m gumdrop_cells.primitives --library design/library.toml --out build $(CELLS)
 
+$(STAGE_CDL) &: $(STAGE_SOURCES) build/setup.stamp
+	$(PYTHON) -m gumdrop_cells.stage --design design/residue_stage.toml --out build $(STAGE)
+
 # copy the generated schematics and intent files over the committed ones
 cells: build
-	cp $(CELLS:%=build/cells/%.cdl) $(PRIMITIVES:%=build/cells/%.intent.toml) cells/
+	cp $(CELLS:%=build/cells/%.cdl) $(STAGE_CDL) $(PRIMITIVES:%=build/cells/%.intent.toml) cells/
 
 layout-check: build
 	@for cell in $(PRIMITIVES); do \
@@ -64,6 +73,20 @@ pending:
 	else echo "$(PENDING) holds no open item"; fi
 
 check: build test layout-check kit-lvs signoff matched-cap extracted pending
+
+# studies on the schematic, outside CI; each writes its record in runs/
+ota-corners: build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config $(CONFIG) \
+	  --out runs/ota_schematic_corners.md $(BENCHES)
+
+pair-choice: build
+	$(PYTHON) scripts/pair_choice.py --record runs/pair_choice_figures.md
+
+sizing-steps: build
+	$(PYTHON) scripts/sizing_steps.py --record runs/ota_sizing_steps.md
+
+quartered-pair: build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/quartered_pair.py --record runs/quartered_pair_figures.md
 
 clean:
 	rm -rf build

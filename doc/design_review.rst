@@ -4,8 +4,9 @@ Design review of the residue stage
 These tables follow every finding of the reviews and say where the project now stands on each.
 The first review of the plan (findings 1 to 14) fixed the plan before any cell was drawn, and the
 second (cases S1 to S4) came after it. The third (R1 to R9) was a review of the first cells as built.
-The last table (M1 to M5) holds what was found while the mirrors and the capacitor array were drawn.
-No limit of the specification was eased for any of them.
+The table M1 to M5 holds what was found while the mirrors and the capacitor array were drawn, and
+the last (O1 to O4) what was found while the OTA was sized on the schematic. No limit of the
+specification was eased for any of them.
 
 A finding is closed only when the test or run in its last column exists and passes. Until then it
 names the step of the plan's order of work that will cover it, and the open item that stands for it
@@ -30,8 +31,11 @@ Findings of the first review
      - serious
      - Each summing node takes its 1 Gohm from its own output, cmfb is driven through 1 Gohm by a
        bench amplifier of the common-mode error, and every bench prints its output common mode.
-     - Step 3 (OTA benches): a test that fails a bench run whose outputs sit outside 0.4 to 0.8 V.
-       Open as residue_stage:spec:dc_gain, phase_margin and cm_phase_margin.
+     - ota_ac, loop_gain, offset and ota_psrr take their DC this way and print output_cm_v and
+       input_cm_v. A run outside 0.4 to 0.8 V prints "wrong operating point" and no figure, which
+       tests/test_ota_benches.py (test_a_wrong_operating_point_gives_no_figure, on a planted
+       common-mode amplifier that aims at 0.3 V) covers. The layout is still missing, so
+       residue_stage:spec:dc_gain, phase_margin and cm_phase_margin stay open.
    * - 2
      - Under a planted layout fault a bench may probe only pins and top-cell labels, so a residue
        bench that timed settling on inner nets would void the run.
@@ -46,8 +50,11 @@ Findings of the first review
      - serious
      - Pair area of 20 um2 or more (or a PMOS pair), loads at L of 0.5 to 1 um, every signal device
        budgeted, design target 2.1 mV.
-     - Steps 3 and 5: the offset row with 40 samples at every corner. Open as
-       residue_stage:spec:offset_sigma.
+     - The offset bench with 40 samples at every corner on the schematic: 0.77 mV at worst
+       (runs/ota_schematic_corners.md). The pair is 128 um by 0.4 um, the folding sources and sinks
+       1 um and 2 um long. tests/test_ota_benches.py compares the sigma with the kit's mismatch of
+       the pair, folding sources and sinks referred through gm. Open as
+       residue_stage:spec:offset_sigma until the layout is extracted.
    * - 4
      - The settling budget left out the CMFB capacitors, the OTA drains and a realistic input
        capacitance, and missed 0.5 % at 8 ns by a factor of 4 at the slow corner.
@@ -60,7 +67,10 @@ Findings of the first review
      - An offset sigma taken from printed magnitudes reads 0.60 of the true sigma.
      - serious
      - The offset bench prints the signed offset; magnitudes only for rows judged value by value.
-     - Step 3: a test on a planted negative offset, and the mismatch run.
+     - The offset bench prints offset_mv signed, and signoff takes the sigma of the 40 samples.
+       tests/test_ota_benches.py (test_a_planted_skew_of_the_vinp_device_prints_a_negative_offset)
+       applies tests/faults/ota_input_skewed.patch, a vinp device 4 % wider, and reads a negative
+       offset.
    * - 6
      - The quartered-pair fault lowers the DC gain by only about 5 dB, so a design with margin
        would still pass 55 dB.
@@ -68,12 +78,17 @@ Findings of the first review
      - The DC gain target comes from the gain-error budget (60 dB at the worst corner); the
        quartered case is simulated at every corner once sized and stays a listed miss if the row
        still holds. The OTA is never made weaker to catch it.
-     - Steps 3 and 5, and the [[fault]] entry of step 6. Open as unbuilt:fault:input_pair_quartered.
+     - The first pass aims at 60 dB and gives 57.7 dB at worst. The quartered pair gives 55.5 dB or
+       more at every corner (runs/quartered_pair_figures.md), so its dc_gain entry will be a listed
+       miss. The [[fault]] entry comes with the stage layout. Open as
+       unbuilt:fault:input_pair_quartered.
    * - 7
      - vcmi of 0.6 V leaves an NMOS pair's cascoded tail about 0.1 V at ss and 0 C.
      - serious
      - vcmi about 0.75 V for an NMOS pair, 0.4 V for a PMOS pair, set from the tail budget.
-     - Step 3: the tail's operating point at ss and 0 C, recorded in runs/.
+     - vcmi is 0.75 V in every OTA bench. At ss and 0 C the tail cascode keeps 98 mV above its
+       saturation voltage (runs/pair_choice_figures.md); the residue bench of step 4 will print it
+       again.
    * - 8
      - The published stage-2 estimator reads k2 + 4 k1 / 7 when stage 1 has an offset, and a
        stage-1 gain error adds to it.
@@ -143,9 +158,9 @@ built yet, so each case has become a rule for its part, and the open item of tha
      - serious
      - A bench source of vcmi minus vcm stands in series with each output-to-summing-node
        resistor, so the inputs sit at vcmi; every OTA bench prints its input common mode too.
-     - Step 3: the OTA benches print both common modes, and a test fails a run whose input common
-       mode is not vcmi. Open in the reasons of residue_stage:spec:dc_gain, phase_margin and
-       cm_phase_margin.
+     - The shift sources are in every OTA bench, every bench prints input_cm_v, and a run more than
+       20 mV from vcmi prints "wrong operating point" and no figure (tests/test_ota_benches.py, on a
+       planted copy whose shifts are zero).
    * - S2
      - stage_offset_mv moves the residue but not the sub-ADC thresholds, so a model that adds the
        offset at the stage input reads a 2.5 mV stage-1 offset as about 10 mV in stage 2.
@@ -311,3 +326,47 @@ figure of `make check` on this release.
        so the least L is 0.43 um, and a shorter one is refused with the reason.
      - tests/test_mirror.py (the size cases).
 
+Found while sizing the OTA
+--------------------------
+
+These were found while ota_fc was sized on the schematic. Figures come from `make ota-corners` and
+`make pair-choice` on this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - Through 1 Gohm, the pair's gate current pulled each input 20 mV below vcmi at ff and 85 C, at
+       the edge of the benches' own window.
+     - minor
+     - The inputs take their DC through 100 Mohm. The pole with Ca moves to 16 kHz, far below the
+       loop's crossover.
+     - input_cm_v of every bench in runs/ota_schematic_corners.md, 4 mV from vcmi at worst.
+   * - O2
+     - cmfb drives the whole gate of both sinks (2 x 320 um2), against about 100 fF of Cc and Cr, so
+       the common-mode loop crosses at 4.5 to 6.6 MHz. A switched CMFB on this node will correct the
+       output common mode slowly.
+     - serious
+     - Not fixed in this release. The CMFB of step 4 must size the controlled share of the sinks
+       and the capacitors together.
+     - Step 4: output_cm_error on the residue bench. Open as residue_stage:spec:output_cm_error.
+   * - O3
+     - Each input device carries 286 fF (gate and overlaps), against the 200 fF budget, so the
+       feedback factor is 0.124 and the loop crosses at 72 to 95 MHz, short of the 120 MHz that
+       0.5 % in 8 ns needs.
+     - serious
+     - Not fixed in this release. The optimiser of step 5 sizes the pair and the tail against the
+       settling row.
+     - Steps 4 and 5: settling_error. Open as residue_stage:spec:settling_error.
+   * - O4
+     - The schematic's two halves match exactly, so a differential PSRR is unbounded there.
+     - minor
+     - ota_psrr takes voutp single-ended: 22 to 25 dB at 1 MHz against the 50 dB stretch row, which
+       gates nothing.
+     - ota_psrr in runs/ota_schematic_corners.md.

@@ -1,0 +1,104 @@
+loop_gain: differential and common-mode loop gain of ota_fc in the amplify phase
+* The stage's feedback network in the amplify phase: cap_array's Cs from each summing node to the DAC
+* level and Ca to the opposite output, cap_cmfb's Cc and Cr in parallel from each output to cmfb, and
+* the 450 fF load. Both loops are broken at the OTA outputs by Tian's probes, a voltage source in
+* series and a current source into the OTA side, driven as a differential or a common-mode pair.
+.param vcm = 0.6 vcmi = 0.75 ibias = 20u
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm 0 {vcm}
+Vcmi vcmi 0 {vcmi}
+Ibias vdd ibias {ibias}
+
+Xbias ibias vbfold vbfoldc vbcasc vbsink vdd vss ota_bias
+Xota vinp vinn otap otan cmfb ibias vbfold vbfoldc vbcasc vdd vss ota_fc
+
+* probes: OTA side otap and otan, network side voutp and voutn
+Vprobep voutp otap dc 0 ac 0
+Vproben voutn otan dc 0 ac 0
+Iprobep 0 otap dc 0 ac 0
+Iproben 0 otan dc 0 ac 0
+
+* feedback network: summing node vinp under Csp and Cap, Cap returning from voutn
+Xcaps vinp vinn vcm voutn vcm voutp vss cap_array
+Xcmfb cmfb voutp cmfb voutp voutn cmfb voutn vss cap_cmfb
+XCLp voutp vss cap_cmim w=17.3u l=17.3u
+XCLn voutn vss cap_cmim w=17.3u l=17.3u
+
+* DC paths. Through 1 Gohm the pair's gate current would pull the inputs 20 mV off vcmi at ff
+* and 85 C, so the inputs take 100 Mohm.
+Vshiftp dcp voutn {vcmi - vcm}
+Rdcp dcp vinp 100meg
+Vshiftn dcn voutp {vcmi - vcm}
+Rdcn dcn vinn 100meg
+Ecm cmerr 0 value = {1000 * ((v(voutp) + v(voutn)) / 2 - v(vcm))}
+Rcm cmerr cmfb 1g
+
+.control
+op
+let output_cm = (v(voutp) + v(voutn)) / 2
+let input_cm = (v(vinp) + v(vinn)) / 2
+let input_cm_error = input_cm - v(vcmi)
+echo "output_cm_v = $&output_cm"
+echo "input_cm_v = $&input_cm"
+let wrong = 0
+if output_cm < 0.4 | output_cm > 0.8
+  echo "wrong operating point: output common mode $&output_cm V is outside 0.4 to 0.8 V"
+  let wrong = 1
+end
+if abs(input_cm_error) > 0.02
+  echo "wrong operating point: input common mode $&input_cm V is more than 20 mV from vcmi"
+  let wrong = 1
+end
+if wrong = 0
+  * differential: voltage then current injection
+  alter vprobep acmag = 1
+  alter vproben acmag = 1
+  alter vproben acphase = 180
+  ac dec 20 1k 20g
+  let vv = (v(otap) - v(otan)) / 2
+  let iv = (i(vprobep) - i(vproben)) / 2
+  alter vprobep acmag = 0
+  alter vproben acmag = 0
+  alter iprobep acmag = 1
+  alter iproben acmag = 1
+  alter iproben acphase = 180
+  ac dec 20 1k 20g
+  let vi = (v(otap) - v(otan)) / 2
+  let ii = (i(vprobep) - i(vproben)) / 2
+  let loop = -1 / (1 - 1 / (2 * (ac1.iv * vi - ac1.vv * ii) - ac1.vv - ii))
+  let phase = 180 / pi * cph(loop)
+  let phase = phase - 360 * floor((phase[0] + 180) / 360)
+  meas ac loop_unity_hz when vdb(loop) = 0 fall = 1
+  meas ac loop_phase find phase at = loop_unity_hz
+  let phase_margin_deg = 180 + loop_phase
+  echo "phase_margin_deg = $&phase_margin_deg"
+
+  * common mode: both probes in phase
+  alter iprobep acmag = 0
+  alter iproben acmag = 0
+  alter iproben acphase = 0
+  alter vprobep acmag = 1
+  alter vproben acmag = 1
+  alter vproben acphase = 0
+  ac dec 20 1k 20g
+  let vv = (v(otap) + v(otan)) / 2
+  let iv = (i(vprobep) + i(vproben)) / 2
+  alter vprobep acmag = 0
+  alter vproben acmag = 0
+  alter iprobep acmag = 1
+  alter iproben acmag = 1
+  ac dec 20 1k 20g
+  let vi = (v(otap) + v(otan)) / 2
+  let ii = (i(vprobep) + i(vproben)) / 2
+  let loop = -1 / (1 - 1 / (2 * (ac3.iv * vi - ac3.vv * ii) - ac3.vv - ii))
+  let phase = 180 / pi * cph(loop)
+  let phase = phase - 360 * floor((phase[0] + 180) / 360)
+  meas ac cm_unity_hz when vdb(loop) = 0 fall = 1
+  meas ac cm_phase find phase at = cm_unity_hz
+  let cm_phase_margin_deg = 180 + cm_phase
+  echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Batch ngspice runs of the project's benches on the schematic, for sizing studies."""

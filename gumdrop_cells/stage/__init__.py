@@ -1,0 +1,1 @@
+"""Schematics of the residue stage, generated from design/residue_stage.toml."""

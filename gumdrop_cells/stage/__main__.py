@@ -1,0 +1,40 @@
+"""python3 -m gumdrop_cells.stage [--design TABLE] [--out FOLDER] [CELL ...]"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from gumdrop_cells.stage.design import DesignError, read_design
+from gumdrop_cells.stage.schematic import CELLS
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gumdrop_cells.stage")
+    parser.add_argument("--design", default="design/residue_stage.toml")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+
+    cells = args.cells or list(CELLS)
+    unknown = [name for name in cells if name not in CELLS]
+    if unknown:
+        print(f"error: no stage cell {unknown[0]}; the cells are {', '.join(CELLS)}", file=sys.stderr)
+        return 2
+
+    # every schematic is made before any is written
+    try:
+        design = read_design(args.design)
+        texts = {name: CELLS[name](design) for name in cells}
+    except (DesignError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    folder = Path(args.out) / "cells"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in texts.items():
+        (folder / f"{name}.cdl").write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

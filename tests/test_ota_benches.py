@@ -1,0 +1,218 @@
+"""The OTA benches, each figure against a hand calculation from its own operating point."""
+
+import math
+import re
+import shutil
+import statistics
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from gumdrop_cells.kit import pdk_root
+from gumdrop_cells.sizing.runner import RunError, corners, deck, run
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
+CELLS = ("ota_fc", "ota_bias", "cap_array", "cap_cmfb")
+TEMP = 27
+
+pytestmark = pytest.mark.slow
+
+
+def cells(folder=ROOT / "cells"):
+    return "".join((Path(folder) / f"{name}.cdl").read_text() for name in CELLS)
+
+
+def bench(name, folder=ROOT / "benches"):
+    return (Path(folder) / f"{name}.sp").read_text()
+
+
+def with_probes(text, probes):
+    """Extra figures printed right after the bench's operating point"""
+    lines = "".join(f'let {name} = {vector}\necho "{name} = ${"&"}{name}"\n' for name, vector in probes.items())
+    assert "\n.control\nop\n" in text
+    return text.replace("\n.control\nop\n", "\n.control\nop\n" + lines, 1)
+
+
+def simulate(text, folder, cell_text=None, temp=TEMP, seed=None, want=()):
+    return run(deck(text, corners()["tt"], temp, cells() if cell_text is None else cell_text, seed), folder, want)
+
+
+def roles():
+    """Instance of each device of ota_fc on the vinp side, found by its nets"""
+    found = {}
+    for line in (ROOT / "cells" / "ota_fc.cdl").read_text().splitlines():
+        if not line.startswith("M"):
+            continue
+        name, drain, gate, source, _, model = line.split()[:6]
+        role = {("fn", "vinp"): "input", ("fn", "vbfold"): "fold", ("voutn", "vbfoldc"): "fold_cascode",
+                ("voutn", "vbcasc"): "cascode", ("sn", "cmfb"): "sink"}.get((drain, gate))
+        if role:
+            parameters = dict(field.split("=") for field in line.split()[6:])
+            found[role] = {"instance": f"xota.x{name.lower()}", "model": model,
+                           "area": float(parameters["w"].rstrip("u")) * float(parameters["l"].rstrip("u"))}
+    assert set(found) == {"input", "fold", "fold_cascode", "cascode", "sink"}
+    return found
+
+
+def probe(role, quantity):
+    device = roles()[role]
+    return f"@n.{device['instance']}.n{device['model']}[{quantity}]"
+
+
+def patched(tmp_path, patch):
+    """A copy of cells/ and benches/ with one deliberate test bug applied"""
+    copy = tmp_path / "copy"
+    for folder in ("cells", "benches"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    result = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(FAULTS / patch)], capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return copy
+
+
+# DC gain
+
+def test_dc_gain_against_gm_times_output_resistance(tmp_path):
+    quantities = {"gm_in": ("input", "gm"), "gds_in": ("input", "gds"), "gds_fold": ("fold", "gds"),
+                  "gm_fc": ("fold_cascode", "gm"), "gmb_fc": ("fold_cascode", "gmb"),
+                  "gds_fc": ("fold_cascode", "gds"), "gm_c": ("cascode", "gm"), "gmb_c": ("cascode", "gmb"),
+                  "gds_c": ("cascode", "gds"), "gds_sink": ("sink", "gds")}
+    text = with_probes(bench("ota_ac"), {name: probe(*where) for name, where in quantities.items()})
+    v = simulate(text, tmp_path, want=("dc_gain_db", *quantities))
+
+    v = {name: abs(value) for name, value in v.items()}
+
+    # each side: a cascode raises the resistance below it by its own gain
+    fold_node = v["gds_in"] + v["gds_fold"]
+    up = (1 + (v["gm_fc"] + v["gmb_fc"]) / v["gds_fc"]) / fold_node + 1 / v["gds_fc"]
+    down = (1 + (v["gm_c"] + v["gmb_c"]) / v["gds_c"]) / v["gds_sink"] + 1 / v["gds_c"]
+    # the signal current divides at the fold node between the cascode and the node's own conductance
+    into_cascode = v["gm_fc"] + v["gmb_fc"] + v["gds_fc"]
+    transconductance = v["gm_in"] * into_cascode / (into_cascode + fold_node)
+    hand_db = 20 * math.log10(transconductance * up * down / (up + down))
+    assert v["dc_gain_db"] == pytest.approx(hand_db, abs=1.5)
+
+
+# phase margin
+
+def _node(role, terminal):
+    """Capacitance that a device puts on its drain or source node, from its operating point"""
+    side = {"drain": ("cdd", "cjd", "cgdol"), "source": ("css", "cjs", "cgsol")}[terminal]
+    return {f"{role}_{terminal}_{part}": probe(role, part) for part in side}
+
+
+def test_phase_margin_against_a_two_pole_estimate(tmp_path):
+    quantities = {"gm_in": probe("input", "gm"), "cgg_in": probe("input", "cgg"),
+                  "cgsol_in": probe("input", "cgsol"), "cgdol_in": probe("input", "cgdol"),
+                  "gds_in": probe("input", "gds"), "gds_fold": probe("fold", "gds"),
+                  "gm_fc": probe("fold_cascode", "gm"), "gmb_fc": probe("fold_cascode", "gmb"),
+                  **_node("input", "drain"), **_node("fold", "drain"), **_node("fold_cascode", "source"),
+                  **_node("fold_cascode", "drain"), **_node("cascode", "drain")}
+    text = with_probes(bench("loop_gain"), quantities)
+    v = simulate(text, tmp_path, want=("phase_margin_deg", "loop_unity_hz", *quantities))
+    v = {name: abs(value) for name, value in v.items()}
+
+    def cmim(side_um):
+        # the kit's cmim_core at cap_typ: 1.5 fF/um2 and 0.04 fF/um of edge
+        return (1.5 * side_um ** 2 + 0.04 * 4 * side_um) * 1e-15
+
+    cs, ca = 8 * cmim(5.75), 2 * cmim(5.75)
+    cin = v["cgg_in"] + v["cgsol_in"] + v["cgdol_in"]
+    beta = ca / (ca + cs + cin)
+    load = cmim(17.3) + 2 * cmim(4.0) + ca * (1 - beta)
+    load += sum(value for name, value in v.items() if name.startswith(("fold_cascode_drain", "cascode_drain")))
+    fold = sum(value for name, value in v.items()
+               if name.startswith(("input_drain", "fold_drain", "fold_cascode_source")))
+
+    cascode = v["gm_fc"] + v["gmb_fc"]
+    transconductance = v["gm_in"] * cascode / (cascode + v["gds_in"] + v["gds_fold"])
+    single_pole = beta * transconductance / load
+    second_pole = cascode / fold
+    # crossover of a dominant pole and the fold node's pole: w sqrt(1 + (w / p2)^2) = wu
+    crossover = second_pole * math.sqrt((math.sqrt(1 + 4 * (single_pole / second_pole) ** 2) - 1) / 2)
+    margin = 90 - math.degrees(math.atan(crossover / second_pole))
+    assert v["loop_unity_hz"] == pytest.approx(crossover / (2 * math.pi), rel=0.25)
+    assert v["phase_margin_deg"] == pytest.approx(margin, abs=8)
+
+
+# offset
+
+def kit_mismatch():
+    """delvto and factuo sigmas of the kit's mismatch models, at 1 um2"""
+    text = (pdk_root() / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib").read_text()
+    values = dict(re.findall(r"^\.param\s+(sg13g2_lv_\w+_mm)\s*=\s*(\S+)", text, flags=re.M))
+    return {kind: (float(values[f"sg13g2_lv_{kind}_delvto_mm"]), float(values[f"sg13g2_lv_{kind}_factuo_mm"]))
+            for kind in ("nmos", "pmos")}
+
+
+def test_offset_sigma_against_the_kit_threshold_and_current_mismatch(tmp_path):
+    devices = ("input", "fold", "sink")
+    quantities = {f"{role}_{q}": probe(role, q) for role in devices for q in ("gm", "ids")}
+    nominal = simulate(with_probes(bench("offset"), quantities), tmp_path / "nominal", want=tuple(quantities))
+    offsets = [simulate(bench("offset"), tmp_path / f"sample_{seed}", seed=seed, want=("offset_mv",))["offset_mv"]
+               for seed in range(1, 41)]
+
+    mismatch = kit_mismatch()
+    gm_in = abs(nominal["input_gm"])
+    variance = 0
+    for role in devices:
+        device = roles()[role]
+        threshold, current = mismatch[device["model"].removeprefix("sg13_lv_")]
+        scale = 1 / math.sqrt(device["area"])
+        gm, ids = abs(nominal[f"{role}_gm"]), abs(nominal[f"{role}_ids"])
+        # both halves of the circuit add, each referred to the input through gm
+        variance += 2 * ((gm / gm_in * threshold * scale) ** 2 + (ids / gm_in * current * scale) ** 2)
+    hand_mv = 1e3 * math.sqrt(variance)
+    assert statistics.stdev(offsets) == pytest.approx(hand_mv, rel=0.3)
+
+
+def test_a_planted_skew_of_the_vinp_device_prints_a_negative_offset(tmp_path):
+    clean = simulate(bench("offset"), tmp_path / "clean", want=("offset_mv",))["offset_mv"]
+    copy = patched(tmp_path, "ota_input_skewed.patch")
+    skewed = simulate(bench("offset"), tmp_path / "skewed", cell_text=cells(copy / "cells"),
+                      want=("offset_mv",))["offset_mv"]
+    assert abs(clean) < 0.05
+    assert skewed < -1.0
+
+
+# operating point
+
+@pytest.mark.parametrize("patch, says", [
+    ("ota_ac_output_cm_low.patch", "output common mode 0.3"),
+    ("ota_ac_inputs_at_output_cm.patch", r"input common mode 0\.(59|60)"),
+])
+def test_a_wrong_operating_point_gives_no_figure(tmp_path, patch, says):
+    copy = patched(tmp_path, patch)
+    with pytest.raises(RunError, match=f"wrong operating point: .*{says}"):
+        simulate(bench("ota_ac", copy / "benches"), tmp_path / "run")
+    assert "dc_gain_db" not in (tmp_path / "run" / "run.log").read_text()
+
+
+@pytest.mark.parametrize("name", ["ota_ac", "loop_gain", "offset", "ota_psrr"])
+def test_every_bench_prints_both_common_modes_at_vcmi_and_vcm(tmp_path, name):
+    v = simulate(bench(name), tmp_path)
+    assert v["output_cm_v"] == pytest.approx(0.6, abs=0.005)
+    assert v["input_cm_v"] == pytest.approx(0.75, abs=0.005)
+
+
+@pytest.mark.parametrize("old, new, wrong", [
+    # the bench amplifier puts the outputs at vcm, and the shifts keep the inputs at vcmi
+    (".param vcm = 0.6 ", ".param vcm = 0.395 ", "output common mode"),
+    (".param vcm = 0.6 ", ".param vcm = 0.405 ", None),
+    (".param vcm = 0.6 ", ".param vcm = 0.795 ", None),
+    (".param vcm = 0.6 ", ".param vcm = 0.805 ", "output common mode"),
+    # both inputs moved below vcmi, just past and just inside the 20 mV window
+    ("{vcmi - vcm}", "{vcmi - vcm - 0.025}", "input common mode"),
+    ("{vcmi - vcm}", "{vcmi - vcm - 0.015}", None),
+])
+def test_the_common_mode_windows_hold_at_their_edges(tmp_path, old, new, wrong):
+    text = bench("ota_ac")
+    assert old in text, old
+    text = text.replace(old, new)
+    if wrong:
+        with pytest.raises(RunError, match=f"wrong operating point: .*{wrong}"):
+            simulate(text, tmp_path)
+    else:
+        assert "dc_gain_db" in simulate(text, tmp_path, want=("dc_gain_db",))

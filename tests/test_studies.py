@@ -1,0 +1,85 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import corner_table  # noqa: E402
+import pair_choice  # noqa: E402
+import quartered_pair  # noqa: E402
+import sizing_steps  # noqa: E402
+from gumdrop_cells.stage.design import read_design  # noqa: E402
+
+
+def test_a_figure_just_past_a_least_value_is_missed_and_at_it_met():
+    row = {"min": 55}
+    assert corner_table.judged(row, 55.0) == "met"
+    assert corner_table.judged(row, 54.999) == "missed"
+
+
+def test_a_figure_just_past_a_greatest_value_is_missed_and_at_it_met():
+    row = {"max": 2.5}
+    assert corner_table.judged(row, 2.5) == "met"
+    assert corner_table.judged(row, 2.501) == "missed"
+
+
+def test_the_limits_are_the_locked_rows_and_corners():
+    rows, corner_names = corner_table.limits("signoff/residue_stage.toml")
+    assert corner_names == ["tt", "ss", "ff"]
+    assert rows["dc_gain"]["min"] == 55 and rows["offset_sigma"]["max"] == 2.5
+
+
+def test_printed_figures_of_runs_without_mismatch_are_read_and_mismatch_runs_left_out():
+    output = ("ota_ac tt temp=0: output_cm_v=0.60035, dc_gain_db=60.224\n"
+              "offset tt temp=0 mismatch: offset_mv=-2.0..2.2(sigma 1.1)\n"
+              "row dc_gain, met on the schematic\n")
+    assert corner_table.printed(output, "ota_ac") == {"tt temp=0": {"output_cm_v": "0.60035", "dc_gain_db": "60.224"}}
+    assert corner_table.printed(output, "offset") == {}
+
+
+def test_a_run_that_writes_no_values_table_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="failed"):
+        corner_table.simulate("signoff/residue_stage.toml", "no_such_bench", "tt", root=tmp_path)
+
+
+def test_the_quartered_design_divides_only_the_input_width():
+    text = (ROOT / "design" / "residue_stage.toml").read_text()
+    quartered, width = quartered_pair.quartered(text)
+    original = read_design(ROOT / "design" / "residue_stage.toml")
+    assert width == pytest.approx(original.ota["input"].w / 4)
+    changed = [line for line, before in zip(quartered.splitlines(), text.splitlines()) if line != before]
+    assert len(changed) == 1 and changed[0].startswith("input = {w = ")
+
+
+def test_a_design_without_an_input_size_cannot_be_quartered():
+    with pytest.raises(ValueError, match="no input size"):
+        quartered_pair.quartered('kit = "ihp-sg13g2"\n[ota]\n')
+
+
+def test_the_last_sizing_step_is_the_committed_design(tmp_path):
+    sizes = dict(sizing_steps.FIRST)
+    for _, change in sizing_steps.STEPS:
+        sizes.update(change)
+    path = tmp_path / "last.toml"
+    path.write_text(sizing_steps.design_text(sizes))
+    assert read_design(path) == read_design(ROOT / "design" / "residue_stage.toml")
+
+
+def test_headroom_of_an_nmos_pair_by_hand():
+    values = {"vds_fold": -0.25, "vds_sink": 0.2, "vdss_cascode": 0.15, "vdss_fold_cascode": -0.1,
+              "vds_tail_cascode": 0.3, "vdss_tail_cascode": 0.12}
+    margins = pair_choice.headroom(values, "nmos")
+    # fold node at 0.95 V, sink node at 0.2 V
+    assert margins["output cascode at 0.4 V"] == pytest.approx(0.05)
+    assert margins["fold cascode at 0.8 V"] == pytest.approx(0.05)
+    assert margins["tail cascode"] == pytest.approx(0.18)
+
+
+def test_headroom_of_a_pmos_pair_turns_the_rails_over():
+    values = {"vds_fold": 0.2, "vds_sink": -0.25, "vdss_cascode": -0.1, "vdss_fold_cascode": 0.15,
+              "vds_tail_cascode": -0.3, "vdss_tail_cascode": -0.12}
+    margins = pair_choice.headroom(values, "pmos")
+    assert margins["fold cascode at 0.4 V"] == pytest.approx(0.05)
+    assert margins["output cascode at 0.8 V"] == pytest.approx(0.05)

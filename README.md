@@ -11,8 +11,10 @@ This release holds the matched primitives of the stage, drawn from the kit's SG1
 common-centroid pair, the interdigitated cascode mirror, the capacitor unit array with its dummy
 ring, the CMFB capacitors and the guard rings. Each comes with its CDL schematic and an intent file,
 and the library has a layout check of centroids, unit counts, dummies and rings, a measurement of
-the matched nets' wiring capacitance, and the project's sign-off configuration. The OTA, the stage
-and the self-test model come next.
+the matched nets' wiring capacitance, and the project's sign-off configuration. It also holds the
+stage's folded-cascode OTA and its bias generator as schematics, generated from
+design/residue_stage.toml, with the four OTA testbenches. The switches, the clocks, the stage itself,
+the layouts of the OTA and the self-test model come next.
 
 ## Cells
 
@@ -27,9 +29,11 @@ and the self-test model come next.
 | cap_array | Csp and Csn of 8 units, Cap and Can of 2 units, 5.75 um cap_cmim units (50.5 fF), a ring of 22 dummy units, substrate-tap ring |
 | cap_cmfb | the CMFB's Cr and Cc of each side, one 4 um cap_cmim (24.6 fF) each, in a substrate-tap ring |
 | primitives_abutted | the pairs and ringed devices in one row, boundary to boundary, joined by Metal3 rails |
+| ota_fc | fully differential folded-cascode OTA with an NMOS pair (schematic only) |
+| ota_bias | the bias generator of ota_fc, fed by 20 uA into ibias (schematic only) |
 
-Sizes are set in design/library.toml. Every port is a pin shape on its metal with its label in the
-top cell.
+The primitives' sizes are set in design/library.toml and the OTA's in design/residue_stage.toml.
+Every port of a drawn cell is a pin shape on its metal with its label in the top cell.
 
 | Cell | Ports |
 |---|---|
@@ -38,6 +42,8 @@ top cell.
 | mirror_cascode_n, mirror_cascode_p | g gc s xr xa xb dr da db, vss (and vdd) |
 | cap_array | sp sn bsp bap bsn ban vss |
 | cap_cmfb | crpt crpb cmfb ccp ccn crnt crnb vss |
+| ota_fc | vinp vinn voutp voutn cmfb vbtail vbfold vbfoldc vbcasc vdd vss |
+| ota_bias | ibias vbfold vbfoldc vbcasc vbsink vdd vss |
 
 In the mirror, g and gc are the mirror and cascode gates, s the mirror sources, x the node between a
 branch's mirror and cascode devices, and d the cascode drains. Branch r is the reference and a and b
@@ -101,6 +107,83 @@ units within 5 %.
 cap_cmfb puts Crp, Ccp, Ccn and Crn in one row. The two sense capacitors are in the middle and
 share their cmfb top plate on TopMetal1.
 
+## The OTA
+
+ota_fc is a fully differential folded cascode. The NMOS input pair (16 fingers of 8 um by 0.4 um
+each) sits on a cascoded tail of 560 uA. PMOS folding sources of 360 uA feed the pair's drains (fn
+and fp) and, through PMOS cascodes, the outputs. NMOS cascodes and NMOS sinks of 80 uA pull the
+outputs down, and the sinks' gates are the cmfb pin, so cmfb sets the output common mode. A rise of
+vinp steers current away from voutn, so voutp rises.
+
+ota_bias makes every bias voltage from the 20 uA that enters ibias. Each mirrored device of ota_fc is
+a whole number of units, and each unit is the same fingers at 20 uA. The bias copies one unit of each
+device at the same current, so each copy sees the drain voltage of the device it biases.
+
+| Net | Made by | Biases |
+|---|---|---|
+| ibias | one unit of the tail and its cascode, both gates on the drain | the tail and the tail cascode (vbtail of ota_fc) |
+| vbfold | one unit of the fold source under one unit of the fold cascode, the lower gate on the cascode's drain | the PMOS folding sources |
+| vbfoldc | a PMOS diode fed by a copy of the tail unit | the PMOS cascodes |
+| vbcasc | an NMOS diode fed by a copy of the fold unit | the NMOS cascodes |
+| vbsink | one unit of the sink under one unit of the NMOS cascode | the nominal level of cmfb |
+
+ibias forces the first reference, and every other reference follows from it, so there is no second
+stable state with no current. The sizes of every device and the unit counts are in
+design/residue_stage.toml, and `python3 -m gumdrop_cells.stage` writes cells/ota_fc.cdl and
+cells/ota_bias.cdl from it. A missing or garbled entry stops the command with the entry named, and
+nothing is written. The cells hold transistors only.
+
+The NMOS pair was chosen over a PMOS pair (vcmi 0.4 V) of the same offset budget. At ss and 0 C the
+PMOS version gave 42.4 dB of DC gain against 60.5 dB, and 3.12 mS of input transconductance against
+5.35 mS at the same tail current (runs/pair_choice_figures.md, written by `make pair-choice`).
+
+### Testbenches
+
+| Bench | Holds | Prints |
+|---|---|---|
+| ota_ac | ota_fc and ota_bias, 450 fF a side, DC loop closed through 100 Mohm, AC through 1 F | dc_gain_db, cmfb_offset_mv |
+| loop_gain | the amplify-phase network (cap_array, cap_cmfb with Cc and Cr beside each other, 450 fF a side) and Tian's probes at both outputs | phase_margin_deg, cm_phase_margin_deg, loop_unity_hz, cm_unity_hz |
+| offset | ota_fc with ideal bench sources closing the differential loop around vcmi, DC | offset_mv, signed, one value a sample |
+| ota_psrr | the loop_gain network, 1 V of AC on vdd at 1 MHz | psrr_db, closed_loop_gain |
+
+Every bench also prints output_cm_v and input_cm_v. Each summing node takes its DC from its own
+output through 100 Mohm, in series with a bench source of vcmi minus vcm, so the differential loop is
+closed at DC and the inputs sit at vcmi (0.75 V). Through 1 Gohm, the pair's gate current would pull
+the inputs 20 mV off vcmi at ff and 85 C. An ideal bench amplifier of the output common-mode error
+drives cmfb through 1 Gohm. A run whose output common mode lies outside 0.4 to 0.8 V, or whose input
+common mode is more than 20 mV from vcmi, prints "wrong operating point" and no figure, so the row
+fails instead of reading a figure at a railed operating point.
+
+The loop-gain probes are a voltage source in series with each output and a current source into the
+OTA side. They are driven as a differential pair for phase_margin_deg and as a common-mode pair for
+cm_phase_margin_deg, and the loop gain follows from one voltage and one current injection (Tian's
+method). ota_psrr takes its output single-ended, from voutp. The two halves of the schematic match
+exactly, so no supply signal reaches the differential output there.
+
+### Figures on the schematic
+
+From `make ota-corners` (signoff sim on the schematic at each corner, runs/ota_schematic_corners.md):
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| dc_gain | at least 55 dB | 57.7 dB | ss, 85 C |
+| phase_margin | at least 55 deg | 68.1 deg | ff, 0 C |
+| cm_phase_margin | at least 45 deg | 79.4 deg | ff, 85 C |
+| offset_sigma | at most 2.5 mV | 0.77 mV | ff, 85 C |
+
+The DC gain was aimed at the gain-error budget of 60 dB at the worst corner and reaches 60.2 to
+60.4 dB at 0 C and 57.7 to 58.1 dB at 85 C. runs/ota_sizing.md records the steps and what limits it.
+With the input width divided by 4 the DC gain keeps 55.5 dB or more at every corner
+(runs/quartered_pair_figures.md, `make quartered-pair`), so the dc_gain entry of the quartered-pair
+fault will be a listed miss.
+
+Each bench's figure is compared once with a hand calculation in tests/test_ota_benches.py: the DC
+gain with gm times the output resistance from the bench's own operating point (with the division of
+the signal current at the fold node), the phase margin and unity frequency with a two-pole
+estimate (the fold node's pole against the load), and the offset sigma of 40 samples with the kit's
+threshold and current-factor mismatch of the pair, the folding sources and the sinks, referred to the
+input through their gm.
+
 ## Layout check
 
 `python3 -m gumdrop_cells.layoutcheck GDS INTENT` traces the nets of the GDS with klayout.db, from
@@ -147,6 +230,10 @@ clones on one machine never share an install, and runs every project command fro
 layout into build/gds, writes the schematics and intent files into build/cells, and runs
 `signoff run signoff/residue_stage.toml`. `make cells` copies the generated schematics and intent
 files over the committed ones in cells/, which is needed after a change of size.
+
+Three studies on the schematic run outside CI and rewrite their records in runs/: `make ota-corners`
+(every OTA bench at every corner and temperature), `make pair-choice` (the NMOS and PMOS pairs at ss
+and 0 C) and `make quartered-pair` (ota_ac with the input width divided by 4).
 
 The test command is
 
