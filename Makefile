@@ -51,7 +51,7 @@ kit-lvs: build
 	done
 
 test: build
-	$(PYTHON) -m pytest -q -p no:cacheprovider
+	$(PYTHON) -m pytest -q -rx -p no:cacheprovider
 
 signoff: build
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)

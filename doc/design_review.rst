@@ -5,7 +5,7 @@ These tables follow every finding of the reviews and say where the project now s
 The first review of the plan (findings 1 to 14) fixed the plan before any cell was drawn, and the
 second (cases S1 to S4) came after it. The third (R1 to R9) was a review of the first cells as built.
 The table M1 to M5 holds what was found while the mirrors and the capacitor array were drawn, and
-the last (O1 to O4) what was found while the OTA was sized on the schematic. No limit of the
+the last (O1 to O5) what was found while the OTA was sized on the schematic. No limit of the
 specification was eased for any of them.
 
 A finding is closed only when the test or run in its last column exists and passes. Until then it
@@ -370,3 +370,13 @@ These were found while ota_fc was sized on the schematic. Figures come from `mak
      - ota_psrr takes voutp single-ended: 22 to 25 dB at 1 MHz against the 50 dB stretch row, which
        gates nothing.
      - ota_psrr in runs/ota_schematic_corners.md.
+   * - O5
+     - Each bias net (ibias, vbfold, vbfoldc, vbcasc) is held only by one diode-connected device
+       against the gates of the OTA's large devices, and it is shared by both halves, so it moves
+       with the output common mode. The common-mode loop then crosses well below the two-pole
+       estimate, which agrees with the bench within 30 % once the four nets are held by 1 F.
+     - minor
+     - Not fixed in this release. Decoupling capacitors on the bias nets, or references of lower
+       impedance, come with the CMFB of step 4.
+     - tests/test_ota_benches.py: test_common_mode_margin_with_held_bias_nets_against_a_two_pole_estimate,
+       and test_the_bias_nets_do_not_slow_the_common_mode_loop, a listed miss (xfail) until then.

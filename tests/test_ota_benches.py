@@ -72,6 +72,11 @@ def patched(tmp_path, patch):
     return copy
 
 
+def cmim(side_um):
+    """A square cap_cmim by the kit's cmim_core at cap_typ: 1.5 fF/um2 and 0.04 fF/um of edge"""
+    return (1.5 * side_um ** 2 + 0.04 * 4 * side_um) * 1e-15
+
+
 # DC gain
 
 def test_dc_gain_against_gm_times_output_resistance(tmp_path):
@@ -114,10 +119,6 @@ def test_phase_margin_against_a_two_pole_estimate(tmp_path):
     v = simulate(text, tmp_path, want=("phase_margin_deg", "loop_unity_hz", *quantities))
     v = {name: abs(value) for name, value in v.items()}
 
-    def cmim(side_um):
-        # the kit's cmim_core at cap_typ: 1.5 fF/um2 and 0.04 fF/um of edge
-        return (1.5 * side_um ** 2 + 0.04 * 4 * side_um) * 1e-15
-
     cs, ca = 8 * cmim(5.75), 2 * cmim(5.75)
     cin = v["cgg_in"] + v["cgsol_in"] + v["cgdol_in"]
     beta = ca / (ca + cs + cin)
@@ -135,6 +136,84 @@ def test_phase_margin_against_a_two_pole_estimate(tmp_path):
     margin = 90 - math.degrees(math.atan(crossover / second_pole))
     assert v["loop_unity_hz"] == pytest.approx(crossover / (2 * math.pi), rel=0.25)
     assert v["phase_margin_deg"] == pytest.approx(margin, abs=8)
+
+
+def test_common_mode_margin_with_held_bias_nets_against_a_two_pole_estimate(tmp_path):
+    # the shared bias nets move with the output common mode, and the estimate leaves that out, so the
+    # bench is run with each of them held by 1 F (finding O5 of doc/design_review.rst)
+    quantities = {"gm_sink": probe("sink", "gm"), "cgg_sink": probe("sink", "cgg"),
+                  "cgsol_sink": probe("sink", "cgsol"), "cgdol_sink": probe("sink", "cgdol"),
+                  "cgg_in": probe("input", "cgg"), "cgsol_in": probe("input", "cgsol"),
+                  "cgdol_in": probe("input", "cgdol"),
+                  "gm_c": probe("cascode", "gm"), "gmb_c": probe("cascode", "gmb"),
+                  **_node("sink", "drain"), **_node("cascode", "source"),
+                  **_node("fold_cascode", "drain"), **_node("cascode", "drain")}
+    held = "".join(f"Cheld{net} {net} 0 1\n" for net in ("ibias", "vbfold", "vbfoldc", "vbcasc"))
+    text = with_probes(bench("loop_gain").replace("\n.control\n", "\n" + held + ".control\n", 1), quantities)
+    v = simulate(text, tmp_path, want=("cm_phase_margin_deg", "cm_unity_hz", *quantities))
+    v = {name: abs(value) for name, value in v.items()}
+
+    # cmfb holds both sinks' gates; each output reaches it through its own Cc and Cr
+    sense = 2 * cmim(4.0)
+    gates = 2 * (v["cgg_sink"] + v["cgsol_sink"] + v["cgdol_sink"])
+    feedback = 2 * sense / (2 * sense + gates)
+    cs, ca = 8 * cmim(5.75), 2 * cmim(5.75)
+    beta = ca / (ca + cs + v["cgg_in"] + v["cgsol_in"] + v["cgdol_in"])
+    load = cmim(17.3) + sense * (1 - feedback) + ca * (1 - beta)
+    load += sum(value for name, value in v.items() if name.startswith(("fold_cascode_drain", "cascode_drain")))
+    sink_node = sum(value for name, value in v.items() if name.startswith(("sink_drain", "cascode_source")))
+
+    single_pole = feedback * v["gm_sink"] / load
+    second_pole = (v["gm_c"] + v["gmb_c"]) / sink_node
+    crossover = second_pole * math.sqrt((math.sqrt(1 + 4 * (single_pole / second_pole) ** 2) - 1) / 2)
+    margin = 90 - math.degrees(math.atan(crossover / second_pole))
+    assert v["cm_unity_hz"] == pytest.approx(crossover / (2 * math.pi), rel=0.3)
+    assert v["cm_phase_margin_deg"] == pytest.approx(margin, abs=8)
+
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss, finding O5: each bias net is held by one diode, so the "
+                   "common-mode loop crosses lower than with the nets held")
+def test_the_bias_nets_do_not_slow_the_common_mode_loop(tmp_path):
+    text = bench("loop_gain")
+    held = "".join(f"Cheld{net} {net} 0 1\n" for net in ("ibias", "vbfold", "vbfoldc", "vbcasc"))
+    free = simulate(text, tmp_path / "free", want=("cm_unity_hz",))["cm_unity_hz"]
+    fixed = simulate(text.replace("\n.control\n", "\n" + held + ".control\n", 1), tmp_path / "held",
+                     want=("cm_unity_hz",))["cm_unity_hz"]
+    assert free == pytest.approx(fixed, rel=0.2)
+
+# supply rejection
+
+def tran_amplitude(text, source, signal, probe_expression, folder):
+    """Half the swing of one output expression over the last two of five 1 MHz periods"""
+    old_source, new_source = source
+    old_signal, new_signal = signal
+    assert old_source in text and old_signal in text
+    text = text.replace(old_source, new_source).replace(old_signal, new_signal)
+    control = f"""
+.control
+tran 2n 5u
+let watched = {probe_expression}
+meas tran top max watched from=3u to=5u
+meas tran bottom min watched from=3u to=5u
+let amplitude = (top - bottom) / 2
+echo "amplitude = $&amplitude"
+.endc
+"""
+    text = text[:text.index("\n.control\n")] + control + ".end\n"
+    return simulate(text, folder, want=("amplitude",))["amplitude"]
+
+
+def test_supply_rejection_against_a_transient_of_each_path(tmp_path):
+    text = bench("ota_psrr")
+    figure = simulate(text, tmp_path / "bench", want=("psrr_db",))["psrr_db"]
+    supply = tran_amplitude(text, ("Vdd vdd 0 dc {vdd} ac 0", "Vdd vdd 0 dc {vdd} sin({vdd} 0.01 1meg)"),
+                            ("Vdap dap vcm dc 0 ac 0", "Vdap dap vcm dc 0"), "v(voutp)", tmp_path / "supply")
+    signal = tran_amplitude(text, ("Vdap dap vcm dc 0 ac 0", "Vdap dap vcm dc 0 sin(0 0.005 1meg)"),
+                            ("Vdan dan vcm dc 0 ac 0", "Vdan dan vcm dc 0 sin(0 -0.005 1meg)"),
+                            "v(voutp) - v(voutn)", tmp_path / "signal")
+    transient_db = 20 * math.log10((signal / 0.01) / (supply / 0.01))
+    assert figure == pytest.approx(transient_db, abs=1.5)
 
 
 # offset

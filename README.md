@@ -177,12 +177,15 @@ With the input width divided by 4 the DC gain keeps 55.5 dB or more at every cor
 (runs/quartered_pair_figures.md, `make quartered-pair`), so the dc_gain entry of the quartered-pair
 fault will be a listed miss.
 
-Each bench's figure is compared once with a hand calculation in tests/test_ota_benches.py: the DC
-gain with gm times the output resistance from the bench's own operating point (with the division of
-the signal current at the fold node), the phase margin and unity frequency with a two-pole
-estimate (the fold node's pole against the load), and the offset sigma of 40 samples with the kit's
-threshold and current-factor mismatch of the pair, the folding sources and the sinks, referred to the
-input through their gm.
+Each bench's figure is compared once with a hand calculation or a second simulation in
+tests/test_ota_benches.py: the DC gain with gm times the output resistance from the bench's own
+operating point (with the division of the signal current at the fold node), the phase margins and
+unity frequencies with two-pole estimates (the fold node's pole against the load, and the sink node's
+pole against the common-mode load), the offset sigma of 40 samples with the kit's threshold and
+current-factor mismatch of the pair, the folding sources and the sinks, referred to the input through
+their gm, and psrr_db with two transients of 1 MHz, one on the DAC plates and one on vdd. The
+common-mode estimate holds only with the four bias nets held by 1 F, because they move with the
+output common mode (finding O5 of doc/design_review.rst). `make test` lists that case as a miss.
 
 ## Layout check
 

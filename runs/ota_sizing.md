@@ -42,6 +42,8 @@ Three figures from these runs bear on the next issues:
 | Common-mode loop unity frequency (cm_unity_hz) | 4.5 to 6.6 MHz | not budgeted | output_cm_error: the cmfb node carries the whole gate of both sinks (2 x 320 um2) against about 100 fF of Cc and Cr |
 
 The unity frequencies are from `make ota-corners`; the input capacitance is from `make pair-choice`.
+The common-mode loop is slower still because the four bias nets move with the output common mode
+(finding O5 of the design review).
 
 ## The quartered pair
 
