@@ -30,7 +30,7 @@ to 58.1 dB at 85 C, so the 60 dB aim of the gain-error budget is missed at 85 C 
 the signal current is lost at the fold node, where the output conductance of the input and folding
 devices stands beside the fold cascode's transconductance, and the hand calculation of the DC gain
 in tests/test_ota_benches.py takes that division into account. The next steps are a fold cascode with
-more transconductance and, as the plan foresees, gain-boosted cascodes, which need a design review
+more transconductance and gain-boosted cascodes, a change of architecture that needs a design review
 first.
 
 Three figures from these runs bear on the next issues:
