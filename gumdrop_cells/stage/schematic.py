@@ -54,10 +54,10 @@ def ota_fc(design):
 def ota_bias(design):
     """Every bias voltage of ota_fc from one unit current into ibias.
 
-    ibias itself is the tail's gate: its reference is one finger of the tail and of the tail cascode with
-    both gates on the drain, so a copy matches whatever the drain voltage of the tail's lower device. Each
-    other reference is one finger of the device that it biases, at the same current, so it sees the same
-    drain voltage. No reference waits on another to start, because ibias forces the first.
+    ibias itself is the tail's gate: its reference is one unit of the tail under one unit of the tail
+    cascode, with both gates on the drain. Each other reference is one unit of the devices that it biases,
+    at the same current, so its lower device sees the same drain voltage as theirs. No reference waits on
+    another to start, because ibias forces the first.
     """
     if design.pair != "nmos":
         raise ValueError("the bias generator is drawn for an NMOS pair only")
