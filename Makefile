@@ -9,13 +9,13 @@ CELLS := $(PRIMITIVES) primitives_abutted
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard gumdrop_cells/primitives/*.py) scripts/build_primitives.py design/library.toml
 # schematics of the stage, not laid out yet
-STAGE := ota_fc ota_bias
+STAGE := ota_fc ota_bias clock_gen cmfb_sc sw_input sw_dac sw_top sw_ca_reset sw_ca_connect sw_out_reset sw_cmfb
 STAGE_CDL := $(STAGE:%=build/cells/%.cdl)
 STAGE_SOURCES := $(wildcard gumdrop_cells/stage/*.py) design/residue_stage.toml
 BENCHES := ota_ac loop_gain offset ota_psrr
 
 .PHONY: all setup build cells layout-check kit-lvs test signoff matched-cap extracted check pending clean \
-	ota-corners pair-choice quartered-pair sizing-steps
+	ota-corners clock-corners switch-corners pair-choice quartered-pair sizing-steps
 
 all: build signoff
 
@@ -78,6 +78,14 @@ check: build test layout-check kit-lvs signoff matched-cap extracted pending
 ota-corners: build
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config $(CONFIG) \
 	  --out runs/ota_schematic_corners.md $(BENCHES)
+
+clock-corners: build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config $(CONFIG) --information \
+	  --temps 0,85 --out runs/clock_corners.md clocks
+
+switch-corners: build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config $(CONFIG) --information \
+	  --temps 0,85 --out runs/switch_corners.md switch_ron
 
 pair-choice: build
 	$(PYTHON) scripts/pair_choice.py --record runs/pair_choice_figures.md

@@ -1,8 +1,9 @@
 loop_gain: differential and common-mode loop gain of ota_fc in the amplify phase
-* The stage's feedback network in the amplify phase: cap_array's Cs from each summing node to the DAC
-* level and Ca to the opposite output, cap_cmfb's Cc and Cr in parallel from each output to cmfb, and
-* the 450 fF load. Both loops are broken at the OTA outputs by Tian's probes, a voltage source in
-* series and a current source into the OTA side, driven as a differential or a common-mode pair.
+* The stage's feedback network in the amplify phase, with its switches: cap_array's Cs from each
+* summing node through the DAC switch to the DAC level, Ca through its switch to the opposite output,
+* cmfb_sc with Cr beside Cc, the open sample-phase switches, and the 450 fF load. Both loops are broken
+* at the OTA outputs by Tian's probes, a voltage source in series and a current source into the OTA
+* side, driven as a differential or a common-mode pair.
 .param vcm = 0.6 vcmi = 0.75 ibias = 20u
 
 Vdd vdd 0 {vdd}
@@ -20,18 +21,42 @@ Vproben voutn otan dc 0 ac 0
 Iprobep 0 otap dc 0 ac 0
 Iproben 0 otan dc 0 ac 0
 
-* feedback network: summing node vinp under Csp and Cap, Cap returning from voutn
-Xcaps vinp vinn vcm voutn vcm voutp vss cap_array
-Xcmfb cmfb voutp cmfb voutp voutn cmfb voutn vss cap_cmfb
+* clocks held at the rails in the amplify phase, as the clock drivers hold them
+Vp1 p1 vss 0
+Vp1b p1b vdd 0
+Vp1e p1e vss 0
+Vp1eb p1eb vdd 0
+Vp2 p2 vdd 0
+Vp2b p2b vss 0
+
+* feedback network: summing node vinp under Csp and Cap, Cap returning from voutn through its switch
+Xcaps vinp vinn bsp bap bsn ban vss cap_array
+Xdacp bsp vcm p2 p2b vdd vss sw_dac
+Xdacn bsn vcm p2 p2b vdd vss sw_dac
+Xcacp bap voutn p2 p2b vdd vss sw_ca_connect
+Xcacn ban voutp p2 p2b vdd vss sw_ca_connect
+
+* the sample phase's switches, open
+Xinp bsp vcm p1 p1b vdd vss sw_input
+Xinn bsn vcm p1 p1b vdd vss sw_input
+Xtopp vinp vcmi p1e p1eb vdd vss sw_top
+Xtopn vinn vcmi p1e p1eb vdd vss sw_top
+Xcarp bap vcm p1 p1b vdd vss sw_ca_reset
+Xcarn ban vcm p1 p1b vdd vss sw_ca_reset
+Xresp voutp vcm p1 p1b vdd vss sw_out_reset
+Xresn voutn vcm p1 p1b vdd vss sw_out_reset
+
+* switched-capacitor CMFB, Cr beside Cc
+Xcmfb voutp voutn cmfb vcm vbsink p1 p1b p2 p2b vdd vss cmfb_sc
 XCLp voutp vss cap_cmim w=17.3u l=17.3u
 XCLn voutn vss cap_cmim w=17.3u l=17.3u
 
-* DC paths. Through 1 Gohm the pair's gate current would pull the inputs 20 mV off vcmi at ff
-* and 85 C, so the inputs take 100 Mohm.
+* DC paths. The open top-plate switch's PMOS diffusion leaks into each summing node, by 0.3 nA at
+* tt and 85 C, so the inputs take 10 Mohm; through 100 Mohm they sat 29 mV above vcmi.
 Vshiftp dcp voutn {vcmi - vcm}
-Rdcp dcp vinp 100meg
+Rdcp dcp vinp 10meg
 Vshiftn dcn voutp {vcmi - vcm}
-Rdcn dcn vinn 100meg
+Rdcn dcn vinn 10meg
 Ecm cmerr 0 value = {1000 * ((v(voutp) + v(voutn)) / 2 - v(vcm))}
 Rcm cmerr cmfb 1g
 

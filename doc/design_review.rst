@@ -4,8 +4,9 @@ Design review of the residue stage
 These tables follow every finding of the reviews and say where the project now stands on each.
 The first review of the plan (findings 1 to 14) fixed the plan before any cell was drawn, and the
 second (cases S1 to S4) came after it. The third (R1 to R9) was a review of the first cells as built.
-The table M1 to M5 holds what was found while the mirrors and the capacitor array were drawn, and
-the last (O1 to O5) what was found while the OTA was sized on the schematic. No limit of the
+The table M1 to M5 holds what was found while the mirrors and the capacitor array were drawn, O1 to
+O5 what was found while the OTA was sized on the schematic, and the last (C1 to C3) what was found
+while the clocks, the switches and the CMFB were drawn. No limit of the
 specification was eased for any of them.
 
 A finding is closed only when the test or run in its last column exists and passes. Until then it
@@ -62,7 +63,12 @@ Findings of the first review
      - Budget redone at ss, cap wcs, 85 C: beta about 0.135, load 0.77 pF, gm of 4.3 mS or more;
        Cc and Cr get a smaller unit of their own.
      - The unit exists: cap_cmfb, 4 um cap_cmim units of 24.6 fF, signed off with the primitives.
-       Steps 4 to 6: the settling row at every corner. Open as residue_stage:spec:settling_error.
+       loop_gain now holds cmfb_sc with Cr beside Cc, the DAC and Ca switches closed and the
+       sample-phase switches open, so the outputs and the summing nodes carry the switches'
+       diffusions. switch_ron holds every switch's on-resistance times its load under 0.13 ns, a
+       tenth of the settling time constant, at every corner and temperature (0.108 ns at worst, at ss
+       and 0 C, runs/switch_corners.md from `make switch-corners`). The settling row itself needs the
+       residue bench of step 4. Open as residue_stage:spec:settling_error.
    * - 5
      - An offset sigma taken from printed magnitudes reads 0.60 of the true sigma.
      - serious
@@ -116,7 +122,15 @@ Findings of the first review
      - minor
      - The gap is taken over every true and complement pair that drives a switch, and p1e must fall
        before p1.
-     - Steps 4 and 8: the clock_gap row and the crossing runs. Open as residue_stage:spec:clock_gap.
+     - benches/clocks.sp loads clock_gen with every switch of the stage, and its post command takes
+       the gap over every true and complement pair that drives a switch and p1e's advance: 0.242 ns
+       and 0.171 ns at worst (ff, 0 C, runs/clock_corners.md from `make clock-corners`), and
+       0.222 ns at ff, 0 C and 1.26 V (runs/clock_generator.md). tests/test_clocks.py covers the
+       measurement on drawn waveforms (unequal pairs in both orders, an overlap, a phase that stops
+       switching, garbled files), a planted order swap that prints a negative advance, and two added
+       chain stages against two inverter delays of a separate run. The row itself is read on the
+       stage's clock nets by the residue bench of step 4, and the crossing runs come in step 8. Open
+       as residue_stage:spec:clock_gap.
    * - 12
      - An opened sense tie may show only on a full-residue cycle, and a plate held only by
        capacitors voids the run.
@@ -345,16 +359,19 @@ These were found while ota_fc was sized on the schematic. Figures come from `mak
      - Through 1 Gohm, the pair's gate current pulled each input 20 mV below vcmi at ff and 85 C, at
        the edge of the benches' own window.
      - minor
-     - The inputs take their DC through 100 Mohm. The pole with Ca moves to 16 kHz, far below the
-       loop's crossover.
+     - The inputs take their DC through 100 Mohm (10 Mohm in loop_gain and ota_psrr since the
+       switches joined them, finding C2). The pole with Ca stays below 200 kHz, far below the loop's
+       crossover.
      - input_cm_v of every bench in runs/ota_schematic_corners.md, 4 mV from vcmi at worst.
    * - O2
      - cmfb drives the whole gate of both sinks (2 x 320 um2), against about 100 fF of Cc and Cr, so
        the common-mode loop crosses at 4.5 to 6.6 MHz. A switched CMFB on this node will correct the
        output common mode slowly.
      - serious
-     - Not fixed in this release. The CMFB of step 4 must size the controlled share of the sinks
-       and the capacitors together.
+     - Not fixed in this release. The switched CMFB (cmfb_sc) now drives cmfb in loop_gain, and the
+       common-mode loop still crosses at 4.1 to 5.8 MHz (cm_unity_hz in runs/ota_schematic_corners.md)
+       with 74 to 85 degrees of margin. The share of the sinks that cmfb drives comes with the
+       gain-boosted OTA of step 5.
      - Step 4: output_cm_error on the residue bench. Open as residue_stage:spec:output_cm_error.
    * - O3
      - Each input device carries 286 fF (gate and overlaps), against the 200 fF budget, so the
@@ -380,3 +397,47 @@ These were found while ota_fc was sized on the schematic. Figures come from `mak
        impedance, come with the CMFB of step 4.
      - tests/test_ota_benches.py: test_common_mode_margin_with_held_bias_nets_against_a_two_pole_estimate,
        and test_the_bias_nets_do_not_slow_the_common_mode_loop, a listed miss (xfail) until then.
+
+Found while drawing the clocks, switches and CMFB
+-------------------------------------------------
+
+These were found while clock_gen, the switches and cmfb_sc were drawn and sized on the schematic.
+Figures come from `make clock-corners`, `make switch-corners` and `make ota-corners` on this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The top-plate switch must charge Cs, Ca, 30 fF of wiring and the OTA's sample-phase input
+       capacitance (268 to 293 fF) within 0.13 ns at ss and 0 C, and the NMOS barely conducts at
+       0.75 V, so it is 120 um of PMOS. Open, it puts 69 fF on each summing node, against 30 fF of
+       summing-node parasitics in the budget, and the feedback factor falls.
+     - minor
+     - Kept, because the RC budget sets the size. loop_gain now holds the open switch, so the phase
+       margin, the unity frequency (57 to 73 MHz) and the sizing of step 5 see it, and the two-pole
+       estimate in tests/test_ota_benches.py adds the switches' capacitance on the summing node and
+       the output.
+     - top_open_ff of switch_ron (68 to 70 fF, runs/switch_corners.md); the settling and gain-error
+       rows of step 4. Open as residue_stage:spec:settling_error and gain_error.
+   * - C2
+     - With the switches in loop_gain, the open top-plate switch's PMOS diffusion leaks about 0.3 nA
+       into each summing node at 85 C. Through the bench's 100 Mohm DC path the inputs sat 29 mV above
+       vcmi at tt and 85 C, and the bench printed "wrong operating point". In the stage the summing
+       node is reset every p1, so the leak moves it by microvolts.
+     - minor
+     - loop_gain and ota_psrr give the summing nodes their DC through 10 Mohm. The pole with Ca moves
+       to about 160 kHz, still far below the crossover.
+     - input_cm_v of loop_gain and ota_psrr in runs/ota_schematic_corners.md, 3.4 mV from vcmi at
+       worst.
+   * - C3
+     - The p1e driver of one finger drove 240 um of top-switch PMOS gate on p1eb, with 170 ps edges at
+       ss and 85 C, against about 90 ps on the other phases.
+     - minor
+     - Two driver fingers for p1e and a larger predriver.
+     - slowest_edge_ns of the clocks bench: 0.096 ns at worst (ss, 85 C, runs/clock_corners.md).

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from gumdrop_cells.sizing.runner import ROOT, RunError, corners, deck, run
-from gumdrop_cells.stage.design import read_design
+from gumdrop_cells.stage.design import read_design, surrounding_tables
 from gumdrop_cells.stage.schematic import ota_fc
 
 CORNER, TEMP = "ss", 0
@@ -128,7 +128,14 @@ def headroom(values, pair):
 
 
 def study(pair, case, out, samples):
-    design = read_design(case["design"])
+    # the PMOS alternative sizes the OTA only; the rest of the stage is the committed one
+    path = out / f"{pair}.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = Path(case["design"]).read_text()
+    if "[clocks]" not in text:
+        text += surrounding_tables(ROOT / "design" / "residue_stage.toml")
+    path.write_text(text)
+    design = read_design(path)
     corner = corners()[CORNER]
     cells = ota_fc(design)
     folder = out / pair

@@ -9,12 +9,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from gumdrop_cells.sizing.runner import ROOT, RunError, corners, deck, run
-from gumdrop_cells.stage.design import read_design
+from gumdrop_cells.stage.design import read_design, surrounding_tables
 from gumdrop_cells.stage.schematic import ota_bias, ota_fc
 
 TEMPS = (0, 85)
 BENCHES = {"ota_ac": "dc_gain_db", "loop_gain": "phase_margin_deg"}
-OTHER_CELLS = ("cap_array", "cap_cmfb")
+OTHER_CELLS = ("cap_array", "cap_cmfb", "cmfb_sc", "sw_input", "sw_dac", "sw_top", "sw_ca_reset", "sw_ca_connect",
+               "sw_out_reset", "sw_cmfb")
 
 FIRST = {"input": (6.0, 0.3, 16), "tail": (2.15, 1.0, 28), "tail_cascode": (5.35, 0.13, 56),
          "fold": (7.8, 1.0, 54), "fold_cascode": (5.0, 1.0, 8), "cascode": (5.0, 1.0, 4), "sink": (5.0, 1.0, 8),
@@ -39,7 +40,7 @@ def design_text(sizes):
     lines += ["", "[bias]"]
     lines += [f"{name} = {{w = {w}, l = {l}, fingers = {f}}}" for name in ("fold_cascode_diode", "cascode_diode")
               for w, l, f in [sizes[name]]]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + surrounding_tables(ROOT / "design" / "residue_stage.toml")
 
 
 def figures(step, sizes, out):

@@ -14,7 +14,8 @@ from gumdrop_cells.sizing.runner import RunError, corners, deck, run
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
-CELLS = ("ota_fc", "ota_bias", "cap_array", "cap_cmfb")
+CELLS = ("ota_fc", "ota_bias", "cap_array", "cap_cmfb", "cmfb_sc", "sw_input", "sw_dac", "sw_top", "sw_ca_reset",
+         "sw_ca_connect", "sw_out_reset", "sw_cmfb")
 TEMP = 27
 
 pytestmark = pytest.mark.slow
@@ -108,21 +109,32 @@ def _node(role, terminal):
     return {f"{role}_{terminal}_{part}": probe(role, part) for part in side}
 
 
+def _switch_node(instance, terminal):
+    """Capacitance that both devices of a transmission gate put on its terminal a or b"""
+    side = {"a": ("cdd", "cjd", "cgdol"), "b": ("css", "cjs", "cgsol")}[terminal]
+    return {f"switch_{instance.replace('.', '_')}_{terminal}_{model}_{part}":
+            f"@n.{instance}.x{device}.n{model}[{part}]"
+            for device, model in (("m1", "sg13_lv_nmos"), ("m2", "sg13_lv_pmos")) for part in side}
+
+
 def test_phase_margin_against_a_two_pole_estimate(tmp_path):
+    # the switches' own capacitance on the summing node vinp and on the output voutp
+    summing = _switch_node("xtopp", "a")
+    output = {**_switch_node("xresp", "a"), **_switch_node("xcacn", "b"), **_switch_node("xcmfb.x4", "b")}
     quantities = {"gm_in": probe("input", "gm"), "cgg_in": probe("input", "cgg"),
                   "cgsol_in": probe("input", "cgsol"), "cgdol_in": probe("input", "cgdol"),
                   "gds_in": probe("input", "gds"), "gds_fold": probe("fold", "gds"),
                   "gm_fc": probe("fold_cascode", "gm"), "gmb_fc": probe("fold_cascode", "gmb"),
                   **_node("input", "drain"), **_node("fold", "drain"), **_node("fold_cascode", "source"),
-                  **_node("fold_cascode", "drain"), **_node("cascode", "drain")}
+                  **_node("fold_cascode", "drain"), **_node("cascode", "drain"), **summing, **output}
     text = with_probes(bench("loop_gain"), quantities)
     v = simulate(text, tmp_path, want=("phase_margin_deg", "loop_unity_hz", *quantities))
     v = {name: abs(value) for name, value in v.items()}
 
     cs, ca = 8 * cmim(5.75), 2 * cmim(5.75)
-    cin = v["cgg_in"] + v["cgsol_in"] + v["cgdol_in"]
+    cin = v["cgg_in"] + v["cgsol_in"] + v["cgdol_in"] + sum(v[name] for name in summing)
     beta = ca / (ca + cs + cin)
-    load = cmim(17.3) + 2 * cmim(4.0) + ca * (1 - beta)
+    load = cmim(17.3) + 2 * cmim(4.0) + ca * (1 - beta) + sum(v[name] for name in output)
     load += sum(value for name, value in v.items() if name.startswith(("fold_cascode_drain", "cascode_drain")))
     fold = sum(value for name, value in v.items()
                if name.startswith(("input_drain", "fold_drain", "fold_cascode_source")))

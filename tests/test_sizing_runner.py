@@ -1,6 +1,6 @@
 import pytest
 
-from gumdrop_cells.sizing.runner import Corner, RunError, corners, deck, figures, header, run, spice_cells
+from gumdrop_cells.sizing.runner import Corner, RunError, bench_post, corners, deck, figures, header, run, spice_cells
 
 TT = Corner("tt", "tt", "typ", 1.2)
 
@@ -93,3 +93,27 @@ def test_a_run_past_its_time_fails(tmp_path):
     slow = divider().replace("op\n", "tran 1p 1m\nop\n")
     with pytest.raises(RunError, match="did not finish"):
         run(slow, tmp_path, timeout=1)
+
+
+# post commands, run after the deck as signoff runs a bench's post
+
+@pytest.mark.slow
+def test_a_post_command_reads_the_run_folder_and_adds_its_figures(tmp_path):
+    post = "python3 -c \"import os; print('folder_named =', int(os.path.isfile(os.environ['SIGNOFF_DIR'] + '/run.sp')))\""
+    values = run(divider(), tmp_path, want=("half_v", "folder_named"), post=post)
+    assert values["folder_named"] == 1 and values["half_v"] == pytest.approx(0.6)
+
+
+@pytest.mark.slow
+def test_a_failing_post_command_fails_the_run_with_its_last_line(tmp_path):
+    post = "python3 -c \"import sys; print('half_v = 0.6'); sys.exit('error: no clocks.txt')\""
+    with pytest.raises(RunError, match="failed: error: no clocks.txt"):
+        run(divider(), tmp_path, post=post)
+    assert "no clocks.txt" in (tmp_path / "run.log").read_text()
+
+
+def test_the_post_command_of_a_bench_comes_from_the_configuration():
+    assert bench_post("clocks").startswith("python3 -m gumdrop_cells.stage.clocks")
+    assert bench_post("ota_ac") is None
+    with pytest.raises(RunError, match="no \\[\\[bench\\]\\] named nobench"):
+        bench_post("nobench")

@@ -6,7 +6,9 @@ from pathlib import Path
 import pytest
 
 from gumdrop_cells.stage.design import DesignError, read_design
-from gumdrop_cells.stage.schematic import BIAS_PORTS, OTA_PORTS, ota_bias, ota_fc
+from gumdrop_cells.primitives.params import read_library
+from gumdrop_cells.stage.schematic import (BIAS_PORTS, CELLS, CLOCK_PORTS, CMFB_PORTS, OTA_PORTS, SWITCH_PORTS,
+                                           clock_gen, cmfb_sc, ota_bias, ota_fc)
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "residue_stage.toml"
@@ -36,7 +38,7 @@ def devices(cdl):
     return rows
 
 
-def test_the_stage_design_writes_both_schematics(tmp_path):
+def test_the_stage_design_writes_every_schematic(tmp_path):
     result = stage_command(DESIGN, tmp_path)
     assert result.returncode == 0, result.stderr
     ota = (tmp_path / "cells" / "ota_fc.cdl").read_text()
@@ -45,14 +47,69 @@ def test_the_stage_design_writes_both_schematics(tmp_path):
     assert f".SUBCKT ota_fc {' '.join(OTA_PORTS)}" in ota
     assert f".SUBCKT ota_bias {' '.join(BIAS_PORTS)}" in bias
     assert len(devices(ota)) == 12 and len(devices(bias)) == 16
+    written = {path.stem for path in (tmp_path / "cells").glob("*.cdl")}
+    assert written == set(CELLS)
+    ports = {"clock_gen": CLOCK_PORTS, "cmfb_sc": CMFB_PORTS}
+    for name in written - {"ota_fc", "ota_bias"}:
+        text = (tmp_path / "cells" / f"{name}.cdl").read_text()
+        assert f".SUBCKT {name} {' '.join(ports.get(name, SWITCH_PORTS))}\n" in text
 
 
-def test_no_resistor_capacitor_source_or_subcircuit_multiplier_in_the_cells(tmp_path):
+def test_no_resistor_source_or_subcircuit_multiplier_in_the_cells(tmp_path):
     design = read_design(DESIGN)
-    for text in (ota_fc(design), ota_bias(design)):
-        body = [line for line in text.splitlines() if not line.startswith(("*", ".SUBCKT", ".ENDS"))]
-        assert all(line.startswith("M") for line in body)
-        assert all(" m=1 " in line for line in body)
+    for name, write in CELLS.items():
+        body = [line for line in write(design).splitlines() if not line.startswith(("*", ".SUBCKT", ".ENDS"))]
+        transistors = [line for line in body if line.startswith("M")]
+        capacitors = [line for line in body if line.startswith("C")]
+        instances = [line for line in body if line.startswith("X")]
+        assert len(transistors) + len(capacitors) + len(instances) == len(body), name
+        assert all("m=1" in line.split() for line in transistors + capacitors), name
+        assert all(line.split()[3] == "cap_cmim" for line in capacitors), name
+        # our own subcircuits carry no multiplier: a switch is repeated instead
+        assert all(line.split()[-1] == "sw_cmfb" and "m=" not in line for line in instances), name
+
+
+def test_the_cmfb_units_are_the_cap_cmfb_primitive_units():
+    design = read_design(DESIGN)
+    (cap_cmfb,) = read_library(ROOT / "design" / "library.toml", only=["cap_cmfb"])
+    unit = cap_cmfb["unit"]
+    assert {(cap.w, cap.l) for cap in design.cmfb.values()} == {(unit, unit)}
+
+
+def test_each_cr_is_refreshed_in_p1_and_placed_beside_its_cc_in_p2():
+    text = cmfb_sc(read_design(DESIGN))
+    switches = {tuple(line.split()[1:5]) for line in text.splitlines() if line.startswith("X")}
+    for side in "pn":
+        assert {(f"cr{side}t", "vbsink", "p1", "p1b"), (f"cr{side}b", "vcm", "p1", "p1b"),
+                (f"cr{side}t", "cmfb", "p2", "p2b"), (f"cr{side}b", f"sense{side}", "p2", "p2b")} <= switches
+    caps = {tuple(line.split()[1:3]) for line in text.splitlines() if line.startswith("C")}
+    assert caps == {("cmfb", "sensep"), ("cmfb", "sensen"), ("crpt", "crpb"), ("crnt", "crnb")}
+
+
+def chain_input(rows, output):
+    """The gate net of the inverter whose NMOS drives output"""
+    (gate,) = {row[1] for row in rows if row[0] == output and row[4] == "sg13_lv_nmos" and row[2] == "vss"}
+    return gate
+
+
+def test_p1e_is_taken_advance_pairs_of_inverters_ahead_of_p1():
+    design = read_design(DESIGN)
+    rows = devices(clock_gen(design))
+    for phase in ("p1", "p1e", "p2"):
+        true, complement = (chain_input(rows, chain_input(rows, name)) for name in (phase, phase + "b"))
+        # the complement's chain node is the next one down the chain
+        assert complement[0] == true[0] and int(complement[1:]) == int(true[1:]) + 1
+    p1, p1e = (int(chain_input(rows, chain_input(rows, name))[1:]) for name in ("p1", "p1e"))
+    assert p1 - p1e == 2 * design.advance_pairs
+    assert chain_input(rows, chain_input(rows, "p2")) == f"b{2 * design.chain_pairs + 1}"
+
+
+def test_each_half_of_the_latch_waits_on_the_other_half_true_output():
+    rows = devices(clock_gen(read_design(DESIGN)))
+    nand_inputs = {output: {row[1] for row in rows if row[0] == output and row[4] == "sg13_lv_pmos"}
+                   for output in ("a0", "b0")}
+    assert nand_inputs == {"a0": {"clk", "p2d"}, "b0": {"clkb", "p1d"}}
+    assert chain_input(rows, "p1d") == "p1" and chain_input(rows, "p2d") == "p2"
 
 
 def test_each_bias_reference_is_one_unit_of_the_device_it_biases():
@@ -94,6 +151,18 @@ def test_a_pmos_pair_turns_every_device_over(tmp_path):
     ('kit = "ihp-sg13g2"', 'kit = "nokit"', "nokit"),
     ("tail_units = 28", "tail_units = 27", "must be even"),
     ("tail_units = 28", "tail_units = 2.5", "whole number"),
+    ("chain_pairs = ", "chain_pairs = -1 # ", "clocks.chain_pairs must be a whole number of 0 or more"),
+    ("advance_pairs = ", "advance_pairs = 0 # ", "clocks.advance_pairs must be a whole number of 1 or more"),
+    ("advance_pairs = ", "advance_pairs = 1.5 # ", "clocks.advance_pairs must be a whole number"),
+    ("nand = {wn = ", "nand = {wn = \"wide\", x = ", "clocks.nand: unknown key x"),
+    ("input = {wn = ", "input = {wn = \"wide\", wp = 1.0, l = 0.13, fingers = 1} # ", "switches.input.wn must be a length"),
+    ("top = {wn = ", "top = {wn = 10.005, wp = 1.0, l = 0.13, fingers = 1} # ", "switches.top.wn = 10.005 um is over"),
+    ("ca_reset = {wn = ", "ca_reset = {fingers = 1} # ", "switches.ca_reset: wn is missing"),
+    ("cc = {w = ", "cc = {w = 1.0, l = 4.0} # ", "cmfb.cc.w = 1.0 um is below"),
+    ("cr = {w = ", "cr = {l = 4.0} # ", "cmfb.cr: w is missing"),
+    ("[switches]\n", "[switches]\nbypass = {wn = 1.0, wp = 1.0, l = 0.13, fingers = 1}\n", "switches: unknown key bypass"),
+    ("[cmfb]\n", "[cmfb]\nextra = 1\n", "cmfb: unknown key extra"),
+    ("[clocks]\n", "[clock]\n", "unknown table or key clock"),
 ])
 def test_garbled_design_is_refused_and_writes_nothing(tmp_path, old, new, message):
     out = tmp_path / "out"

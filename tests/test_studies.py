@@ -83,3 +83,13 @@ def test_headroom_of_a_pmos_pair_turns_the_rails_over():
     margins = pair_choice.headroom(values, "pmos")
     assert margins["fold cascode at 0.4 V"] == pytest.approx(0.05)
     assert margins["output cascode at 0.8 V"] == pytest.approx(0.05)
+
+
+def test_an_information_table_keeps_only_the_corner_of_each_run(monkeypatch):
+    def simulate(config, bench, corner, root, temps):
+        runs = {"tt temp=0.0": {"clock_gap_ns": "0.3"}, "ff temp=0.0": {"clock_gap_ns": "0.24"}}
+        return f"signoff sim {bench} --corner {corner} --at temp={temps}", [], runs
+    monkeypatch.setattr(corner_table, "simulate", simulate)
+    lines = corner_table.information_table("signoff/residue_stage.toml", ["clocks"], ["ff", "tt"], "0")
+    assert lines[2:] == ["| clocks | ff temp=0.0 | clock_gap_ns = 0.24 | `signoff sim clocks --corner ff --at temp=0` |",
+                         "| clocks | tt temp=0.0 | clock_gap_ns = 0.3 | `signoff sim clocks --corner tt --at temp=0` |"]

@@ -3,8 +3,10 @@
 import math
 import os
 import re
+import shlex
 import shutil
 import subprocess
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,6 +15,7 @@ from gumdrop_cells.kit import pdk_root
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "residue_stage.limits.toml"
+CONFIG = ROOT / "signoff" / "residue_stage.toml"
 TIMEOUT_S = 300
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -85,8 +88,38 @@ def figures(output):
     return values
 
 
-def run(text, folder, want=(), timeout=TIMEOUT_S):
-    """Figures of one deck; a crash, a time-out, a wrong operating point or a missing figure raises RunError"""
+def bench_post(name, config=CONFIG):
+    """The post command of a [[bench]] of the sign-off configuration, or None"""
+    data = tomllib.loads(Path(config).read_text())
+    for bench in data.get("bench", []):
+        if bench["name"] == name:
+            return bench.get("post")
+    raise RunError(f"{config}: no [[bench]] named {name}")
+
+
+def _post(command, folder, environment, timeout):
+    # signoff finds python3 on PATH, which make sets to the project's environment; here it is this interpreter
+    words = shlex.split(command)
+    if words[0] == "python3":
+        words[0] = sys.executable
+    try:
+        result = subprocess.run(words, cwd=ROOT, capture_output=True, text=True, timeout=timeout,
+                                env=dict(environment, SIGNOFF_DIR=str(folder.resolve())))
+    except subprocess.TimeoutExpired:
+        raise RunError(f"{folder}: {command} did not finish in {timeout} s") from None
+    output = result.stdout + result.stderr
+    if result.returncode:
+        (folder / "run.log").write_text(output)
+        raise RunError(f"{folder}: {command} failed: {output.strip().splitlines()[-1] if output.strip() else ''}")
+    return output
+
+
+def run(text, folder, want=(), timeout=TIMEOUT_S, post=None):
+    """Figures of one deck; a crash, a time-out, a wrong operating point or a missing figure raises RunError.
+
+    post is a bench's post command (as in signoff's configuration), run from the project's root with
+    SIGNOFF_DIR set to the run's folder; what it prints is read like the deck's own output.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
@@ -98,6 +131,8 @@ def run(text, folder, want=(), timeout=TIMEOUT_S):
     except subprocess.TimeoutExpired:
         raise RunError(f"{folder}: ngspice did not finish in {timeout} s") from None
     output = result.stdout + result.stderr
+    if post and not result.returncode:
+        output += _post(post, folder, environment, timeout)
     (folder / "run.log").write_text(output)
     wrong = [line for line in output.splitlines() if "wrong operating point" in line]
     if wrong:

@@ -5,13 +5,20 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from gumdrop_cells.kit import KitError, check_kit
-from gumdrop_cells.primitives.params import L_MIN_UM, W_MIN_UM, ParameterError, device_type, finger_count, length_um
+from gumdrop_cells.primitives.params import (L_MIN_UM, MIM_MIN_UM, W_MIN_UM, ParameterError, device_type,
+                                             finger_count, length_um)
 
 # the kit's model holds up to 10 um of width a finger
 W_MAX_UM = 10.0
 
 OTA_DEVICES = ("input", "tail", "tail_cascode", "fold", "fold_cascode", "cascode", "sink")
 BIAS_DEVICES = ("fold_cascode_diode", "cascode_diode")
+CLOCK_GATES = ("nand", "delay", "feedback", "predriver", "driver_p1", "driver_p1e", "driver_p2")
+CLOCK_COUNTS = ("chain_pairs", "advance_pairs")
+SWITCHES = ("input", "dac", "top", "ca_reset", "ca_connect", "out_reset", "cmfb")
+CMFB_CAPS = ("cc", "cr")
+# the kit's cmim is drawn square here, as in the primitives
+CAP_KEYS = ("w", "l")
 
 
 class DesignError(ValueError):
@@ -32,6 +39,30 @@ class Size:
 
 
 @dataclass(frozen=True)
+class Gate:
+    """An NMOS and a PMOS of the same length and finger count: an inverter, a NAND input or a switch"""
+
+    wn: float
+    wp: float
+    l: float
+    fingers: int
+
+    @property
+    def n(self):
+        return Size(self.wn, self.l, self.fingers)
+
+    @property
+    def p(self):
+        return Size(self.wp, self.l, self.fingers)
+
+
+@dataclass(frozen=True)
+class Cap:
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
 class Design:
     """units count the bias unit (the current into ibias) that each mirrored device carries"""
 
@@ -40,6 +71,11 @@ class Design:
     sink_units: int
     ota: dict
     bias: dict
+    clocks: dict
+    chain_pairs: int
+    advance_pairs: int
+    switches: dict
+    cmfb: dict
 
     @property
     def fold_units(self):
@@ -65,24 +101,57 @@ def _table(data, key, where):
     return value
 
 
-def _size(data, key, where):
+def _entry(data, key, where, parts):
     entry = _table(data, key, where)
     name = f"{where}.{key}"
-    unknown = sorted(set(entry) - {"w", "l", "fingers"})
+    unknown = sorted(set(entry) - set(parts))
     if unknown:
         raise DesignError(f"{name}: unknown key {unknown[0]}")
-    for part in ("w", "l", "fingers"):
+    for part in parts:
         if part not in entry:
             raise DesignError(f"{name}: {part} is missing")
+    return entry, name
+
+
+def _width(value, name):
+    w = length_um(value, name, W_MIN_UM)
+    if w > W_MAX_UM:
+        raise DesignError(f"{name} = {w} um is over the model's {W_MAX_UM} um a finger; use more fingers")
+    return w
+
+
+def _size(data, key, where):
+    entry, name = _entry(data, key, where, ("w", "l", "fingers"))
     try:
-        w = length_um(entry["w"], f"{name}.w", W_MIN_UM)
-        l = length_um(entry["l"], f"{name}.l", L_MIN_UM)
-        fingers = finger_count(entry["fingers"], f"{name}.fingers")
+        return Size(_width(entry["w"], f"{name}.w"), length_um(entry["l"], f"{name}.l", L_MIN_UM),
+                    finger_count(entry["fingers"], f"{name}.fingers"))
     except ParameterError as error:
         raise DesignError(str(error)) from None
-    if w > W_MAX_UM:
-        raise DesignError(f"{name}.w = {w} um is over the model's {W_MAX_UM} um a finger; use more fingers")
-    return Size(w, l, fingers)
+
+
+def _gate(data, key, where):
+    entry, name = _entry(data, key, where, ("wn", "wp", "l", "fingers"))
+    try:
+        return Gate(_width(entry["wn"], f"{name}.wn"), _width(entry["wp"], f"{name}.wp"),
+                    length_um(entry["l"], f"{name}.l", L_MIN_UM), finger_count(entry["fingers"], f"{name}.fingers"))
+    except ParameterError as error:
+        raise DesignError(str(error)) from None
+
+
+def _cap(data, key, where):
+    entry, name = _entry(data, key, where, CAP_KEYS)
+    try:
+        w, l = (length_um(entry[part], f"{name}.{part}", MIM_MIN_UM) for part in CAP_KEYS)
+    except ParameterError as error:
+        raise DesignError(str(error)) from None
+    return Cap(w, l)
+
+
+def _count(table, key, where, least=0):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise DesignError(f"{where}.{key} must be a whole number of {least} or more, not {value!r}")
+    return value
 
 
 def read_design(path):
@@ -98,14 +167,16 @@ def read_design(path):
         check_kit(data.get("kit"))
     except KitError as error:
         raise DesignError(f"{path}: {error}") from None
-    unknown = sorted(set(data) - {"kit", "ota", "bias"})
+    unknown = sorted(set(data) - {"kit", "ota", "bias", "clocks", "switches", "cmfb"})
     if unknown:
         raise DesignError(f"{path}: unknown table or key {unknown[0]}")
 
-    ota = _table(data, "ota", str(path))
-    bias = _table(data, "bias", str(path))
+    ota, bias, clocks, switches, cmfb = (_table(data, name, str(path))
+                                         for name in ("ota", "bias", "clocks", "switches", "cmfb"))
     for name, table, known in (("ota", ota, {"pair", "tail_units", "sink_units", *OTA_DEVICES}),
-                               ("bias", bias, set(BIAS_DEVICES))):
+                               ("bias", bias, set(BIAS_DEVICES)),
+                               ("clocks", clocks, {*CLOCK_GATES, *CLOCK_COUNTS}),
+                               ("switches", switches, set(SWITCHES)), ("cmfb", cmfb, set(CMFB_CAPS))):
         unknown = sorted(set(table) - known)
         if unknown:
             raise DesignError(f"{path}: {name}: unknown key {unknown[0]}")
@@ -118,7 +189,12 @@ def read_design(path):
 
     design = Design(pair=pair, tail_units=tail_units, sink_units=sink_units,
                     ota={key: _size(ota, key, "ota") for key in OTA_DEVICES},
-                    bias={key: _size(bias, key, "bias") for key in BIAS_DEVICES})
+                    bias={key: _size(bias, key, "bias") for key in BIAS_DEVICES},
+                    clocks={key: _gate(clocks, key, "clocks") for key in CLOCK_GATES},
+                    chain_pairs=_count(clocks, "chain_pairs", "clocks"),
+                    advance_pairs=_count(clocks, "advance_pairs", "clocks", least=1),
+                    switches={key: _gate(switches, key, "switches") for key in SWITCHES},
+                    cmfb={key: _cap(cmfb, key, "cmfb") for key in CMFB_CAPS})
     _check_units(design)
     return design
 
@@ -132,3 +208,16 @@ def _check_units(design):
         if fingers % units:
             raise DesignError(f"ota.{device}.fingers = {fingers} is not a whole number of fingers for each of its "
                               f"{units} units")
+
+
+def surrounding_tables(path):
+    """TOML text of the clocks, switches and CMFB tables of a design file, for a study that varies only the OTA"""
+    data = tomllib.loads(Path(path).read_text())
+    lines = []
+    for table in ("clocks", "switches", "cmfb"):
+        lines += ["", f"[{table}]"]
+        for key, value in data[table].items():
+            if isinstance(value, dict):
+                value = "{" + ", ".join(f"{part} = {number}" for part, number in value.items()) + "}"
+            lines.append(f"{key} = {value}")
+    return "\n".join(lines) + "\n"

@@ -12,9 +12,10 @@ common-centroid pair, the interdigitated cascode mirror, the capacitor unit arra
 ring, the CMFB capacitors and the guard rings. Each comes with its CDL schematic and an intent file,
 and the library has a layout check of centroids, unit counts, dummies and rings, a measurement of
 the matched nets' wiring capacitance, and the project's sign-off configuration. It also holds the
-stage's folded-cascode OTA and its bias generator as schematics, generated from
-design/residue_stage.toml, with the four OTA testbenches. The switches, the clocks, the stage itself,
-the layouts of the OTA and the self-test model come next.
+parts of the stage as schematics generated from design/residue_stage.toml: the folded-cascode OTA and
+its bias generator with the four OTA testbenches, the clock generator, the transmission-gate
+switches and the switched-capacitor CMFB, each with a bench of its own. The stage itself, the
+layouts of these parts and the self-test model come next.
 
 ## Cells
 
@@ -31,6 +32,9 @@ the layouts of the OTA and the self-test model come next.
 | primitives_abutted | the pairs and ringed devices in one row, boundary to boundary, joined by Metal3 rails |
 | ota_fc | fully differential folded-cascode OTA with an NMOS pair (schematic only) |
 | ota_bias | the bias generator of ota_fc, fed by 20 uA into ibias (schematic only) |
+| clock_gen | two-phase clocks p1, p1e and p2 with their complements from one clk input (schematic only) |
+| sw_input, sw_dac, sw_top, sw_ca_reset, sw_ca_connect, sw_out_reset, sw_cmfb | transmission gates of the stage, one cell a size (schematic only) |
+| cmfb_sc | switched-capacitor CMFB: Cc and Cr of each side with their switches (schematic only) |
 
 The primitives' sizes are set in design/library.toml and the OTA's in design/residue_stage.toml.
 Every port of a drawn cell is a pin shape on its metal with its label in the top cell.
@@ -44,6 +48,9 @@ Every port of a drawn cell is a pin shape on its metal with its label in the top
 | cap_cmfb | crpt crpb cmfb ccp ccn crnt crnb vss |
 | ota_fc | vinp vinn voutp voutn cmfb vbtail vbfold vbfoldc vbcasc vdd vss |
 | ota_bias | ibias vbfold vbfoldc vbcasc vbsink vdd vss |
+| clock_gen | clk p1 p1b p1e p1eb p2 p2b vdd vss |
+| sw_* | a b on onb vdd vss |
+| cmfb_sc | sensep sensen cmfb vcm vbsink p1 p1b p2 p2b vdd vss |
 
 In the mirror, g and gc are the mirror and cascode gates, s the mirror sources, x the node between a
 branch's mirror and cascode devices, and d the cascode drains. Branch r is the reference and a and b
@@ -142,14 +149,15 @@ PMOS version gave 42.4 dB of DC gain against 60.5 dB, and 3.12 mS of input trans
 | Bench | Holds | Prints |
 |---|---|---|
 | ota_ac | ota_fc and ota_bias, 450 fF a side, DC loop closed through 100 Mohm, AC through 1 F | dc_gain_db, cmfb_offset_mv |
-| loop_gain | the amplify-phase network (cap_array, cap_cmfb with Cc and Cr beside each other, 450 fF a side) and Tian's probes at both outputs | phase_margin_deg, cm_phase_margin_deg, loop_unity_hz, cm_unity_hz |
+| loop_gain | the amplify-phase network with its switches (cap_array, the DAC and Ca switches closed, the sample-phase switches open, cmfb_sc with Cr beside Cc, 450 fF a side) and Tian's probes at both outputs | phase_margin_deg, cm_phase_margin_deg, loop_unity_hz, cm_unity_hz |
 | offset | ota_fc with ideal bench sources closing the differential loop around vcmi, DC | offset_mv, signed, one value a sample |
 | ota_psrr | the loop_gain network, 1 V of AC on vdd at 1 MHz | psrr_db, closed_loop_gain |
 
 Every bench also prints output_cm_v and input_cm_v. Each summing node takes its DC from its own
 output through 100 Mohm, in series with a bench source of vcmi minus vcm, so the differential loop is
 closed at DC and the inputs sit at vcmi (0.75 V). Through 1 Gohm, the pair's gate current would pull
-the inputs 20 mV off vcmi at ff and 85 C. An ideal bench amplifier of the output common-mode error
+the inputs 20 mV off vcmi at ff and 85 C. loop_gain and ota_psrr hold the stage's switches, and the
+open top-plate switch leaks into each summing node, so there the path is 10 Mohm. An ideal bench amplifier of the output common-mode error
 drives cmfb through 1 Gohm. A run whose output common mode lies outside 0.4 to 0.8 V, or whose input
 common mode is more than 20 mV from vcmi, prints "wrong operating point" and no figure, so the row
 fails instead of reading a figure at a railed operating point.
@@ -186,6 +194,69 @@ current-factor mismatch of the pair, the folding sources and the sinks, referred
 their gm, and psrr_db with two transients of 1 MHz, one on the DAC plates and one on vdd. The
 common-mode estimate holds only with the four bias nets held by 1 F, because they move with the
 output common mode (finding O5 of doc/design_review.rst). `make test` lists that case as a miss.
+
+## Clocks, switches and the CMFB
+
+clock_gen turns the 50 MHz clk (high = sample) into p1, p1e and p2 with their complements. Two NAND
+gates form a latch. NAND A takes clk and the inverse of p2, NAND B the inverse of clk and the inverse
+of p1, so neither half starts until the other half's true output has fallen. Each NAND output runs
+down a chain of small inverters (0.5 um and 1 um wide, 0.13 um long). A phase is driven from one
+chain node through a predriver and a driver, and its complement from the next node, so the
+complement lags by one small stage. p1e is taken six stages ahead of p1 (advance_pairs = 3), so the
+top-plate switches open before the input switches. The chain length, the advance and every size are
+in the [clocks] table of design/residue_stage.toml.
+
+benches/clocks.sp loads each phase with the gates of exactly the switches that it drives in the
+stage, with their channels at the levels they pass, and writes the waveform to clocks.txt. Its post
+command, `python3 -m gumdrop_cells.stage.clocks --from-ns 40`, measures the periods after the first
+two:
+
+| Figure | Meaning |
+|---|---|
+| clock_gap_ns | least time, over every change of phase, from the last edge that turns a switch of the old phase off to the first edge that turns a switch of the new phase on, at vdd/2; an overlap is negative |
+| p1e_advance_ns | least time from the later of p1e's fall and p1eb's rise to the earlier of p1's fall and p1b's rise; negative when the top-plate switches open last |
+| p1_duty, p2_duty | mean time that p1 or p2 stays above vdd/2, over the clock period |
+| slowest_edge_ns | longest 20 to 80 % transition of any phase or complement |
+
+A phase that stops switching, a missing column or a garbled line stops the command with the reason
+and no figure. The clock_gap row itself is read by the residue bench on the stage's own clock nets.
+
+| Corner (`make clock-corners`, runs/clock_corners.md) | clock_gap_ns | p1e_advance_ns | p2_duty |
+|---|---|---|---|
+| ff, 0 C | 0.242 | 0.171 | 0.469 |
+| tt, 0 C | 0.300 | 0.211 | 0.462 |
+| ss, 85 C | 0.380 | 0.272 | 0.452 |
+
+The switches are transmission gates of 0.13 um, one cell a size, each made from the [switches] table.
+Each is sized so that its largest on-resistance over the levels it passes, times the capacitance it
+drives, stays under 0.13 ns, a tenth of the settling time constant. Cold is the worst temperature at
+every corner, so the sizes are set at ss and 0 C.
+
+| Switch | Phase | Joins | Levels (V) | Drives | NMOS, PMOS (um) | RC at ss, 0 C (ns) |
+|---|---|---|---|---|---|---|
+| sw_input | p1 | input to the Cs bottom plates | 0.4 to 0.8 | Cs | 60, 60 | 0.106 |
+| sw_dac | p2 | DAC level to the Cs bottom plates | 0.45 to 0.75 | Cs | 60, 60 | 0.106 |
+| sw_top | p1e | summing node to vcmi | 0.7 to 0.8 | Cs, Ca, 30 fF and the OTA input | 12, 120 | 0.102 |
+| sw_ca_reset | p1 | Ca's bottom plate to vcm | 0.55 to 0.65 | Ca | 14, 18 | 0.105 |
+| sw_ca_connect | p2 | Ca's bottom plate to the opposite output | 0.4 to 0.8 | Ca | 14, 18 | 0.105 |
+| sw_out_reset | p1 | output to vcm | 0.4 to 0.8 | Ca, Cc, Cr and 100 fF | 32, 40 | 0.108 |
+| sw_cmfb | p1, p2 | Cr to vcm and vbsink, then to the output and cmfb | 0.4 to 0.8 | Cr | 4, 5 | 0.103 |
+
+Ca's bottom plate is held at vcm during p1 and joins its output through sw_ca_connect during p2, so
+the output reset and the Ca reset are separate switches. The top-plate switch passes only 0.7 to
+0.8 V, where the NMOS barely conducts at ss, so it is almost all PMOS. Open, it puts 69 fF on each
+summing node (top_open_ff of switch_ron), more than the 30 fF of the budget (finding C1 of
+doc/design_review.rst). benches/switch_ron.sp prints ron_KIND_ohm and rc_KIND_ns for every kind,
+reading each capacitance from cap_cmim instances and the OTA's sample-phase input capacitance from
+ota_fc in the same deck. runs/switch_corners.md gives every corner (`make switch-corners`), and
+runs/switch_ron.md how the sizes were chosen.
+
+cmfb_sc is the switched-capacitor CMFB. Cc joins each sense net to cmfb at all times. During p1
+each Cr holds vcm on its lower plate and vbsink, the nominal cmfb level that ota_bias makes, on its
+upper plate. During p2 it lies beside Cc. The units are the 4 um cap_cmim of cap_cmfb. The sense ties
+are the ports sensep and sensen, which the stage joins to voutp and voutn. Opening a tie leaves the
+freed Cc plate with a DC path through the diffusion of the p2 switch of its Cr, so the simulation
+stays defined and the output common-mode row fails instead.
 
 ## Layout check
 
@@ -234,9 +305,12 @@ layout into build/gds, writes the schematics and intent files into build/cells, 
 `signoff run signoff/residue_stage.toml`. `make cells` copies the generated schematics and intent
 files over the committed ones in cells/, which is needed after a change of size.
 
-Three studies on the schematic run outside CI and rewrite their records in runs/: `make ota-corners`
-(every OTA bench at every corner and temperature), `make pair-choice` (the NMOS and PMOS pairs at ss
-and 0 C) and `make quartered-pair` (ota_ac with the input width divided by 4).
+Five studies on the schematic run outside CI and rewrite their records in runs/: `make ota-corners`
+(every OTA bench at every corner and temperature), `make clock-corners` and `make switch-corners` (the
+clocks and switch_ron benches at every corner, 0 and 85 C), `make pair-choice` (the NMOS and PMOS
+pairs at ss and 0 C) and `make quartered-pair` (ota_ac with the input width divided by 4). One bench
+runs on the schematic with `signoff sim signoff/residue_stage.toml BENCH --schematic --corner tt`; a
+bench that no row reads runs at 27 C unless `--at temp=0,85` is given.
 
 The test command is
 

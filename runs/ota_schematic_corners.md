@@ -14,30 +14,30 @@
 | dc_gain | at least 55 | ff temp=85 | 58.07 | dB | met | `signoff sim signoff/residue_stage.toml ota_ac --schematic --corner ff` |
 | dc_gain_stretch | at least 66 | ff temp=0 | 60.41 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_ac --schematic --corner ff` |
 | dc_gain_stretch | at least 66 | ff temp=85 | 58.07 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_ac --schematic --corner ff` |
-| phase_margin | at least 55 | tt temp=0 | 68.47 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner tt` |
-| phase_margin | at least 55 | tt temp=85 | 70.94 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner tt` |
-| cm_phase_margin | at least 45 | tt temp=0 | 88.18 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner tt` |
-| cm_phase_margin | at least 45 | tt temp=85 | 83.63 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner tt` |
-| phase_margin | at least 55 | ss temp=0 | 68.82 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ss` |
-| phase_margin | at least 55 | ss temp=85 | 71.19 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ss` |
-| cm_phase_margin | at least 45 | ss temp=0 | 90.58 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ss` |
-| cm_phase_margin | at least 45 | ss temp=85 | 86.69 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ss` |
-| phase_margin | at least 55 | ff temp=0 | 68.07 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ff` |
-| phase_margin | at least 55 | ff temp=85 | 70.65 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ff` |
-| cm_phase_margin | at least 45 | ff temp=0 | 84.69 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ff` |
-| cm_phase_margin | at least 45 | ff temp=85 | 79.37 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ff` |
+| phase_margin | at least 55 | tt temp=0 | 72.16 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner tt` |
+| phase_margin | at least 55 | tt temp=85 | 74.54 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner tt` |
+| cm_phase_margin | at least 45 | tt temp=0 | 82.56 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner tt` |
+| cm_phase_margin | at least 45 | tt temp=85 | 78.4 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner tt` |
+| phase_margin | at least 55 | ss temp=0 | 71.36 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ss` |
+| phase_margin | at least 55 | ss temp=85 | 74.21 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ss` |
+| cm_phase_margin | at least 45 | ss temp=0 | 85.21 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ss` |
+| cm_phase_margin | at least 45 | ss temp=85 | 81.59 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ss` |
+| phase_margin | at least 55 | ff temp=0 | 72.45 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ff` |
+| phase_margin | at least 55 | ff temp=85 | 74.71 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ff` |
+| cm_phase_margin | at least 45 | ff temp=0 | 79 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ff` |
+| cm_phase_margin | at least 45 | ff temp=85 | 74.32 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ff` |
 | offset_sigma | at most 2.5 | tt temp=0, sigma of 40 samples | 0.7492 | mV | met | `signoff sim signoff/residue_stage.toml offset --schematic --corner tt` |
 | offset_sigma | at most 2.5 | tt temp=85, sigma of 40 samples | 0.7691 | mV | met | `signoff sim signoff/residue_stage.toml offset --schematic --corner tt` |
 | offset_sigma | at most 2.5 | ss temp=0, sigma of 40 samples | 0.7492 | mV | met | `signoff sim signoff/residue_stage.toml offset --schematic --corner ss` |
 | offset_sigma | at most 2.5 | ss temp=85, sigma of 40 samples | 0.7654 | mV | met | `signoff sim signoff/residue_stage.toml offset --schematic --corner ss` |
 | offset_sigma | at most 2.5 | ff temp=0, sigma of 40 samples | 0.7493 | mV | met | `signoff sim signoff/residue_stage.toml offset --schematic --corner ff` |
 | offset_sigma | at most 2.5 | ff temp=85, sigma of 40 samples | 0.7727 | mV | met | `signoff sim signoff/residue_stage.toml offset --schematic --corner ff` |
-| psrr | at least 50 | tt temp=0 | 24.14 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner tt` |
-| psrr | at least 50 | tt temp=85 | 23.15 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner tt` |
-| psrr | at least 50 | ss temp=0 | 23.16 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner ss` |
-| psrr | at least 50 | ss temp=85 | 22.18 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner ss` |
-| psrr | at least 50 | ff temp=0 | 25.32 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner ff` |
-| psrr | at least 50 | ff temp=85 | 24.21 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner ff` |
+| psrr | at least 50 | tt temp=0 | 34.23 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner tt` |
+| psrr | at least 50 | tt temp=85 | 31.45 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner tt` |
+| psrr | at least 50 | ss temp=0 | 31.13 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner ss` |
+| psrr | at least 50 | ss temp=85 | 28.95 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner ss` |
+| psrr | at least 50 | ff temp=0 | 39.15 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner ff` |
+| psrr | at least 50 | ff temp=85 | 34.66 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner ff` |
 
 Every figure that the runs without mismatch printed, by the same commands:
 
@@ -49,15 +49,15 @@ Every figure that the runs without mismatch printed, by the same commands:
 | ota_ac | ss temp=85 | output_cm_v = 0.6003, input_cm_v = 0.74967, cmfb_offset_mv = 3.5839, dc_gain_db = 57.735 |
 | ota_ac | ff temp=0 | output_cm_v = 0.60044, input_cm_v = 0.7469, cmfb_offset_mv = 3.1462, dc_gain_db = 60.413 |
 | ota_ac | ff temp=85 | output_cm_v = 0.60046, input_cm_v = 0.74587, cmfb_offset_mv = 0.15487, dc_gain_db = 58.073 |
-| loop_gain | tt temp=0 | output_cm_v = 0.60035, input_cm_v = 0.74886, loop_unity_hz = 9.2791e+07, loop_phase = -111.53, phase_margin_deg = 68.47, cm_unity_hz = 6.1114e+06, cm_phase = -91.816, cm_phase_margin_deg = 88.184 |
-| loop_gain | tt temp=85 | output_cm_v = 0.60032, input_cm_v = 0.74862, loop_unity_hz = 7.3323e+07, loop_phase = -109.06, phase_margin_deg = 70.941, cm_unity_hz = 4.806e+06, cm_phase = -96.372, cm_phase_margin_deg = 83.627 |
-| loop_gain | ss temp=0 | output_cm_v = 0.60035, input_cm_v = 0.74972, loop_unity_hz = 9.093e+07, loop_phase = -111.18, phase_margin_deg = 68.818, cm_unity_hz = 6.5575e+06, cm_phase = -89.424, cm_phase_margin_deg = 90.576 |
-| loop_gain | ss temp=85 | output_cm_v = 0.6003, input_cm_v = 0.74967, loop_unity_hz = 7.1519e+07, loop_phase = -108.81, phase_margin_deg = 71.186, cm_unity_hz = 5.1184e+06, cm_phase = -93.306, cm_phase_margin_deg = 86.694 |
-| loop_gain | ff temp=0 | output_cm_v = 0.60044, input_cm_v = 0.7469, loop_unity_hz = 9.5194e+07, loop_phase = -111.93, phase_margin_deg = 68.072, cm_unity_hz = 5.6576e+06, cm_phase = -95.315, cm_phase_margin_deg = 84.685 |
-| loop_gain | ff temp=85 | output_cm_v = 0.60046, input_cm_v = 0.74587, loop_unity_hz = 7.5481e+07, loop_phase = -109.35, phase_margin_deg = 70.647, cm_unity_hz = 4.48e+06, cm_phase = -100.63, cm_phase_margin_deg = 79.366 |
-| ota_psrr | tt temp=0 | output_cm_v = 0.60035, input_cm_v = 0.74886, closed_loop_gain = 3.9486, psrr_db = 24.14 |
-| ota_psrr | tt temp=85 | output_cm_v = 0.60032, input_cm_v = 0.74862, closed_loop_gain = 3.9366, psrr_db = 23.149 |
-| ota_psrr | ss temp=0 | output_cm_v = 0.60035, input_cm_v = 0.74972, closed_loop_gain = 3.9522, psrr_db = 23.163 |
-| ota_psrr | ss temp=85 | output_cm_v = 0.6003, input_cm_v = 0.74967, closed_loop_gain = 3.9402, psrr_db = 22.182 |
-| ota_psrr | ff temp=0 | output_cm_v = 0.60044, input_cm_v = 0.7469, closed_loop_gain = 3.945, psrr_db = 25.324 |
-| ota_psrr | ff temp=85 | output_cm_v = 0.60046, input_cm_v = 0.74587, closed_loop_gain = 3.9331, psrr_db = 24.215 |
+| loop_gain | tt temp=0 | output_cm_v = 0.60031, input_cm_v = 0.75029, loop_unity_hz = 7.2875e+07, loop_phase = -107.84, phase_margin_deg = 72.162, cm_unity_hz = 5.45e+06, cm_phase = -97.441, cm_phase_margin_deg = 82.559 |
+| loop_gain | tt temp=85 | output_cm_v = 0.60006, input_cm_v = 0.75313, loop_unity_hz = 5.7354e+07, loop_phase = -105.46, phase_margin_deg = 74.542, cm_unity_hz = 4.3261e+06, cm_phase = -101.6, cm_phase_margin_deg = 78.403 |
+| loop_gain | ss temp=0 | output_cm_v = 0.60034, input_cm_v = 0.75031, loop_unity_hz = 7.2745e+07, loop_phase = -108.64, phase_margin_deg = 71.36, cm_unity_hz = 5.8372e+06, cm_phase = -94.79, cm_phase_margin_deg = 85.21 |
+| loop_gain | ss temp=85 | output_cm_v = 0.60014, input_cm_v = 0.75293, loop_unity_hz = 5.6908e+07, loop_phase = -105.79, phase_margin_deg = 74.205, cm_unity_hz = 4.5952e+06, cm_phase = -98.405, cm_phase_margin_deg = 81.595 |
+| loop_gain | ff temp=0 | output_cm_v = 0.60018, input_cm_v = 0.75034, loop_unity_hz = 7.3366e+07, loop_phase = -107.55, phase_margin_deg = 72.448, cm_unity_hz = 5.0748e+06, cm_phase = -101, cm_phase_margin_deg = 79 |
+| loop_gain | ff temp=85 | output_cm_v = 0.59972, input_cm_v = 0.75343, loop_unity_hz = 5.7976e+07, loop_phase = -105.29, phase_margin_deg = 74.707, cm_unity_hz = 4.0627e+06, cm_phase = -105.68, cm_phase_margin_deg = 74.317 |
+| ota_psrr | tt temp=0 | output_cm_v = 0.60031, input_cm_v = 0.75029, closed_loop_gain = 3.9051, psrr_db = 34.23 |
+| ota_psrr | tt temp=85 | output_cm_v = 0.60006, input_cm_v = 0.75313, closed_loop_gain = 3.8942, psrr_db = 31.453 |
+| ota_psrr | ss temp=0 | output_cm_v = 0.60034, input_cm_v = 0.75031, closed_loop_gain = 3.9159, psrr_db = 31.133 |
+| ota_psrr | ss temp=85 | output_cm_v = 0.60014, input_cm_v = 0.75293, closed_loop_gain = 3.905, psrr_db = 28.952 |
+| ota_psrr | ff temp=0 | output_cm_v = 0.60018, input_cm_v = 0.75034, closed_loop_gain = 3.8918, psrr_db = 39.149 |
+| ota_psrr | ff temp=85 | output_cm_v = 0.59972, input_cm_v = 0.75343, closed_loop_gain = 3.8811, psrr_db = 34.656 |
