@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from gumdrop_cells.sizing.runner import bench_post, corners, deck, run
+from gumdrop_cells.sizing.runner import corners, deck, run
+from gumdrop_cells.stage.clockcheck import clock_figures, order_faults
+from gumdrop_cells.stage.clockcheck import main as clockcheck_main
 from gumdrop_cells.stage.clocks import WaveformError, main, measure, read_waveform
 from gumdrop_cells.stage.design import read_design
 from gumdrop_cells.stage.schematic import clock_gen
@@ -16,8 +18,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "clocks"
 FAULTS = ROOT / "tests" / "faults"
 DESIGN = ROOT / "design" / "residue_stage.toml"
-CLOCK_CELLS = ("clock_gen", "cmfb_sc", "sw_input", "sw_dac", "sw_top", "sw_ca_reset", "sw_ca_connect",
-               "sw_out_reset", "sw_cmfb")
 FIGURES = ("clock_gap_ns", "p1e_advance_ns", "p1_duty", "p2_duty", "slowest_edge_ns")
 
 PERIOD_NS = 20.0
@@ -161,27 +161,40 @@ def test_the_command_reads_the_run_folder_and_prints_every_figure(tmp_path, monk
 
 # the bench
 
-def cells(folder=ROOT / "cells", clock_text=None):
-    texts = [(Path(folder) / f"{name}.cdl").read_text() for name in CLOCK_CELLS if name != "clock_gen"]
-    return "".join(texts) + (clock_text or (Path(folder) / "clock_gen.cdl").read_text())
-
-
-def clock_bench(folder, cell_text, corner="tt", temp=27):
-    text = (ROOT / "benches" / "clocks.sp").read_text()
-    return run(deck(text, corners()[corner], temp, cell_text), folder, want=FIGURES, post=bench_post("clocks"))
+def copied_cells(tmp_path, clock_text=None):
+    folder = tmp_path / "copy" / "cells"
+    shutil.copytree(ROOT / "cells", folder)
+    if clock_text:
+        (folder / "clock_gen.cdl").write_text(clock_text)
+    return folder
 
 
 @pytest.mark.slow
-def test_a_planted_order_swap_prints_a_negative_advance(tmp_path):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "cells", copy / "cells")
-    result = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(FAULTS / "clock_p1e_after_p1.patch")],
-                            capture_output=True, text=True)
+def test_a_planted_order_swap_prints_a_negative_advance_and_fails_the_order_check(tmp_path):
+    folder = copied_cells(tmp_path)
+    result = subprocess.run(["patch", "-p1", "-d", str(folder.parent), "-i",
+                             str(FAULTS / "clock_p1e_after_p1.patch")], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    clean = clock_bench(tmp_path / "clean", cells())
-    swapped = clock_bench(tmp_path / "swapped", cells(copy / "cells"))
-    assert clean["p1e_advance_ns"] > 0.1
+    clean = clock_figures(tmp_path / "clean")
+    swapped = clock_figures(tmp_path / "swapped", cells_folder=folder)
+    assert clean["p1e_advance_ns"] > 0.1 and order_faults(clean) == []
     assert swapped["p1e_advance_ns"] < -0.1
+    assert order_faults(swapped)[0] == f"p1e falls after p1 (advance {swapped['p1e_advance_ns']:.3f} ns)"
+
+
+@pytest.mark.parametrize("gap, advance, found", [
+    (0.2, 0.0, ["p1e falls after p1 (advance 0.000 ns)"]),
+    (0.2, 0.001, []),
+    (0.0, 0.1, ["the phases overlap (gap 0.000 ns)"]),
+    (-0.001, -0.001, ["p1e falls after p1 (advance -0.001 ns)", "the phases overlap (gap -0.001 ns)"]),
+])
+def test_the_order_check_just_past_and_just_inside_each_bound(gap, advance, found):
+    assert order_faults({"clock_gap_ns": gap, "p1e_advance_ns": advance}) == found
+
+
+def test_the_order_check_refuses_a_corner_that_the_specification_lacks(capsys):
+    assert clockcheck_main(["--corner", "nocorner"]) == 2
+    assert "nocorner" in capsys.readouterr().err
 
 
 INVERTER_DELAY = """single inverter of the clock chain, driven and loaded by its own kind
@@ -213,8 +226,9 @@ def test_two_more_chain_stages_add_two_inverter_delays_to_the_gap(tmp_path):
                                         f"chain_pairs = {design.chain_pairs + 1}\n", 1)
     assert longer != DESIGN.read_text()
     (tmp_path / "longer.toml").write_text(longer)
-    base = clock_bench(tmp_path / "base", cells(clock_text=clock_gen(design)))
-    extended = clock_bench(tmp_path / "extended", cells(clock_text=clock_gen(read_design(tmp_path / "longer.toml"))))
+    base = clock_figures(tmp_path / "base", cells_folder=copied_cells(tmp_path / "base", clock_gen(design)))
+    longer_cells = copied_cells(tmp_path / "extended", clock_gen(read_design(tmp_path / "longer.toml")))
+    extended = clock_figures(tmp_path / "extended", cells_folder=longer_cells)
 
     delay = design.clocks["delay"]
     text = INVERTER_DELAY.replace("@WN@", str(delay.wn * delay.fingers)).replace("@WP@", str(delay.wp * delay.fingers))

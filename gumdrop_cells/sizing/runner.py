@@ -52,6 +52,8 @@ def header(corner, temp, seed=None):
              f".param vdd={corner.vdd}"]
     if seed is not None:
         lines.append(f".option seed={seed}")
+    # ngspice runs two OpenMP threads unless told otherwise, whatever OMP_NUM_THREADS says
+    lines += [".control", "set num_threads=1", ".endc"]
     return "\n".join(lines) + "\n"
 
 

@@ -220,6 +220,9 @@ two:
 
 A phase that stops switching, a missing column or a garbled line stops the command with the reason
 and no figure. The clock_gap row itself is read by the residue bench on the stage's own clock nets.
+`python3 -m gumdrop_cells.stage.clockcheck` runs the bench once at tt on the schematics in cells/ and
+fails when p1e does not fall before p1 or when the phases overlap. It is the command of the fault
+clock_p1e_after_p1, whose patch exchanges the chain nodes of the p1e and p1 drivers.
 
 | Corner (`make clock-corners`, runs/clock_corners.md) | clock_gap_ns | p1e_advance_ns | p2_duty |
 |---|---|---|---|
