@@ -109,11 +109,7 @@ def _post(command, folder, environment, timeout):
                                 env=dict(environment, SIGNOFF_DIR=str(folder.resolve())))
     except subprocess.TimeoutExpired:
         raise RunError(f"{folder}: {command} did not finish in {timeout} s") from None
-    output = result.stdout + result.stderr
-    if result.returncode:
-        (folder / "run.log").write_text(output)
-        raise RunError(f"{folder}: {command} failed: {output.strip().splitlines()[-1] if output.strip() else ''}")
-    return output
+    return result.returncode, result.stdout + result.stderr
 
 
 def run(text, folder, want=(), timeout=TIMEOUT_S, post=None):
@@ -134,7 +130,12 @@ def run(text, folder, want=(), timeout=TIMEOUT_S, post=None):
         raise RunError(f"{folder}: ngspice did not finish in {timeout} s") from None
     output = result.stdout + result.stderr
     if post and not result.returncode:
-        output += _post(post, folder, environment, timeout)
+        failed, printed = _post(post, folder, environment, timeout)
+        output += printed
+        if failed:
+            (folder / "run.log").write_text(output)
+            last = printed.strip().splitlines()[-1] if printed.strip() else "nothing printed"
+            raise RunError(f"{folder}: {post} failed: {last}")
     (folder / "run.log").write_text(output)
     wrong = [line for line in output.splitlines() if "wrong operating point" in line]
     if wrong:

@@ -122,8 +122,7 @@ def clock_gen(design):
         rows += _inverter(f"b{index}", f"b{index + 1}", c["delay"])
 
     # chain nodes at tap and late are high while their phase is on
-    for phase, node in (("p1e", f"a{tap}"), ("p1", f"a{late}"), ("p2", f"b{tap}")):
-        chain, index = node[0], int(node[1:])
+    for phase, chain, index in (("p1e", "a", tap), ("p1", "a", late), ("p2", "b", tap)):
         for output, source in ((phase, f"{chain}{index}"), (f"{phase}b", f"{chain}{index + 1}")):
             rows += _inverter(source, f"{output}_in", c["predriver"])
             rows += _inverter(f"{output}_in", output, c[f"driver_{phase}"])
