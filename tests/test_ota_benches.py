@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from gumdrop_cells.kit import pdk_root
-from gumdrop_cells.sizing.runner import RunError, corners, deck, run
+from gumdrop_cells.sizing.runner import RunError, corners, deck, run, with_probes
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
@@ -27,13 +27,6 @@ def cells(folder=ROOT / "cells"):
 
 def bench(name, folder=ROOT / "benches"):
     return (Path(folder) / f"{name}.sp").read_text()
-
-
-def with_probes(text, probes):
-    """Extra figures printed right after the bench's operating point"""
-    lines = "".join(f'let {name} = {vector}\necho "{name} = ${"&"}{name}"\n' for name, vector in probes.items())
-    assert "\n.control\nop\n" in text
-    return text.replace("\n.control\nop\n", "\n.control\nop\n" + lines, 1)
 
 
 def simulate(text, folder, cell_text=None, temp=TEMP, seed=None, want=()):

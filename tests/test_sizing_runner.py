@@ -1,6 +1,7 @@
 import pytest
 
-from gumdrop_cells.sizing.runner import Corner, RunError, bench_post, corners, deck, figures, header, run, spice_cells
+from gumdrop_cells.sizing.runner import (Corner, RunError, bench_post, corners, deck, figures, header, run, spice_cells,
+                                         with_probes)
 
 TT = Corner("tt", "tt", "typ", 1.2)
 
@@ -117,3 +118,10 @@ def test_the_post_command_of_a_bench_comes_from_the_configuration():
     assert bench_post("ota_ac") is None
     with pytest.raises(RunError, match="no \\[\\[bench\\]\\] named nobench"):
         bench_post("nobench")
+
+
+def test_probes_go_after_the_operating_point_and_a_bench_without_one_is_refused():
+    text = with_probes(DIVIDER, {"gm_in": "@n.x1[gm]"})
+    assert text.index('echo "gm_in = $&gm_in"') > text.index("op\n") > text.index(".control")
+    with pytest.raises(RunError, match="no operating point"):
+        with_probes(DIVIDER.replace("op\n", "tran 1n 1u\n"), {"gm_in": "@n.x1[gm]"})

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from gumdrop_cells.sizing.runner import RunError, corners, deck, run
+from gumdrop_cells.sizing.runner import RunError, corners, deck, run, with_probes
 
 ROOT = Path(__file__).resolve().parents[1]
 KINDS = ("input", "dac", "top", "ca_reset", "ca_connect", "out_reset", "cmfb")
@@ -126,3 +126,14 @@ def test_a_run_with_a_missing_or_garbled_figure_fails(tmp_path, old, new, says):
     with pytest.raises(RunError, match=says):
         simulate(text.replace(old, new), tmp_path)
 
+
+
+def test_the_open_top_switch_and_the_sample_phase_input_against_their_devices(tmp_path):
+    # the open switch: junction and overlap of both devices on terminal a; the input: gate and both overlaps
+    switch = {f"{device}_{part}": f"@n.xtop_open.x{device}.n{model}[{part}]"
+              for device, model in (("m1", "sg13_lv_nmos"), ("m2", "sg13_lv_pmos")) for part in ("cjd", "cgdol")}
+    pair = {f"input_{part}": f"@n.xota.xm3.nsg13_lv_nmos[{part}]" for part in ("cgg", "cgsol", "cgdol")}
+    v = simulate(with_probes(bench(), {**switch, **pair}), tmp_path, want=FIGURES + tuple(switch) + tuple(pair))
+    assert v["top_open_ff"] == pytest.approx(1e15 * sum(abs(v[name]) for name in switch), rel=0.05)
+    # with the outputs held at vcm the drains barely move, so little Miller multiplication is left
+    assert v["cin_sample_ff"] == pytest.approx(1e15 * sum(abs(v[name]) for name in pair), rel=0.1)

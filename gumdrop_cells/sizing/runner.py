@@ -73,6 +73,14 @@ def deck(bench, corner, temp, cells, seed=None):
     return f"{header(corner, temp, seed)}{spice_cells(cells)}{body}"
 
 
+def with_probes(text, probes):
+    """A bench that also prints operating-point quantities, name = vector, right after its operating point"""
+    lines = "".join(f'let {name} = {vector}\necho "{name} = ${"&"}{name}"\n' for name, vector in probes.items())
+    if "\n.control\nop\n" not in text:
+        raise RunError("the bench has no operating point at the start of its control block")
+    return text.replace("\n.control\nop\n", "\n.control\nop\n" + lines, 1)
+
+
 def figures(output):
     """name = number lines; a name printed with no number stops the run"""
     values = {}

@@ -254,6 +254,13 @@ reading each capacitance from cap_cmim instances and the OTA's sample-phase inpu
 ota_fc in the same deck. runs/switch_corners.md gives every corner (`make switch-corners`), and
 runs/switch_ron.md how the sizes were chosen.
 
+Each kind of figure is compared once with a second calculation. tests/test_switches.py compares the
+input switch's resistance at 0.6 V with 10 mV over the two devices' drain currents, each measured
+alone, top_open_ff with the junction and overlap capacitance of both devices from the operating point,
+and cin_sample_ff with the input device's gate and overlap capacitance. tests/test_clocks.py compares
+the gap that two more chain stages add with two inverter delays from a run of one chain inverter
+with its own load, and reads every clock figure from drawn waveforms with known edges.
+
 cmfb_sc is the switched-capacitor CMFB. Cc joins each sense net to cmfb at all times. During p1
 each Cr holds vcm on its lower plate and vbsink, the nominal cmfb level that ota_bias makes, on its
 upper plate. During p2 it lies beside Cc. The units are the 4 um cap_cmim of cap_cmfb. The sense ties
