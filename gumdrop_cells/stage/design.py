@@ -17,7 +17,6 @@ CLOCK_GATES = ("nand", "delay", "feedback", "predriver", "driver_p1", "driver_p1
 CLOCK_COUNTS = ("chain_pairs", "advance_pairs")
 SWITCHES = ("input", "dac", "top", "ca_reset", "ca_connect", "out_reset", "cmfb")
 CMFB_CAPS = ("cc", "cr")
-# the kit's cmim is drawn square here, as in the primitives
 CAP_KEYS = ("w", "l")
 
 
