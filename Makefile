@@ -9,13 +9,14 @@ CELLS := $(PRIMITIVES) primitives_abutted
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard gumdrop_cells/primitives/*.py) scripts/build_primitives.py design/library.toml
 # schematics of the stage, not laid out yet
-STAGE := ota_fc ota_bias clock_gen cmfb_sc sw_input sw_dac sw_top sw_ca_reset sw_ca_connect sw_out_reset sw_cmfb
+STAGE := ota_fc ota_bias clock_gen cmfb_sc sw_input sw_dac sw_top sw_ca_reset sw_ca_connect sw_out_reset sw_cmfb \
+	residue_stage
 STAGE_CDL := $(STAGE:%=build/cells/%.cdl)
 STAGE_SOURCES := $(wildcard gumdrop_cells/stage/*.py) design/residue_stage.toml
 BENCHES := ota_ac loop_gain offset ota_psrr
 
 .PHONY: all setup build cells layout-check kit-lvs test signoff matched-cap extracted check pending clean \
-	ota-corners clock-corners switch-corners pair-choice quartered-pair sizing-steps
+	ota-corners clock-corners switch-corners residue-corners pair-choice quartered-pair sizing-steps
 
 all: build signoff
 
@@ -86,6 +87,10 @@ clock-corners: build
 switch-corners: build
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config $(CONFIG) --information \
 	  --temps 0,85 --out runs/switch_corners.md switch_ron
+
+residue-corners: build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config $(CONFIG) \
+	  --out runs/residue_corners.md residue
 
 pair-choice: build
 	$(PYTHON) scripts/pair_choice.py --record runs/pair_choice_figures.md

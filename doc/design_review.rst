@@ -5,9 +5,9 @@ These tables follow every finding of the reviews and say where the project now s
 The first review of the plan (findings 1 to 14) fixed the plan before any cell was drawn, and the
 second (cases S1 to S4) came after it. The third (R1 to R9) was a review of the first cells as built.
 The table M1 to M5 holds what was found while the mirrors and the capacitor array were drawn, O1 to
-O5 what was found while the OTA was sized on the schematic, and the last (C1 to C3) what was found
-while the clocks, the switches and the CMFB were drawn. No limit of the
-specification was eased for any of them.
+O5 what was found while the OTA was sized on the schematic, C1 to C3 what was found while the
+clocks, the switches and the CMFB were drawn, and the last (A1 to A4) what the residue bench showed
+once the stage was assembled. No limit of the specification was eased for any of them.
 
 A finding is closed only when the test or run in its last column exists and passes. Until then it
 names the step of the plan's order of work that will cover it, and the open item that stands for it
@@ -43,8 +43,10 @@ Findings of the first review
      - serious
      - p1, p1e, p2 and their complements are labelled on metal in the stage's top cell, and the
        residue bench probes only pins and those labels.
-     - Step 6: the first planted layout fault of the stage, run as soon as it has a layout. Open as
-       unbuilt:fault:cs_unit_removed and unbuilt:fault:cmfb_sense_open.
+     - benches/residue.sp probes the stage's pins and xdut.p1, p1b, p1e, p1eb, p2 and p2b only, and
+       tests/test_residue.py holds the columns it writes to that list. The faults cs_unit_removed and
+       cmfb_sense_open are planted on the schematic. Step 6 extends them to the layout, where the
+       labels must exist.
    * - 3
      - A 26 um by 0.26 um NMOS pair alone gives 2.12 mV of offset sigma, and the loads add 1 to
        2.4 mV, against a row of 2.5 mV judged on a 40-sample sigma with 11 % spread.
@@ -108,7 +110,10 @@ Findings of the first review
      - serious
      - The residue bench prints the signed stage_gain and stage_offset_mv, kept as stretch rows,
        and the model reads those.
-     - Step 7: a test on a committed fixture of the sign-off values table. Open as
+     - The residue bench prints both (tests/test_residue.py keeps their signs on a drawn waveform
+       with a negative gain). tests/test_residue_bench.py compares stage_offset_mv of a planted skew
+       of the input pair with the offset bench's figure through the feedback factor, sign included
+       (finding A3). Step 7: a test on a committed fixture of the values table, open as
        unbuilt:selftest:estimator.
    * - 10
      - With Ncyc counted as triangle periods, phases repeat, and an odd j sharing a factor with Ncyc
@@ -137,12 +142,16 @@ Findings of the first review
      - minor
      - output_cm_error is read on the full-residue cycle, and the cut keeps a DC path through a
        switch diffusion.
-     - Step 6: the cmfb_sense_open fault.
+     - The [[fault]] cmfb_sense_open (tests/faults/cmfb_sense_open.patch) opens the tie of voutp on
+       the schematic, and the post command reads the output common mode on the positive full-residue
+       cycle. Step 6 extends the fault to the layout.
    * - 13
      - The gain error from the long hold misses the settling left at the end of p2.
      - minor
      - The gain error is read at the end of p2.
-     - Step 4: the gain_error row.
+     - The residue bench reads each residue where clk rises to end p2, before any amplify-phase
+       switch starts to open (tests/test_residue.py, on drawn waveforms). The row is missed on the
+       schematic (finding A2).
    * - 14
      - CI time had no budget.
      - minor
@@ -189,14 +198,18 @@ built yet, so each case has become a rule for its part, and the open item of tha
      - serious
      - In the residue bench the 400 fF load joins the output through switches during p2 only and
        is precharged during p1 to the DAC level opposite to the residue (0.3 V differential).
-     - Step 4. Open in the reason of residue_stage:spec:settling_error.
+     - benches/residue.sp: 450 fF of cap_cmim a side, joined to the outputs by bench switches on
+       the stage's own p2 and precharged through others on p1 to 0.3 V opposite to the residue. The
+       output starts each positive step near -0.21 V, so the step is about 0.6 V. The settling row is
+       missed on the schematic at 85 C (finding A2).
    * - S4
      - A gain error taken as the slope between the segment edges sees only plus and minus 0.2 V of
        residue, so a cascode that leaves saturation at full swing is not caught.
      - serious
      - gain_error_pct is the worse magnitude of the slopes from zero residue to +0.4 V and to
        -0.4 V, with one DAC code, at the end of p2.
-     - Step 4. Open in the reason of residue_stage:spec:gain_error.
+     - gain_error_pct of the residue bench, with N = 3 throughout. tests/test_residue.py picks the
+       worse slope from unequal slopes in both orders, and counts a slope above 4 by its magnitude.
 
 Review of the first cells
 -------------------------
@@ -441,3 +454,60 @@ Figures come from `make clock-corners`, `make switch-corners` and `make ota-corn
      - minor
      - Two driver fingers for p1e and a larger predriver.
      - slowest_edge_ns of the clocks bench: 0.096 ns at worst (ss, 85 C, runs/clock_corners.md).
+
+Findings of the assembled stage
+-------------------------------
+
+These came from the residue bench on the schematic (runs/residue_stage.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The common-mode loop crosses at 4 to 6 MHz, far too slow to settle within one p2, so the
+       switched CMFB parks cmfb near vbsink instead of the level that the OTA needs, which lies 0.2
+       to 5.4 mV away (cmfb_offset_mv of ota_ac). In a long amplify phase the outputs then climb
+       toward vcm plus that difference times (Cg + Cc + Cr) / (Cc + Cr), about 36. With 50 ns of
+       long phase the output common mode reached 0.69 V at tt and 27 C, and the final value sank
+       2.5 % below the residue's settled peak, which made the settling error meaningless.
+     - serious
+     - The bench's long phase lasts about twice a regular one (18.7 ns). At tt and 27 C the
+       residue peaks 12 ns into it, the common mode rises by about 20 mV, and the final value lies
+       0.25 % below the peak, so the settling error reads that much low. The design fix is a
+       common-mode control with a fast share of the sinks, as planned for the boosted OTA.
+     - benches/residue.sp and runs/residue_stage.md. The fix is open in the reason of
+       residue_stage:spec:settling_error.
+   * - A2
+     - In the stage the plain OTA misses the gain error at every corner and the settling error at
+       85 C. Its loop gain at 100 kHz in the amplify-phase network is 36.7 dB at tt and 27 C, so its
+       feedback factor is 0.072 and 1 / (A beta) is 1.5 % at mid swing before the settling left at
+       the end of p2. Three resizings at tt and 85 C, with up to twice the current, kept 3.07 % or
+       more of gain error.
+     - serious
+     - None within the plain folded cascode. The gain-boosted OTA of the architecture is the fix.
+     - runs/residue_stage.md and runs/residue_corners.md. tests/test_residue_bench.py holds the
+       static part to 1 / (A beta). Open as residue_stage:spec:gain_error and settling_error.
+   * - A3
+     - The stage's offset and its gain see different feedback factors. The OTA holds its offset
+       across its inputs with its fold nodes still, so the pair's gate-drain capacitance is not
+       multiplied: a planted skew of -3.13 mV gave 6.99 mV of stage offset, a feedback factor of
+       0.112, where the gain sees 0.072.
+     - minor
+     - The self-test model reads stage_offset_mv as measured. The factor (Cs + Ca + Cin + Cp) / Cs
+       of finding 9 takes Cin as the pair's gate capacitance with its overlaps, without the fold
+       node's gain.
+     - tests/test_residue_bench.py, within 20 % of the hand value.
+   * - A4
+     - The DC operating point leaves cmfb where leakage holds it (0.16 V at tt and 27 C, 0.1 V
+       below vbsink), and from there the switched CMFB takes about 30 cycles to bring the output
+       common mode within a few mV of vcm.
+     - minor
+     - The residue bench clocks 40 warm-up cycles before its zero-residue cycle. Start-up from a
+       supply ramp comes with the boosted OTA.
+     - The output common mode of the warm-up cycles in runs/residue_stage.md.

@@ -23,10 +23,12 @@ def limits(config):
     return rows, [corner["name"] for corner in table["corner"]]
 
 
-def simulate(config, bench, corner, root=ROOT, temps=None):
+def simulate(config, bench, corner, root=ROOT, temps=None, expected=()):
     """One signoff sim run in a project folder; its values table holds a line for each row and temperature.
 
-    With temps the bench runs at those temperatures, for a bench that no row judges.
+    With temps the bench runs at those temperatures, for a bench that no row judges. signoff sim also
+    exits non-zero when a row is missed; that run is kept only when every (row, where) of expected has
+    its value.
     """
     command = ["signoff", "sim", config, bench, "--schematic", "--corner", corner]
     if temps:
@@ -34,13 +36,17 @@ def simulate(config, bench, corner, root=ROOT, temps=None):
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     name = Path(config).stem
     values = Path(root) / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / "values.csv"
-    if result.returncode or not values.is_file():
-        raise RuntimeError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    failed = RuntimeError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    if not values.is_file():
+        raise failed
     with values.open() as handle:
         rows = list(csv.DictReader(handle))
     runs = printed(result.stdout, bench)
     if not rows and not (temps and runs):
         raise RuntimeError(f"{' '.join(command)} wrote no figure")
+    found = {(row["row"], row["where"]) for row in rows}
+    if result.returncode and (not expected or not set(expected) <= found):
+        raise failed
     return " ".join(command), rows, runs
 
 
@@ -69,18 +75,40 @@ def printed(output, bench):
     return runs
 
 
+def expected_values(rows, bench, corner):
+    """(row, where) of every row that the bench measures at the corner, at each of its temperatures"""
+    pairs = []
+    for row in rows.values():
+        if row["figure"].split(".")[0] != bench or corner not in row.get("corners", [corner]):
+            continue
+        for temp in row.get("at", {}).get("temp", []):
+            where = f"{corner} temp={temp}"
+            if "samples" in row:
+                where += f", {row['statistic']} of {row['samples']} samples"
+            pairs.append((row["name"], where))
+    return pairs
+
+
 def row_figures(config, bench, corner_names, root=ROOT):
     """(command, row name, where, figure, printed figures) of each row that one bench measures, corner by corner"""
+    rows, _ = limits(config)
     for corner in corner_names:
-        command, values, runs = simulate(config, bench, corner, root)
+        command, values, runs = simulate(config, bench, corner, root, expected=expected_values(rows, bench, corner))
         for value in values:
             yield command, value["row"], value["where"], float(value["value"]), runs
 
 
 def judged(row, value):
     low, high = row.get("min"), row.get("max")
+    if low is None and high is None:
+        return "measured"
     met = (low is None or value >= low) and (high is None or value <= high)
     return "met" if met else "missed"
+
+
+def status(row, value):
+    word = judged(row, value)
+    return f"{word} (stretch)" if row.get("stretch") and word != "measured" else word
 
 
 def main(argv=None):
@@ -120,7 +148,7 @@ def main(argv=None):
                 bound = " and ".join(f"{word} {row[key]}" for key, word in (("min", "at least"), ("max", "at most"))
                                      if key in row)
                 lines.append(f"| {name} | {bound} | {where} | {figure:.4g} | {row.get('unit', '')} | "
-                             f"{judged(row, figure)}{' (stretch)' if row.get('stretch') else ''} | `{command}` |")
+                             f"{status(row, figure)} | `{command}` |")
     except (RuntimeError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -14,6 +14,8 @@ from gumdrop_cells.stage.clocks import WaveformError, main, measure, read_wavefo
 from gumdrop_cells.stage.design import read_design
 from gumdrop_cells.stage.schematic import clock_gen
 
+from drawn import level, wrdata
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "clocks"
 FAULTS = ROOT / "tests" / "faults"
@@ -25,19 +27,6 @@ RAMP_NS = 0.02
 # edges in ns after the clk edge that starts each change of phase, at half the supply
 AFTER_RISE = {"p2": 0.5, "p2b": 0.55, "p1e": 0.9, "p1eb": 0.95, "p1": 1.1, "p1b": 1.15}
 AFTER_FALL = {"p1e": 0.5, "p1eb": 0.55, "p1": 0.7, "p1b": 0.75, "p2": 1.1, "p2b": 1.05}
-
-
-def level(time, edges, start_high, ramp=RAMP_NS):
-    """A trapezoid wave of 0 and 1.2 V that changes at each edge time, each change a linear ramp"""
-    high = start_high
-    for edge in edges:
-        if time < edge - ramp / 2:
-            break
-        if time < edge + ramp / 2:
-            fraction = (time - edge + ramp / 2) / ramp
-            return 1.2 * (1 - fraction if high else fraction)
-        high = not high
-    return 1.2 if high else 0.0
 
 
 def waveform(path, after_rise=None, after_fall=None, stuck=None, end_ns=86.0, step_ns=0.005, ramps=None):
@@ -57,16 +46,14 @@ def waveform(path, after_rise=None, after_fall=None, stuck=None, end_ns=86.0, st
             times = [time for time in times if time < 30.0]
         edges[name] = times
         edges[name + "_start_high"] = not on_after_rise
-    names = ["clk", "vdd", *AFTER_RISE]
-    lines = [" ".join(["time"] + [f"v({name})" for name in names])]
+    rows = []
     for index in range(int(end_ns / step_ns) + 1):
         time = index * step_ns
-        values = [level(time, edges["clk"], False), 1.2]
+        values = [level(time, edges["clk"], False, RAMP_NS), 1.2]
         values += [level(time, edges[name], edges[name + "_start_high"], ramps.get(name, RAMP_NS))
                    for name in AFTER_RISE]
-        lines.append(" ".join(f"{value:.9e}" for value in [time * 1e-9, *values]))
-    Path(path).write_text("\n".join(lines) + "\n")
-    return path
+        rows.append([time * 1e-9, *values])
+    return wrdata(Path(path), [f"v({name})" for name in ("clk", "vdd", *AFTER_RISE)], rows)
 
 
 def figures(path):

@@ -7,8 +7,8 @@ import pytest
 
 from gumdrop_cells.stage.design import DesignError, read_design
 from gumdrop_cells.primitives.params import read_library
-from gumdrop_cells.stage.schematic import (BIAS_PORTS, CELLS, CLOCK_PORTS, CMFB_PORTS, OTA_PORTS, SWITCH_PORTS,
-                                           clock_gen, cmfb_sc, ota_bias, ota_fc)
+from gumdrop_cells.stage.schematic import (BIAS_PORTS, CELLS, CLOCK_PORTS, CMFB_PORTS, OTA_PORTS, STAGE_PORTS,
+                                           SWITCH_PORTS, clock_gen, cmfb_sc, ota_bias, ota_fc, residue_stage)
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "residue_stage.toml"
@@ -49,7 +49,7 @@ def test_the_stage_design_writes_every_schematic(tmp_path):
     assert len(devices(ota)) == 12 and len(devices(bias)) == 16
     written = {path.stem for path in (tmp_path / "cells").glob("*.cdl")}
     assert written == set(CELLS)
-    ports = {"clock_gen": CLOCK_PORTS, "cmfb_sc": CMFB_PORTS}
+    ports = {"clock_gen": CLOCK_PORTS, "cmfb_sc": CMFB_PORTS, "residue_stage": STAGE_PORTS}
     for name in written - {"ota_fc", "ota_bias"}:
         text = (tmp_path / "cells" / f"{name}.cdl").read_text()
         assert f".SUBCKT {name} {' '.join(ports.get(name, SWITCH_PORTS))}\n" in text
@@ -66,7 +66,49 @@ def test_no_resistor_source_or_subcircuit_multiplier_in_the_cells(tmp_path):
         assert all("m=1" in line.split() for line in transistors + capacitors), name
         assert all(line.split()[3] == "cap_cmim" for line in capacitors), name
         # our own subcircuits carry no multiplier: a switch is repeated instead
-        assert all(line.split()[-1] == "sw_cmfb" and "m=" not in line for line in instances), name
+        assert all(line.split()[-1] in {*CELLS, "cap_array"} and "m=" not in line for line in instances), name
+
+
+def test_the_stage_has_the_ports_of_the_architecture():
+    assert STAGE_PORTS == ("vinp", "vinn", "dap", "dan", "voutp", "voutn", "vcm", "vcmi", "clk", "ibias", "vdd",
+                           "vss")
+
+
+def instances(text):
+    """nets of each X line, by the subcircuit that it instantiates"""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            found.setdefault(fields[-1], []).append(tuple(fields[1:-1]))
+    return found
+
+
+def test_each_side_samples_its_input_and_closes_its_loop_on_its_own_output():
+    parts = instances(residue_stage(read_design(DESIGN)))
+    # the OTA's vinp input is sumn, so sump, under Csp, is its inverting input
+    ((ota_vinp, ota_vinn, ota_voutp, ota_voutn, *_),) = parts["ota_fc"]
+    assert (ota_vinp, ota_vinn, ota_voutp, ota_voutn) == ("sumn", "sump", "voutp", "voutn")
+    assert parts["cap_array"] == [("sump", "sumn", "bsp", "bap", "bsn", "ban", "vss")]
+    switches = {(kind.removeprefix("sw_"), *nets[:4]) for kind, found in parts.items() if kind.startswith("sw_")
+                for nets in found}
+    for side in "pn":
+        assert {("input", f"bs{side}", f"vin{side}", "p1", "p1b"), ("top", f"sum{side}", "vcmi", "p1e", "p1eb"),
+                ("ca_reset", f"ba{side}", "vcm", "p1", "p1b"), ("out_reset", f"vout{side}", "vcm", "p1", "p1b"),
+                ("dac", f"bs{side}", f"da{side}", "p2", "p2b"),
+                ("ca_connect", f"ba{side}", f"vout{side}", "p2", "p2b")} <= switches
+    assert len(switches) == 12
+    assert parts["cmfb_sc"][0][:2] == ("voutp", "voutn")
+    assert parts["clock_gen"] == [("clk", "p1", "p1b", "p1e", "p1eb", "p2", "p2b", "vdd", "vss")]
+
+
+def test_the_array_in_the_stage_holds_8_and_2_units_a_side():
+    units = {}
+    for line in (ROOT / "cells" / "cap_array.cdl").read_text().splitlines():
+        if line.startswith("C"):
+            units[tuple(line.split()[1:3])] = units.get(tuple(line.split()[1:3]), 0) + 1
+    assert {pair: count for pair, count in units.items() if pair[0] != "vss"} == {
+        ("sp", "bsp"): 8, ("sp", "bap"): 2, ("sn", "bsn"): 8, ("sn", "ban"): 2}
 
 
 def test_the_cmfb_units_are_the_cap_cmfb_primitive_units():

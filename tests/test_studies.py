@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -25,6 +26,12 @@ def test_a_figure_just_past_a_greatest_value_is_missed_and_at_it_met():
     assert corner_table.judged(row, 2.501) == "missed"
 
 
+def test_a_row_without_bounds_is_measured_and_a_stretch_row_says_so():
+    assert corner_table.status({"stretch": True}, 3.93) == "measured"
+    assert corner_table.status({"max": 0.5, "stretch": True}, 0.6) == "missed (stretch)"
+    assert corner_table.status({"max": 0.5}, 0.4) == "met"
+
+
 def test_the_limits_are_the_locked_rows_and_corners():
     rows, corner_names = corner_table.limits("signoff/residue_stage.toml")
     assert corner_names == ["tt", "ss", "ff"]
@@ -42,6 +49,34 @@ def test_printed_figures_of_runs_without_mismatch_are_read_and_mismatch_runs_lef
 def test_a_run_that_writes_no_values_table_fails(tmp_path):
     with pytest.raises(RuntimeError, match="failed"):
         corner_table.simulate("signoff/residue_stage.toml", "no_such_bench", "tt", root=tmp_path)
+
+
+def test_every_row_of_a_bench_is_expected_at_each_temperature_and_mismatch_rows_by_their_statistic():
+    rows, _ = corner_table.limits("signoff/residue_stage.toml")
+    residue = corner_table.expected_values(rows, "residue", "ss")
+    assert ("gain_error", "ss temp=0") in residue and ("clock_gap", "ss temp=85") in residue
+    assert len(residue) == 8 * 2
+    assert corner_table.expected_values(rows, "offset", "tt") == [("offset_sigma", "tt temp=0, sigma of 40 samples"),
+                                                                 ("offset_sigma", "tt temp=85, sigma of 40 samples")]
+
+
+@pytest.mark.parametrize("values, kept", [(2, True), (1, False)])
+def test_a_run_that_misses_a_row_is_kept_only_with_every_value(tmp_path, monkeypatch, values, kept):
+    # signoff sim exits 1 when a row is missed, and a voided run leaves its line out of values.csv
+    folder = tmp_path / "build" / "signoff" / "residue_stage.sim.residue" / "spec"
+    folder.mkdir(parents=True)
+    lines = ["row,where,value,unit,netlist", "gain_error,tt temp=0,1.8,%,schematic",
+             "gain_error,tt temp=85,5.3,%,schematic"]
+    (folder / "values.csv").write_text("\n".join(lines[:1 + values]) + "\n")
+    finished = subprocess.CompletedProcess([], 1, stdout="row gain_error, missed on the schematic\n", stderr="")
+    monkeypatch.setattr(corner_table.subprocess, "run", lambda *args, **kwargs: finished)
+    expected = [("gain_error", "tt temp=0"), ("gain_error", "tt temp=85")]
+    if kept:
+        _, rows, _ = corner_table.simulate("signoff/residue_stage.toml", "residue", "tt", tmp_path, expected=expected)
+        assert len(rows) == 2
+    else:
+        with pytest.raises(RuntimeError, match="failed"):
+            corner_table.simulate("signoff/residue_stage.toml", "residue", "tt", tmp_path, expected=expected)
 
 
 def test_the_quartered_design_divides_only_the_input_width():

@@ -21,7 +21,7 @@ REQUIRED = ("time", "clk", "vdd", *SIGNALS)
 
 
 class WaveformError(ValueError):
-    pass
+    prefix = "error"
 
 
 @dataclass(frozen=True)
@@ -33,7 +33,7 @@ class Figures:
     slowest_edge_ns: float
 
 
-def read_waveform(path):
+def read_waveform(path, required=REQUIRED):
     """Columns by name from a wrdata file; v(p1) is named p1"""
     path = Path(path)
     try:
@@ -42,8 +42,8 @@ def read_waveform(path):
         raise WaveformError(f"{path}: {error.strerror}") from None
     if not lines:
         raise WaveformError(f"{path}: empty")
-    names = [name.removeprefix("v(").removesuffix(")") for name in lines[0].split()]
-    missing = [name for name in REQUIRED if name not in names]
+    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in lines[0].split()]
+    missing = [name for name in required if name not in names]
     if missing:
         raise WaveformError(f"{path}: no column {missing[0]} in the header {lines[0].strip()!r}")
     columns = {name: [] for name in names}
@@ -141,6 +141,32 @@ def measure(columns, start_s=0.0):
                    slowest_edge_ns=slowest * 1e9)
 
 
+def bench_waveform(path, name):
+    """The waveform named on the command line, else name in the run folder that signoff gives a post command"""
+    if path is not None:
+        return Path(path)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: no waveform named and SIGNOFF_DIR is not set", file=sys.stderr)
+        return None
+    return Path(folder) / name
+
+
+def report(path, name, measure_path):
+    """Exit status of a post command that prints measure_path(path) as name = number, or why it could not"""
+    path = bench_waveform(path, name)
+    if path is None:
+        return 2
+    try:
+        figures = measure_path(path)
+    except WaveformError as error:
+        print(f"{error.prefix}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in vars(figures).items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gumdrop_cells.stage.clocks",
                                      description="Clock figures of a bench's waveform, printed as name = number.")
@@ -148,21 +174,7 @@ def main(argv=None):
     parser.add_argument("--from-ns", type=float, default=0.0,
                         help="measure only the clock periods that begin after this time (default 0)")
     args = parser.parse_args(argv)
-    path = args.waveform
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("error: no waveform named and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = Path(folder) / "clocks.txt"
-    try:
-        figures = measure(read_waveform(path), args.from_ns * 1e-9)
-    except WaveformError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in vars(figures).items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(args.waveform, "clocks.txt", lambda path: measure(read_waveform(path), args.from_ns * 1e-9))
 
 
 if __name__ == "__main__":

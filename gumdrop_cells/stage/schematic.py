@@ -11,6 +11,7 @@ BIAS_PORTS = ("ibias", "vbfold", "vbfoldc", "vbcasc", "vbsink", "vdd", "vss")
 CLOCK_PORTS = ("clk", "p1", "p1b", "p1e", "p1eb", "p2", "p2b", "vdd", "vss")
 SWITCH_PORTS = ("a", "b", "on", "onb", "vdd", "vss")
 CMFB_PORTS = ("sensep", "sensen", "cmfb", "vcm", "vbsink", "p1", "p1b", "p2", "p2b", "vdd", "vss")
+STAGE_PORTS = ("vinp", "vinn", "dap", "dan", "voutp", "voutn", "vcm", "vcmi", "clk", "ibias", "vdd", "vss")
 
 
 def _rails(pair):
@@ -160,5 +161,34 @@ def cmfb_sc(design):
     return _subcircuit("cmfb_sc", CMFB_PORTS, [], lines)
 
 
+def residue_stage(design):
+    """The MDAC: Cs and Ca of cap_array around ota_fc, with its bias, clocks, switches and CMFB.
+
+    Each side is named by its output. The summing node sump holds Csp, sampled from vinp, and Cap, which
+    returns from voutp in p2, so it is the OTA's inverting input.
+    """
+    lines = [
+        "Xclocks clk p1 p1b p1e p1eb p2 p2b vdd vss clock_gen",
+        "Xbias ibias vbfold vbfoldc vbcasc vbsink vdd vss ota_bias",
+        "Xota sumn sump voutp voutn cmfb ibias vbfold vbfoldc vbcasc vdd vss ota_fc",
+        "Xcaps sump sumn bsp bap bsn ban vss cap_array",
+    ]
+    switches = []
+    for side in "pn":
+        switches += [
+            # sample phase: bottom plates track the input, top plates open first on p1e
+            ("input", f"bs{side} vin{side} p1 p1b"),
+            ("top", f"sum{side} vcmi p1e p1eb"),
+            ("ca_reset", f"ba{side} vcm p1 p1b"),
+            ("out_reset", f"vout{side} vcm p1 p1b"),
+            # amplify phase
+            ("dac", f"bs{side} da{side} p2 p2b"),
+            ("ca_connect", f"ba{side} vout{side} p2 p2b"),
+        ]
+    lines += [f"X{kind}{nets.split()[0][-1]} {nets} vdd vss sw_{kind}" for kind, nets in switches]
+    lines.append("Xcmfb voutp voutn cmfb vcm vbsink p1 p1b p2 p2b vdd vss cmfb_sc")
+    return _subcircuit("residue_stage", STAGE_PORTS, [], lines)
+
+
 CELLS = {"ota_fc": ota_fc, "ota_bias": ota_bias, "clock_gen": clock_gen, "cmfb_sc": cmfb_sc,
-         **{f"sw_{kind}": switch(kind) for kind in SWITCHES}}
+         **{f"sw_{kind}": switch(kind) for kind in SWITCHES}, "residue_stage": residue_stage}
