@@ -504,9 +504,11 @@ These came from the residue bench on the schematic (runs/residue_stage.md).
        node's gain.
      - tests/test_residue_bench.py, within 20 % of the hand value.
    * - A4
-     - The DC operating point leaves cmfb where leakage holds it (0.16 V at tt and 27 C, 0.1 V
-       below vbsink), and from there the switched CMFB takes about 30 cycles to bring the output
-       common mode within a few mV of vcm.
+     - In p1 cmfb is held only by capacitors and open switches, so the DC operating point leaves it
+       where leakage holds it (0.16 V at tt and 27 C, 0.1 V below vbsink), and from there the
+       switched CMFB takes about 30 cycles to bring the output common mode within a few mV of vcm.
+       At ss and 0 C and at ff and 85 C ngspice finds that operating point only through its
+       transient fallback, which signoff notes.
      - minor
      - The residue bench clocks 40 warm-up cycles before its zero-residue cycle. Start-up from a
        supply ramp comes with the boosted OTA.

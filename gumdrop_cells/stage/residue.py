@@ -162,7 +162,7 @@ def measure(columns):
         raise WaveformError(f"the positive cycle's amplify phase lasts {positive.length * 1e9:.2f} ns, under "
                             f"{SETTLE_S * 1e9:.0f} ns")
     residue = [p - n for p, n in zip(columns["voutp"], columns["voutn"])]
-    settled = at(time, residue, positive.start + SETTLE_S)
+    at_settling_time = at(time, residue, positive.start + SETTLE_S)
 
     # one clock period around the positive cycle, and the clocks from the zero cycle on
     vdd = statistics.fmean(columns["vdd"])
@@ -175,7 +175,7 @@ def measure(columns):
     zero_rise = max(edge for edge in rises if edge < zero.start)
 
     return Figures(
-        settling_error_pct=100 * abs(settled - long.residue) / abs(long.residue),
+        settling_error_pct=100 * abs(at_settling_time - long.residue) / abs(long.residue),
         gain_error_pct=gain_error_pct(zero, positive, negative),
         supply_current_ma=supply_current_ma(columns, before[-1], after[0]),
         output_cm_error_mv=1e3 * abs(positive.common_mode - positive.vcm),
