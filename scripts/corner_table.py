@@ -89,9 +89,8 @@ def expected_values(rows, bench, corner):
     return pairs
 
 
-def row_figures(config, bench, corner_names, root=ROOT):
+def row_figures(config, bench, rows, corner_names, root=ROOT):
     """(command, row name, where, figure, printed figures) of each row that one bench measures, corner by corner"""
-    rows, _ = limits(config)
     for corner in corner_names:
         command, values, runs = simulate(config, bench, corner, root, expected=expected_values(rows, bench, corner))
         for value in values:
@@ -138,7 +137,7 @@ def main(argv=None):
     try:
         for bench in args.benches:
             seen = set()
-            for command, name, where, figure, runs in row_figures(args.config, bench, corner_names):
+            for command, name, where, figure, runs in row_figures(args.config, bench, rows, corner_names):
                 for place, figures in runs.items():
                     if place not in seen:
                         seen.add(place)

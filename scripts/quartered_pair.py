@@ -48,7 +48,7 @@ def main(argv=None):
              "design/residue_stage.toml.", "",
              f"| Corner and temperature | dc_gain_db | Below {floor} dB | Run |", "|---|---|---|---|"]
     try:
-        for command, name, where, figure, _ in row_figures(CONFIG, "ota_ac", corner_names, root=project):
+        for command, name, where, figure, _ in row_figures(CONFIG, "ota_ac", rows, corner_names, root=project):
             if name == "dc_gain":
                 lines.append(f"| {where} | {figure:.4g} | {'yes' if figure < floor else 'no'} | "
                              f"`{command}` in a copy of the project |")
