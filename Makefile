@@ -1,5 +1,7 @@
 # gumdrop-cells: build every layout and netlist, then sign off
 # every project command runs from a virtual environment of this clone, so two clones never share an install
+# the environment is made from Python 3.11; name another 3.11 interpreter with make PYTHON311=PATH
+PYTHON311 ?= python3.11
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/residue_stage.toml
@@ -15,7 +17,7 @@ STAGE_CDL := $(STAGE:%=build/cells/%.cdl)
 STAGE_SOURCES := $(wildcard gumdrop_cells/stage/*.py) design/residue_stage.toml
 BENCHES := ota_ac loop_gain offset ota_psrr
 
-.PHONY: all setup build cells layout-check kit-lvs test signoff matched-cap extracted check pending clean \
+.PHONY: all setup venv-interpreter build cells layout-check kit-lvs test signoff matched-cap extracted check pending clean \
 	ota-corners clock-corners switch-corners residue-corners pair-choice quartered-pair sizing-steps
 
 all: build signoff
@@ -23,8 +25,25 @@ all: build signoff
 # Python packages of pyproject.toml; the EDA tools and the kit come with the machine
 setup: build/setup.stamp
 
+# A venv made by another interpreter is remade, because pip would keep installing for that one.
+VENV_MADE_BY := $(shell sed -n 's/^executable = //p' $(VENV)/pyvenv.cfg 2>/dev/null)
+INTERPRETER := $(shell $(PYTHON311) -c 'import sys; print(sys.executable)' 2>/dev/null)
+ifneq ($(wildcard $(VENV)/pyvenv.cfg),)
+ifneq ($(INTERPRETER),)
+ifneq ($(VENV_MADE_BY),$(INTERPRETER))
+build/setup.stamp: venv-interpreter
+endif
+endif
+endif
+
 build/setup.stamp: pyproject.toml
-	python3 -m venv $(VENV)
+	@version=$$($(PYTHON311) -c 'import sys; print("%d.%d" % sys.version_info[:2])' 2>/dev/null) || { \
+	  echo "setup: $(PYTHON311) not found; install Python 3.11 or give one with make PYTHON311=PATH" >&2; exit 1; }; \
+	if [ "$$version" != 3.11 ]; then \
+	  echo "setup: $(PYTHON311) is Python $$version, and the project needs 3.11; give one with make PYTHON311=PATH" >&2; \
+	  exit 1; \
+	fi
+	$(PYTHON311) -m venv --clear $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 

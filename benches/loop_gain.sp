@@ -3,7 +3,11 @@ loop_gain: differential and common-mode loop gain of ota_fc in the amplify phase
 * summing node through the DAC switch to the DAC level, Ca through its switch to the opposite output,
 * cmfb_sc with Cr beside Cc, the open sample-phase switches, and the 450 fF load. Both loops are broken
 * at the OTA outputs by Tian's probes, a voltage source in series and a current source into the OTA
-* side, driven as a differential or a common-mode pair.
+* side, driven as a differential or a common-mode pair. With the probes at rest the loop is closed,
+* and a differential signal at the DAC levels drives it as a residue does. The current through each
+* branch of a summing node (Cs, Ca, the OTA's gate, the open top-plate switch) over the voltage across
+* it gives that branch's capacitance, and beta = Ca / (Cs + Ca + Cgate + Cswitch), as the stage
+* sees them, Miller multiplication by the fold nodes included.
 .param vcm = 0.6 vcmi = 0.75 ibias = 20u
 
 Vdd vdd 0 {vdd}
@@ -13,7 +17,11 @@ Vcmi vcmi 0 {vcmi}
 Ibias vdd ibias {ibias}
 
 Xbias ibias vbfold vbfoldc vbcasc vbsink vdd vss ota_bias
-Xota vinp vinn otap otan cmfb ibias vbfold vbfoldc vbcasc vdd vss ota_fc
+Xota gatep gaten otap otan cmfb ibias vbfold vbfoldc vbcasc vdd vss ota_fc
+
+* gate current of each input
+Vgatep vinp gatep 0
+Vgaten vinn gaten 0
 
 * probes: OTA side otap and otan, network side voutp and voutn
 Vprobep voutp otap dc 0 ac 0
@@ -30,17 +38,27 @@ Vp2 p2 vdd 0
 Vp2b p2b vss 0
 
 * feedback network: summing node vinp under Csp and Cap, Cap returning from voutn through its switch
-Xcaps vinp vinn bsp bap bsn ban vss cap_array
-Xdacp bsp vcm p2 p2b vdd vss sw_dac
-Xdacn bsn vcm p2 p2b vdd vss sw_dac
+Xcaps vinp vinn platesp platefp platesn platefn vss cap_array
+
+* current through each branch of the summing nodes, at the array's own pins
+Vsamplep bsp platesp 0
+Vsamplen bsn platesn 0
+Vfeedp bap platefp 0
+Vfeedn ban platefn 0
+Xdacp bsp dacp p2 p2b vdd vss sw_dac
+Xdacn bsn dacn p2 p2b vdd vss sw_dac
+Vdacp dacp vcm dc 0 ac 0
+Vdacn dacn vcm dc 0 ac 0
 Xcacp bap voutn p2 p2b vdd vss sw_ca_connect
 Xcacn ban voutp p2 p2b vdd vss sw_ca_connect
 
 * the sample phase's switches, open
 Xinp bsp vcm p1 p1b vdd vss sw_input
 Xinn bsn vcm p1 p1b vdd vss sw_input
-Xtopp vinp vcmi p1e p1eb vdd vss sw_top
-Xtopn vinn vcmi p1e p1eb vdd vss sw_top
+Xtopp switchp vcmi p1e p1eb vdd vss sw_top
+Xtopn switchn vcmi p1e p1eb vdd vss sw_top
+Vswitchp vinp switchp 0
+Vswitchn vinn switchn 0
 Xcarp bap vcm p1 p1b vdd vss sw_ca_reset
 Xcarn ban vcm p1 p1b vdd vss sw_ca_reset
 Xresp voutp vcm p1 p1b vdd vss sw_out_reset
@@ -84,6 +102,7 @@ if wrong = 0
   ac dec 20 1k 20g
   let vv = (v(otap) - v(otan)) / 2
   let iv = (i(vprobep) - i(vproben)) / 2
+
   alter vprobep acmag = 0
   alter vproben acmag = 0
   alter iprobep acmag = 1
@@ -99,11 +118,46 @@ if wrong = 0
   meas ac loop_phase find phase at = loop_unity_hz
   let phase_margin_deg = 180 + loop_phase
   echo "phase_margin_deg = $&phase_margin_deg"
+  set unity_hz = $&loop_unity_hz
 
-  * common mode: both probes in phase
+  * closed loop, driven from the DAC levels
   alter iprobep acmag = 0
   alter iproben acmag = 0
   alter iproben acphase = 0
+  alter vdacp acmag = 1
+  alter vdacn acmag = 1
+  alter vdacn acphase = 180
+  ac dec 20 1k 20g
+  * each branch's differential current over the differential voltage across it
+  let summing = v(vinp) - v(vinn)
+  let omega = 2 * pi * frequency
+  let sampling_cap = imag((i(vsamplep) - i(vsamplen)) / (v(platesp) - v(platesn) - summing)) / omega
+  let feedback_cap = imag((i(vfeedp) - i(vfeedn)) / (v(platefp) - v(platefn) - summing)) / omega
+  let input_cap = imag((i(vgatep) - i(vgaten)) / summing) / omega
+  let switch_cap = imag((i(vswitchp) - i(vswitchn)) / summing) / omega
+  let beta = feedback_cap / (sampling_cap + feedback_cap + input_cap + switch_cap)
+  meas ac input_cap_low find input_cap at = 100e3
+  meas ac input_cap_high find input_cap at = $unity_hz
+  meas ac feedback_factor find beta at = 100e3
+  meas ac feedback_factor_unity find beta at = $unity_hz
+  meas ac sampling_cap_low find sampling_cap at = 100e3
+  meas ac feedback_cap_low find feedback_cap at = 100e3
+  meas ac switch_cap_low find switch_cap at = 100e3
+  let input_cap_ff = 1e15 * input_cap_low
+  let input_cap_unity_ff = 1e15 * input_cap_high
+  let sampling_cap_ff = 1e15 * sampling_cap_low
+  let feedback_cap_ff = 1e15 * feedback_cap_low
+  let switch_cap_ff = 1e15 * switch_cap_low
+  echo "input_cap_ff = $&input_cap_ff"
+  echo "input_cap_unity_ff = $&input_cap_unity_ff"
+  echo "sampling_cap_ff = $&sampling_cap_ff"
+  echo "feedback_cap_ff = $&feedback_cap_ff"
+  echo "switch_cap_ff = $&switch_cap_ff"
+  alter vdacp acmag = 0
+  alter vdacn acmag = 0
+  alter vdacn acphase = 0
+
+  * common mode: both probes in phase
   alter vprobep acmag = 1
   alter vproben acmag = 1
   alter vproben acphase = 0
@@ -117,7 +171,7 @@ if wrong = 0
   ac dec 20 1k 20g
   let vi = (v(otap) + v(otan)) / 2
   let ii = (i(vprobep) + i(vproben)) / 2
-  let loop = -1 / (1 - 1 / (2 * (ac3.iv * vi - ac3.vv * ii) - ac3.vv - ii))
+  let loop = -1 / (1 - 1 / (2 * (ac4.iv * vi - ac4.vv * ii) - ac4.vv - ii))
   let phase = 180 / pi * cph(loop)
   let phase = phase - 360 * floor((phase[0] + 180) / 360)
   meas ac cm_unity_hz when vdb(loop) = 0 fall = 1

@@ -6,12 +6,13 @@ The first review of the plan (findings 1 to 14) fixed the plan before any cell w
 second (cases S1 to S4) came after it. The third (R1 to R9) was a review of the first cells as built.
 The table M1 to M5 holds what was found while the mirrors and the capacitor array were drawn, O1 to
 O5 what was found while the OTA was sized on the schematic, C1 to C3 what was found while the
-clocks, the switches and the CMFB were drawn, and the last (A1 to A4) what the residue bench showed
-once the stage was assembled. No limit of the specification was eased for any of them.
+clocks, the switches and the CMFB were drawn, A1 to A4 what the residue bench showed once the stage
+was assembled, and the last (F1 to F5) a review of what had landed by then, tried as a new user
+would and against a second simulation. No limit of the specification was eased for any of them.
 
 A finding is closed only when the test or run in its last column exists and passes. Until then it
-names the step of the plan's order of work that will cover it, and the open item that stands for it
-in signoff/pending.
+names the step that will cover it in "gumdrop-cells: architecture", section "Order of work", and the
+open item that stands for it in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -30,8 +31,9 @@ Findings of the first review
        1 Gohm. The gain from cmfb to the output common mode is several hundred, so the outputs rail
        at some corner, and the differential loop is open at DC.
      - serious
-     - Each summing node takes its 1 Gohm from its own output, cmfb is driven through 1 Gohm by a
-       bench amplifier of the common-mode error, and every bench prints its output common mode.
+     - Each summing node takes its DC from its own output, through 100 Mohm (10 Mohm in loop_gain and
+       ota_psrr, finding O1), cmfb is driven through 1 Gohm by a bench amplifier of the common-mode
+       error, and every bench prints its output common mode.
      - ota_ac, loop_gain, offset and ota_psrr take their DC this way and print output_cm_v and
        input_cm_v. A run outside 0.4 to 0.8 V prints "wrong operating point" and no figure, which
        tests/test_ota_benches.py (test_a_wrong_operating_point_gives_no_figure, on a planted
@@ -387,13 +389,16 @@ These were found while ota_fc was sized on the schematic. Figures come from `mak
        gain-boosted OTA of step 5.
      - Step 4: output_cm_error on the residue bench. Open as residue_stage:spec:output_cm_error.
    * - O3
-     - Each input device carries 286 fF (gate and overlaps), against the 200 fF budget, so the
-       feedback factor is 0.124 and the loop crosses at 72 to 95 MHz, short of the 120 MHz that
-       0.5 % in 8 ns needs.
+     - The loop crosses at 57 to 73 MHz in the stage's network, short of the 120 MHz that 0.5 % in
+       8 ns needs. The input capacitance was first taken as the pair's gate and overlap capacitance,
+       286 fF against the 200 fF budget, with a feedback factor of 0.124. Measured in the closed loop
+       it is 734 to 861 fF at 100 kHz and 416 to 458 fF at the loop's unity frequency, so beta is
+       0.066 to 0.082 and 0.093 to 0.107 (finding F3).
      - serious
      - Not fixed in this release. The optimiser of step 5 sizes the pair and the tail against the
-       settling row.
-     - Steps 4 and 5: settling_error. Open as residue_stage:spec:settling_error.
+       settling row, with beta from loop_gain.
+     - Steps 4 and 5: settling_error. Open as residue_stage:spec:settling_error. The figures are
+       from loop_gain (runs/input_capacitance.md).
    * - O4
      - The schematic's two halves match exactly, so a differential PSRR is unbounded there.
      - minor
@@ -513,3 +518,87 @@ These came from the residue bench on the schematic (runs/residue_stage.md).
      - The residue bench clocks 40 warm-up cycles before its zero-residue cycle. Start-up from a
        supply ramp comes with the boosted OTA.
      - The output common mode of the warm-up cycles in runs/residue_stage.md.
+
+Review of the landed stage
+--------------------------
+
+A review of main as it stood after the residue stage landed tried the setup as a new user would and
+checked figures against a second simulation. Each case is now a test that fails on that main and
+passes on this release, except where the last column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With the system's plain PATH, where python3 is 3.13, ``make`` and ``.ci/run`` stopped after
+       6 s because pip refused the package for that Python, and a retry with 3.11 failed the same way
+       because the half-made build/venv kept its link to 3.13. The README named neither the cure nor
+       what .ci/run installs.
+     - serious
+     - The Makefile makes the venv from ``python3.11`` (``make PYTHON311=PATH`` names another),
+       checks its version first, names the interpreter it wants when it is missing, and makes a
+       venv of another interpreter again. .ci/run puts /usr/local/bin on PATH and installs
+       python3.11 and python3.11-venv with make, patch and rsync; the README says exactly that.
+     - tests/test_make.py: five setup cases on a copy of the Makefile with stand-in interpreters
+       (missing, 3.13, a venv of 3.13 remade, a venv of its own reused, python3.11 taken from PATH);
+       four of them and the changed dry-run case fail on the old Makefile. A clean clone passes
+       ``.ci/run`` under ``env -i PATH="$(getconf PATH)"`` with an empty HOME.
+   * - F2
+     - ``pytest.approx(x, rel=...)`` keeps an absolute allowance of 1e-12, so capacitances in farads
+       passed within 1 pF: check_cap_array.py took 0 F for 404 fF, its hand value of 50.51875 fF was
+       wrong and passed, and tests/test_netcap.py could not tell 2.0 fF from 2.038 fF, nor hold the
+       Metal2 hand calculation.
+     - serious
+     - Values below 1e-9 in their unit are compared with no absolute allowance (tests/approx.py),
+       the hand value is 50.51375 fF, and the Metal2 case holds 0.1 %.
+     - Each repaired comparison has its case just past the tolerance, which must not compare
+       equal; with the old allowance those cases fail (15 of them). The rest of tests/ compares
+       values of 1e-9 or more in their unit.
+   * - F3
+     - runs/pair_choice_figures.md and runs/ota_sizing.md gave the NMOS pair's input capacitance as
+       286 fF (PSP cgg and both overlaps) and beta as 0.124. In the amplify-phase loop the fold nodes
+       follow the inputs with a gain near -10 at low frequency, which multiplies the gate-drain
+       capacitance, and the loop sees 734 to 861 fF.
+     - serious
+     - loop_gain reads the current through each branch of a summing node in its closed loop and
+       prints input_cap_ff and feedback_factor at 100 kHz and at the loop's unity frequency.
+       scripts/pair_choice.py measures the closed loop too, and runs/ota_sizing.md, finding O3 and the
+       README take the new figures. The NMOS pair stays chosen: its A beta is still about four times
+       the PMOS pair's.
+     - tests/test_input_cap.py: beta against the gain error of a 10 mV step of the same loop with
+       ota_ac's DC gain, 2.1 % apart at tt and 27 C (limit 15 %), and Cs, Ca and the top switch
+       against the kit's units and the operating point. runs/input_capacitance.md.
+   * - F4
+     - Probes survived the layout check: matched units of unequal size placed symmetrically, dummies
+       moved or resized, a shield line removed, and a unit moved by one grid step, which was read as
+       a new grid column with six holes.
+     - serious
+     - The layout check compares each finger's gate length and width, and each MIM's width and
+       length, within a matched set exactly, and names the unit that differs. Each dummy must have
+       the size of the unit its neighbour is matched to and stand one finger pitch (or the array's
+       pitch) from it. The array's grid is the one most units agree on, and a unit off it is one
+       finding with its offset. A removed shield line shows in the matched capacitance of the cell
+       extracted again.
+     - tests/test_layoutcheck.py: cases one grid step past each size and place, and nine probes on
+       copies of the built cells (tests/faults/alter_gds.py), which pass the old check. The faults
+       mirror_reference_longer, dummy_moved, cap_dummy_shrunk, cap_unit_off_grid and
+       shield_line_removed (tests/faults/remove_shield.py, then ``signoff extract`` and
+       ``python -m gumdrop_cells.netcap``, 26.8 % of spread between the pair's drain nets) are
+       caught by signoff.
+   * - F5
+     - The README did not say where each cell's code lives, how to add a cell to the build and the
+       sign-off, or how to run a generator under KLayout and one bench alone. The ``--help`` of the
+       two generators listed no cells, and a generator run outside KLayout suggested KLAYOUT_PATH.
+     - minor
+     - README sections "Where the code lives", "Adding a cell", "Drawing a cell from a script" and
+       "Running one testbench"; both ``--help`` texts give each option's meaning and default and list
+       the cells from the code; the message outside KLayout names ``klayout -zz -r``. This review
+       cites the plan by title and section, and finding 1 names the benches' resistances.
+     - tests/test_help.py and two cases in tests/test_primitives.py, which fail on the old code.
+

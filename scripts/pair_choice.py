@@ -16,6 +16,8 @@ from gumdrop_cells.stage.schematic import ota_fc
 CORNER, TEMP = "ss", 0
 # the array's extracted Cs and Ca at cap_typ, and the summing-node wiring budget
 CS_F, CA_F, CP_F = 408.7e-15, 102.3e-15, 30e-15
+# frequency at which the closed loop's input capacitance is read, well below the OTA's own pole
+INPUT_CAP_HZ = 100e3
 
 CASES = {
     "nmos": {"design": ROOT / "design" / "residue_stage.toml", "vcmi": 0.75},
@@ -62,7 +64,9 @@ Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Vcm vcm 0 {{vcm}}
 Vcmi vcmi 0 {{vcmi}}
-{stand_in_bias(design)}Xota vinp vinn voutp voutn cmfb vbtail vbfold vbfoldc vbcasc vdd vss ota_fc
+{stand_in_bias(design)}Xota gatep gaten voutp voutn cmfb vbtail vbfold vbfoldc vbcasc vdd vss ota_fc
+Vgatep vinp gatep 0
+Vgaten vinn gaten 0
 Ecm cmerr 0 value = {{1000 * ((v(voutp) + v(voutn)) / 2 - v(vcm))}}
 Rcm cmerr cmfb 1g
 """
@@ -73,6 +77,26 @@ Bfeedn vinn 0 v = v(vcmi) + (v(voutp) - v(voutn)) / 2
 op
 let offset_mv = 1000 * (v(vinp) - v(vinn))
 echo "offset_mv = $&offset_mv"
+.endc
+.end
+"""
+    if kind == "closed":
+        # the amplify phase without its switches: Cs from the DAC level, Ca from the other side's output.
+        # The gate current over the summing node's voltage includes the Miller part that cgg leaves out.
+        return common + f"""Xcaps vinp vinn dacp voutn dacn voutp vss cap_array
+Vdacp dacp vcm dc 0 ac 0.5
+Vdacn dacn vcm dc 0 ac -0.5
+Vshiftp dcp voutn {{vcmi - vcm}}
+Rdcp dcp vinp 100meg
+Vshiftn dcn voutp {{vcmi - vcm}}
+Rdcn dcn vinn 100meg
+XCLp voutp vss cap_cmim w=17.3u l=17.3u
+XCLn voutn vss cap_cmim w=17.3u l=17.3u
+.control
+op
+ac dec 20 10k 1g
+let input_cap = imag((i(vgatep) - i(vgaten)) / (v(vinp) - v(vinn))) / (2 * pi * frequency)
+meas ac input_cap find input_cap at = {INPUT_CAP_HZ:g}
 .endc
 .end
 """
@@ -138,11 +162,14 @@ def study(pair, case, out, samples):
     design = read_design(path)
     corner = corners()[CORNER]
     cells = ota_fc(design)
+    array = (ROOT / "cells" / "cap_array.cdl").read_text()
     folder = out / pair
     nominal = run(deck(bench(design, case["vcmi"], "ac"), corner, TEMP, cells), folder / "ac",
                   want=("dc_gain_db", "cgg_input", "output_cm_v"))
     if not 0.4 <= nominal["output_cm_v"] <= 0.8:
         raise RunError(f"{pair}: wrong operating point, output common mode {nominal['output_cm_v']} V")
+    closed = run(deck(bench(design, case["vcmi"], "closed"), corner, TEMP, cells + array), folder / "closed",
+                 want=("input_cap",))
 
     def sample(seed):
         text = deck(bench(design, case["vcmi"], "offset"), corner, TEMP, cells, seed)
@@ -150,12 +177,13 @@ def study(pair, case, out, samples):
 
     with ThreadPoolExecutor() as pool:
         offsets = list(pool.map(sample, range(1, samples + 1)))
-    # the gate's own capacitance and both overlaps, at the operating point
-    cin = sum(abs(nominal[name]) for name in ("cgg_input", "cgsol_input", "cgdol_input"))
+    # the gate's own capacitance and both overlaps at the operating point, and what the closed loop sees
+    device_cin = sum(abs(nominal[name]) for name in ("cgg_input", "cgsol_input", "cgdol_input"))
+    cin = closed["input_cap"]
     size = design.ota["input"]
     return {"pair": pair, "vcmi": case["vcmi"], "w": size.width, "l": size.l, "area": size.width * size.l,
             "dc_gain_db": nominal["dc_gain_db"], "output_cm_v": nominal["output_cm_v"],
-            "gm_ms": nominal["gm_input"] * 1e3, "cin_ff": cin * 1e15,
+            "gm_ms": nominal["gm_input"] * 1e3, "cin_ff": cin * 1e15, "device_cin_ff": device_cin * 1e15,
             "beta": CA_F / (CA_F + CS_F + cin + CP_F), "offset_sigma_mv": statistics.stdev(offsets),
             "headroom": headroom(nominal, pair)}
 
@@ -166,12 +194,19 @@ def report(results, samples):
              f"Written by scripts/pair_choice.py ({samples} mismatch samples, {CORNER} and {TEMP} C, schematic of "
              "ota_fc with an ideal 20 uA stand-in bias, so both pairs are biased alike).",
              "",
-             "| Pair | vcmi (V) | W x L (um) | W L (um2) | DC gain (dB) | gm (mS) | Cin (fF) | beta | offset sigma (mV) |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             f"Cin is the input capacitance in the amplify-phase loop (cap_array around the OTA, no switches, "
+             f"450 fF load), the gate current over the summing node's voltage at {INPUT_CAP_HZ / 1e3:g} kHz, a side. "
+             "The device's own cgg with both overlaps is given beside it; it leaves out the pair's gate-drain "
+             "capacitance multiplied by the fold node's gain. beta is Ca / (Cs + Ca + Cin + 30 fF of wiring), with "
+             "the array's extracted Cs and Ca.",
+             "",
+             "| Pair | vcmi (V) | W x L (um) | W L (um2) | DC gain (dB) | gm (mS) | Cin (fF) | cgg and overlaps (fF) "
+             "| beta | offset sigma (mV) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for r in results:
         lines.append(f"| {r['pair']} | {r['vcmi']} | {r['w']:.1f} x {r['l']} | {r['area']:.1f} | "
-                     f"{r['dc_gain_db']:.1f} | {r['gm_ms']:.2f} | {r['cin_ff']:.0f} | {r['beta']:.3f} | "
-                     f"{r['offset_sigma_mv']:.2f} |")
+                     f"{r['dc_gain_db']:.1f} | {r['gm_ms']:.2f} | {r['cin_ff']:.0f} | {r['device_cin_ff']:.0f} | "
+                     f"{r['beta']:.3f} | {r['offset_sigma_mv']:.2f} |")
     lines += ["", "Headroom: volts above the saturation voltage (PSP vdss) at the ends of the output swing and in the "
               "tail; a negative figure is a device pushed into its linear region there.", "",
               "| Pair | " + " | ".join(results[0]["headroom"]) + " |", "|---|---|---|---|"]

@@ -14,6 +14,7 @@ from gumdrop_cells.kit import LAYERS
 from gumdrop_cells.layoutcheck import LayoutCheckError, check, read_intent, run
 from gumdrop_cells.layoutcheck import __main__ as command
 from gumdrop_cells.layoutcheck.check import Nets, compare_centroids, inner_point, largest_piece, load_layout
+from gumdrop_cells.layoutcheck.intent import Dummy
 
 REPO = Path(__file__).resolve().parents[1]
 FAULTS = REPO / "tests" / "faults"
@@ -34,7 +35,9 @@ RING_SEGMENTS = {
     "right": (11.2, 0.8, 12.0, 9.2),
 }
 RING_INNER = (0.8, 0.8, 11.2, 9.2)
-DUMMY_BOXES = {"left": (1.5, 2.5, 2.9, 5.5), "right": (8.5, 2.5, 9.9, 5.5)}
+# dummies one finger pitch beyond the end fingers, each on Activ of its own: left edge of the poly, and box
+DUMMY_FINGERS = {"left": 3.0, "right": 8.0}
+DUMMY_BOXES = {"left": (2.45, 2.5, 3.55, 5.5), "right": (7.85, 2.5, 8.95, 5.5)}
 
 # ring contacts on the centre line of each side, at the tap PCell's pitch
 CONTACT = 0.16
@@ -109,15 +112,17 @@ class Sketch:
 
 
 def draw_pair(path, order="ABBA", shift=None, length=None, ring_label="vss", psd_over_pair=False, loose_dummy=False,
-              contacts=None, extra=None):
-    """An nmos pair between two dummies inside a ptap ring, fingers at FINGERS."""
+              contacts=None, extra=None, dummy_shift=None):
+    """An nmos pair between two dummies inside a ptap ring, fingers at FINGERS; dummy_shift moves a dummy by
+    (dx, dy) um."""
     shift = shift or {}
     length = length or {}
+    dummy_shift = dummy_shift or {}
     contacts = {name: side_row(name) for name in RING_SEGMENTS} | (contacts or {})
     sketch = Sketch()
 
     # pair
-    sketch.box("Activ", 3.5, 3.0, 8.0, 5.0)
+    sketch.box("Activ", 3.6, 3.0, 7.8, 5.0)
     gate_stubs = {"ga": [], "gb": []}
     for index, (left, letter) in enumerate(zip(FINGERS, order)):
         x1 = left + shift.get(index, 0.0)
@@ -126,7 +131,7 @@ def draw_pair(path, order="ABBA", shift=None, length=None, ring_label="vss", psd
         sketch.contact(middle, 5.8)
         gate_stubs[GATE_NETS[letter]].append(middle)
     if psd_over_pair:
-        sketch.box("pSD", 3.3, 2.5, 8.2, 5.5)
+        sketch.box("pSD", 2.3, 2.5, 9.1, 5.5)
 
     # gate straps, ga on Metal2 at 6.5 and gb at 7.1
     for net, top in (("ga", 6.6), ("gb", 7.2)):
@@ -155,13 +160,20 @@ def draw_pair(path, order="ABBA", shift=None, length=None, ring_label="vss", psd
     sketch.label("Metal1.text", "s", NODE_X[1], 4.0)
     sketch.label("Metal1.pin", "db", NODE_X[2], 4.0)
 
-    # dummies, every terminal strapped to the ring unless loose_dummy leaves one diffusion open
-    for activ_left, bar in ((1.5, (0.4, 2.75)), (8.5, (8.65, 11.6))):
-        sketch.box("Activ", activ_left, 3.0, activ_left + 1.4, 5.0)
-        sketch.box("GatPoly", activ_left + 0.5, 2.7, activ_left + 0.9, 6.0)
-        for x, bottom in ((activ_left + 0.25, 4.0), (activ_left + 1.15, 4.0), (activ_left + 0.7, 5.8)):
-            sketch.contact(x, bottom)
-            open_end = loose_dummy and x == activ_left + 1.15 and activ_left < 5
+    # dummies, every terminal strapped to the ring unless loose_dummy leaves the left one's inner diffusion
+    # open; that diffusion is too narrow for a whole contact, so it takes one 0.1 um wide
+    for side, bar in (("left", (0.4, 3.575)), ("right", (7.825, 11.6))):
+        dx, dy = dummy_shift.get(side, (0.0, 0.0))
+        x1, _, x2, _ = (value + dx for value in DUMMY_BOXES[side])
+        poly = DUMMY_FINGERS[side] + dx
+        outer, inner = (x1 + 0.25, x2 - 0.075) if side == "left" else (x2 - 0.25, x1 + 0.075)
+        sketch.box("Activ", x1, 3.0 + dy, x2, 5.0 + dy)
+        sketch.box("GatPoly", poly, 2.7 + dy, poly + 0.4, 6.0 + dy)
+        sketch.contact(outer, 4.0 + dy)
+        sketch.box("Cont", inner - 0.05, 3.95 + dy, inner + 0.05, 4.05 + dy)
+        sketch.contact(poly + 0.2, 5.8 + dy)
+        for x, bottom in ((outer, 4.0 + dy), (inner, 4.0 + dy), (poly + 0.2, 5.8 + dy)):
+            open_end = loose_dummy and side == "left" and x == inner
             sketch.stub(x, bottom - 0.1, bottom + 0.2 if open_end else 7.8)
         sketch.box("Metal1", bar[0], 7.6, bar[1], 7.8)
 
@@ -206,7 +218,7 @@ def intent_text(matched=("a", "b"), device="nmos", units=(2, 2), segments=None, 
     lines += ["[[matched]]", 'name = "pair"', "groups = [" + ", ".join(f'"{name}"' for name in matched) + "]",
               "wiring = true"]
     for name, box in DUMMY_BOXES.items():
-        lines += ["[[dummy]]", f'name = "{name}"', 'device = "nmos"', 'net = "vss"', f"box = {list(box)}"]
+        lines += ["[[dummy]]", f'name = "{name}"', f'device = "{device}"', 'net = "vss"', f"box = {list(box)}"]
     return "\n".join(lines + ring_lines(inner, segments)) + "\n"
 
 
@@ -231,14 +243,19 @@ def layout_check(*arguments, cwd=REPO):
     )
 
 
-def fault(*arguments, cwd):
+def planting(script, *arguments, cwd):
+    """A run of one of the planted-fault scripts."""
     return subprocess.run(
-        [sys.executable, str(FAULTS / "erase_from_gds.py"), *arguments],
+        [sys.executable, str(FAULTS / script), *map(str, arguments)],
         cwd=cwd,
         env=environment(),
         capture_output=True,
         text=True,
     )
+
+
+def fault(*arguments, cwd):
+    return planting("erase_from_gds.py", *arguments, cwd=cwd)
 
 
 def erase_box(path, layer, box, add=()):
@@ -312,14 +329,23 @@ def test_centroid_worked_example(tmp_path):
 @pytest.mark.parametrize("matched", [("a", "b"), ("b", "a")])
 @pytest.mark.parametrize("shift_um, passes", [(0.0, True), (0.01, True), (0.02, False)])
 def test_centroid_step(tmp_path, matched, shift_um, passes):
-    # moving one of two A fingers by 2 steps moves A's centroid by 1 step
+    # moving one of two A fingers by 2 steps moves A's centroid by 1 step; that finger is the right dummy's
+    # neighbour, so the dummy stands twice the shift short of one pitch from it
     gds = draw_pair(tmp_path / "pair.gds", shift={3: shift_um})
     findings = check(gds, write_intent(tmp_path / "pair.toml", matched=matched))
+    centroids = [finding for finding in findings if finding.startswith("matched pair:")]
     if passes:
-        assert findings == []
+        assert centroids == []
     else:
-        assert len(findings) == 1
-        assert findings[0].startswith("matched pair: centroids differ by 0.0100 um in x")
+        assert len(centroids) == 1
+        assert centroids[0].startswith("matched pair: centroids differ by 0.0100 um in x")
+    dummies = [finding for finding in findings if finding.startswith("dummy")]
+    if shift_um:
+        assert dummies == [f"dummy right: off its place by {-2 * shift_um:.4f}, 0.0000 um at 8.200, 4.000; the "
+                           f"place is one finger pitch ({1 + shift_um:.3f} um) in x from its neighbour, the group a "
+                           f"unit at {7.2 + shift_um:.3f}, 4.000"]
+    else:
+        assert findings == []
 
 
 @pytest.mark.parametrize("axis", [0, 1])
@@ -375,14 +401,16 @@ def test_pmos_from_psd(tmp_path):
 def test_gate_partly_covered_by_psd(tmp_path, psd_right, partly):
     # first finger's gate runs from x = 4.0 to 4.4
     def half_cover(sketch):
-        sketch.box("pSD", 3.3, 2.5, psd_right, 5.5)
+        sketch.box("pSD", 3.45, 2.5, psd_right, 5.5)
 
     gds = draw_pair(tmp_path / "pair.gds", extra=half_cover)
     findings = check(gds, write_intent(tmp_path / "pair.toml"))
     if partly:
         assert findings[:2] == ["unit at 4.200, 4.000: gate partly covered by pSD", "group a: 1 unit, intent gives 2"]
         assert findings[2].startswith("matched pair: centroids differ by 1.5000 um in x")
-        assert len(findings) == 3
+        # the left dummy's nearest unit is now the second finger
+        assert findings[3:] == ["dummy left: off its place by -1.0000, 0.0000 um at 3.200, 4.000; the place is one "
+                                "finger pitch (1.000 um) in x from its neighbour, the group b unit at 5.200, 4.000"]
     else:
         assert findings == []
 
@@ -412,8 +440,132 @@ def test_dummy_with_open_diffusion(tmp_path):
     gds = draw_pair(tmp_path / "pair.gds", loose_dummy=True)
     findings = check(gds, write_intent(tmp_path / "pair.toml"))
     assert len(findings) == 2
-    assert re.fullmatch(r"unit at 2\.200, 4\.000: nmos gate vss, diffusion \$\d+ vss belongs to no group", findings[0])
-    assert re.fullmatch(r"dummy left: missing at 2\.200, 4\.000 \(box holds nmos gate vss, diffusion \$\d+ vss\)", findings[1])
+    assert re.fullmatch(r"unit at 3\.200, 4\.000: nmos gate vss, diffusion \$\d+ vss belongs to no group", findings[0])
+    assert re.fullmatch(r"dummy left: missing at 3\.000, 4\.000 \(box holds nmos gate vss, diffusion \$\d+ vss\)", findings[1])
+
+
+# unit sizes
+
+def shown(value_um):
+    """A length in um as the check prints a place."""
+    return f"{float(Fraction(str(value_um))):.3f}"
+
+
+def size_findings(findings):
+    return [finding for finding in findings if "matched with it" in finding or "no unit size" in finding]
+
+
+@pytest.mark.parametrize("matched", [("a", "b"), ("b", "a")])
+@pytest.mark.parametrize("finger, group", [(1, "b"), (3, "a")])
+@pytest.mark.parametrize("step", [0.005, -0.005])
+def test_unit_one_grid_step_off_the_set_size(tmp_path, matched, finger, group, step):
+    intent = write_intent(tmp_path / "pair.toml", matched=matched)
+    assert check(draw_pair(tmp_path / "equal.gds"), intent) == []
+
+    findings = check(draw_pair(tmp_path / "step.gds", length={finger: 0.4 + step}), intent)
+    x = shown(Fraction(str(FINGERS[finger])) + Fraction(str(0.4 + step)) / 2)
+    assert size_findings(findings) == [
+        f"matched pair: group {group} unit at {x}, 4.000 has gate length {0.4 + step:.3f} um, width 2.000 um; "
+        "3 of the 4 units matched with it have gate length 0.400 um, width 2.000 um"]
+
+
+@pytest.mark.parametrize("matched", [("a", "b"), ("b", "a")])
+@pytest.mark.parametrize("longer, group, other", [((0, 3), "a", "b"), ((1, 2), "b", "a")])
+def test_no_most_common_unit_size(tmp_path, matched, longer, group, other):
+    gds = draw_pair(tmp_path / "pair.gds", length=dict.fromkeys(longer, 0.45))
+    findings = check(gds, write_intent(tmp_path / "pair.toml", matched=matched))
+    assert size_findings(findings) == [
+        f"matched pair: no unit size is the most common (2 of gate length 0.400 um, width 2.000 um ({other}); "
+        f"2 of gate length 0.450 um, width 2.000 um ({group}))"]
+
+
+def test_gate_of_no_rectangle_cannot_be_compared(tmp_path):
+    def tab(sketch):
+        sketch.box("GatPoly", 4.4, 3.0, 4.5, 3.5)
+
+    findings = check(draw_pair(tmp_path / "pair.gds", extra=tab), write_intent(tmp_path / "pair.toml"))
+    assert any(re.fullmatch(r"matched pair: group a unit at [\d.]+, [\d.]+ is a gate of no measurable length, so "
+                            r"its size cannot be compared", finding) for finding in findings)
+
+
+def test_table_gives_each_set_its_unit_size(tmp_path):
+    intent = write_intent(tmp_path / "pair.toml")
+    assert "matched pair: every unit gate length 0.400 um, width 2.000 um" in run(draw_pair(tmp_path / "pair.gds"),
+                                                                                  intent).table()
+    longer = run(draw_pair(tmp_path / "longer.gds", length={1: 0.45}), intent)
+    assert "matched pair: unit sizes differ" in longer.table()
+
+
+@pytest.mark.parametrize("across", [False, True])
+def test_gate_length_runs_between_its_diffusions(across):
+    def boxes(*items):
+        return [db.Box(y1, x1, y2, x2) if across else db.Box(x1, y1, x2, y2) for x1, y1, x2, y2 in items]
+
+    gate, = boxes((0, 0, 500, 2000))
+    beside = boxes((-300, 0, 0, 2000), (500, 0, 800, 2000))
+    assert check_module.gate_size(db.Polygon(gate), beside) == (500, 2000)
+    assert check_module.gate_size(db.Polygon(gate), beside + boxes((0, 2000, 500, 2300))) is None
+    assert check_module.gate_size(db.Polygon(gate), []) is None
+
+
+# dummy sizes and places
+
+@pytest.mark.parametrize("side, neighbour", [("left", 4.2), ("right", 7.2)])
+def test_dummy_one_grid_step_narrower(clean, side, neighbour):
+    gds, intent = clean
+    assert check(gds, intent) == []
+    x1, _, x2, _ = DUMMY_BOXES[side]
+    erase_box(gds, "Activ", (x1, 4.995, x2, 5.0))
+    findings = check(gds, intent)
+    x = DUMMY_FINGERS[side] + 0.2
+    assert (f"dummy {side}: at {shown(x)}, {shown(Fraction('3.9975'))} has gate length 0.400 um, width 1.995 um; "
+            f"the units matched with its neighbour, the group a unit at {shown(neighbour)}, 4.000, have gate length "
+            "0.400 um, width 2.000 um") in findings
+
+
+@pytest.mark.parametrize("side, neighbour", [("left", "4.200"), ("right", "7.200")])
+@pytest.mark.parametrize("dx, dy", [(0.005, 0.0), (-0.005, 0.0), (0.0, 0.005)])
+def test_dummy_one_grid_step_off_the_pitch(tmp_path, side, neighbour, dx, dy):
+    intent = write_intent(tmp_path / "pair.toml")
+    assert check(draw_pair(tmp_path / "at.gds"), intent) == []
+
+    findings = check(draw_pair(tmp_path / "off.gds", dummy_shift={side: (dx, dy)}), intent)
+    x = DUMMY_FINGERS[side] + 0.2 + dx
+    assert findings == [f"dummy {side}: off its place by {dx:.4f}, {dy:.4f} um at {shown(round(x, 4))}, "
+                        f"{shown(4 + dy)}; the place is one finger pitch (1.000 um) in x from its neighbour, the "
+                        f"group a unit at {neighbour}, 4.000"]
+
+
+def copy_findings(units, name="left"):
+    """Findings of the dummy copy check on MOS units given as (x, group) in nm along one row, the dummy named."""
+    checker = check_module.Checker.__new__(check_module.Checker)
+    checker.findings, checker.dbu, checker.common_size = [], Fraction(1, 1000), {}
+    made = [check_module.Unit(x=Fraction(x), y=Fraction(0), area=Fraction(1), device="nmos",
+                              box=db.Box(x - 200, -500, x + 200, 500), size=(400, 1000), group=group,
+                              dummy=group is None) for x, group in units]
+    dummy = Dummy(name=name, device="nmos", net="vss", box=(0.0, 0.0, 1.0, 1.0))
+    checker.check_dummy_copies([(dummy, unit) for unit in made if unit.dummy], made)
+    return checker.findings
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_dummy_takes_its_nearest_unit_as_neighbour(reverse):
+    units = [(0, None), (1000, "a"), (2000, "b"), (3000, "a")]
+    assert copy_findings(units[::-1] if reverse else units) == []
+    units = [(0, None), (1000, "a"), (2010, "b"), (3000, "a")]
+    assert copy_findings(units[::-1] if reverse else units) == [
+        "dummy left: off its place by 0.0100, 0.0000 um at 0.000, 0.000; the place is one finger pitch (1.010 um) "
+        "in x from its neighbour, the group a unit at 1.000, 0.000"]
+
+
+def test_dummy_beside_a_lone_unit_has_no_pitch():
+    assert copy_findings([(0, None), (1000, "a")]) == [
+        "dummy left: off its place by -1.0000, 0.0000 um at 0.000, 0.000; no unit in line with its neighbour, the "
+        "group a unit at 1.000, 0.000, gives a finger pitch"]
+
+
+def test_dummy_without_an_active_unit():
+    assert copy_findings([(0, None)]) == ["dummy left: no active nmos unit to copy"]
 
 
 # rings
@@ -556,11 +708,11 @@ def test_deleted_dummy_reported(clean, tmp_path):
     result = fault("pair.gds", "pair.toml", "dummy", "left", cwd=folder)
     assert result.returncode == 0, result.stderr
     findings = check(folder / "pair.gds", folder / "pair.toml")
-    assert findings == ["dummy left: missing at 2.200, 4.000"]
+    assert findings == ["dummy left: missing at 3.000, 4.000"]
 
     result = layout_check("pair.gds", "pair.toml", cwd=folder)
     assert result.returncode == 1
-    assert "dummy left: missing at 2.200, 4.000" in result.stdout.splitlines()
+    assert "dummy left: missing at 3.000, 4.000" in result.stdout.splitlines()
     assert result.stdout.splitlines()[-1] == f"layout check {CELL}: FAIL (1 findings)"
 
 
@@ -773,16 +925,16 @@ SEGMENT_TEXT = '[[ring.segment]]\nname = "bottom"\nbox = [0.0, 0.0, 12.0, 0.8]\n
         (lambda text: text.replace('groups = ["a", "b"]', 'groups = ["a"]'), "groups must name at least two different groups"),
         (lambda text: text.replace('groups = ["a", "b"]', 'groups = ["a", "a"]'), "groups must name at least two different groups"),
         # boxes
-        (lambda text: text.replace("box = [1.5, 2.5, 2.9, 5.5]", "box = [2.9, 2.5, 1.5, 5.5]"),
-         "dummy[0]: box [2.9, 2.5, 1.5, 5.5] is empty or reversed"),
+        (lambda text: text.replace("box = [2.45, 2.5, 3.55, 5.5]", "box = [3.55, 2.5, 2.45, 5.5]"),
+         "dummy[0]: box [3.55, 2.5, 2.45, 5.5] is empty or reversed"),
         (lambda text: text.replace("inner = [0.8, 0.8, 11.2, 9.2]", "inner = [0.8, 9.2, 11.2, 0.8]"),
          "ring[0]: inner [0.8, 9.2, 11.2, 0.8] is empty or reversed"),
         (lambda text: text.replace("box = [0.0, 0.0, 12.0, 0.8]", "box = [0.0, 0.8, 12.0, 0.8]"),
          "ring[0].segment[0]: box [0.0, 0.8, 12.0, 0.8] is empty or reversed"),
-        (lambda text: text.replace("box = [1.5, 2.5, 2.9, 5.5]", 'box = ["1.5", 2.5, 2.9, 5.5]'),
+        (lambda text: text.replace("box = [2.45, 2.5, 3.55, 5.5]", 'box = ["2.45", 2.5, 3.55, 5.5]'),
          "dummy[0]: box must be four numbers"),
-        (lambda text: text.replace("box = [1.5, 2.5, 2.9, 5.5]", "box = [true, 2.5, 2.9, 5.5]"), "box must be four numbers"),
-        (lambda text: text.replace("box = [1.5, 2.5, 2.9, 5.5]", "box = [1.5, 2.5, 2.9]"), "box must be four numbers"),
+        (lambda text: text.replace("box = [2.45, 2.5, 3.55, 5.5]", "box = [true, 2.5, 3.55, 5.5]"), "box must be four numbers"),
+        (lambda text: text.replace("box = [2.45, 2.5, 3.55, 5.5]", "box = [2.45, 2.5, 3.55]"), "box must be four numbers"),
         (lambda text: text.replace("box = [0.0, 0.0, 12.0, 0.8]", "box = 12.0"), "ring[0].segment[0]: box must be four numbers"),
         (lambda text: text.replace(f'cell = "{CELL}"\n', ""), "missing key 'cell'"),
         (lambda text: text.replace('gate = "gb"\n', ""), "group[1]: missing key 'gate'"),
@@ -992,6 +1144,7 @@ def grid_findings(places, active=()):
     checker = check_module.Checker.__new__(check_module.Checker)
     checker.findings, checker.dbu = [], Fraction(1, 1000)
     units = [check_module.Unit(x=Fraction(x), y=Fraction(y), area=Fraction(1), device="cmim",
+                               box=db.Box(x - 1000, y - 1000, x + 1000, y + 1000), size=(2000, 2000),
                                top="t" if (x, y) in active else "vss", bottom="b" if (x, y) in active else "vss",
                                dummy=(x, y) not in active) for x, y in places]
     checker.check_dummy_ring(units)
@@ -1019,6 +1172,39 @@ def test_hole_in_the_unit_grid():
 def test_dummy_ring_of_units_too_small():
     assert grid_findings([(0, 0), (0, 3200), (3200, 0), (3200, 3200)]) == [
         "dummy ring: 2 by 2 units leave no active unit inside"]
+
+
+def moved(places, place, offset):
+    return [(x + offset[0], y + offset[1]) if (x, y) == place else (x, y) for x, y in places]
+
+
+@pytest.mark.parametrize("place", [(0, 0), (3200, 0), (6400, 6400), (3200, 3200)])
+@pytest.mark.parametrize("offset", [(5, 0), (-5, 0), (0, 5), (5, -5)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_unit_one_grid_step_off_is_one_unit(place, offset, reverse):
+    places = moved(GRID, place, offset)
+    x, y = place[0] + offset[0], place[1] + offset[1]
+    active = {(x, y) if place == (3200, 3200) else (3200, 3200)}
+    nets = "t, bottom b" if place == (3200, 3200) else "vss, bottom vss"
+    assert grid_findings(places[::-1] if reverse else places, active=active) == [
+        f"dummy ring: cmim top {nets} at {x / 1000:.3f}, {y / 1000:.3f} is off the array's grid by "
+        f"{offset[0] / 1000:.4f}, {offset[1] / 1000:.4f} um"]
+
+
+def test_unit_moved_a_whole_pitch_leaves_a_hole():
+    assert grid_findings(moved(GRID, (6400, 0), (0, 3200)), active={(3200, 3200)}) == [
+        "dummy ring: no capacitor unit at 6.400, 0.000 of the 3 by 3 grid",
+        "dummy ring: 2 capacitor units at 6.400, 3.200"]
+
+
+@pytest.mark.parametrize("places, axis", [
+    ([(0, 0), (0, 3200), (0, 6400)], "x"),
+    ([(0, 0), (3200, 0)], "y"),
+    ([], "x"),
+])
+def test_units_with_no_pitch_fail(places, axis):
+    findings = grid_findings(places)
+    assert f"dummy ring: no two capacitor units stand in line along {axis}, so the array has no pitch" in findings
 
 
 def test_capacitor_dummy_off_its_rail(tmp_path):
@@ -1062,3 +1248,178 @@ def test_mos_group_with_a_plate_refused(tmp_path, clean):
     result = layout_check(clean[0], intent)
     assert result.returncode == 2
     assert "group[0]: top is no terminal of a nmos group" in result.stderr
+
+
+# units moved or resized in copies of the built cells
+
+def alter(folder, *arguments):
+    return planting("alter_gds.py", f"{folder.name}.gds", f"{folder.name}.intent.toml", *arguments, cwd=folder)
+
+
+def altered(built, tmp_path, cell, *changes):
+    """Report of a copy of the built cell after each change (arguments of alter_gds.py after the files)."""
+    folder = tmp_path / cell
+    folder.mkdir(exist_ok=True)
+    shutil.copy(built / "gds" / f"{cell}.gds", folder)
+    shutil.copy(built / "cells" / f"{cell}.intent.toml", folder)
+    for change in changes:
+        result = alter(folder, *change)
+        assert result.returncode == 0, result.stderr
+    return run(folder / f"{cell}.gds", folder / f"{cell}.intent.toml")
+
+
+def places(built, cell, group):
+    """Places (x, y) in um of a group's units in the built cell, sorted."""
+    report = run(built / "gds" / f"{cell}.gds", built / "cells" / f"{cell}.intent.toml")
+    return sorted((float(unit.x * report.dbu), float(unit.y * report.dbu)) for unit in report.groups[group].units)
+
+
+def dummy_centre(built, cell, name):
+    x1, y1, x2, y2 = next(dummy.box for dummy in read_intent(built / "cells" / f"{cell}.intent.toml").dummies
+                          if dummy.name == name)
+    return Fraction(str(x1 + x2)) / 2, Fraction(str(y1 + y2)) / 2
+
+
+def spreads_zero(report):
+    return all(spread == (0, 0) for spread in report.spreads.values())
+
+
+@pytest.mark.slow
+def test_mirror_reference_finger_five_percent_longer(built, tmp_path):
+    (x, y), = places(built, "mirror_cascode_n", "mr")
+    report = altered(built, tmp_path, "mirror_cascode_n", ("unit", x, y, "size", 0.05, 0))
+    assert spreads_zero(report)
+    assert report.findings == [
+        f"matched mirror: group mr unit at {x:.3f}, {y:.3f} has gate length 1.050 um, width 2.000 um; 4 of the 5 "
+        "units matched with it have gate length 1.000 um, width 2.000 um"]
+
+    result = layout_check("mirror_cascode_n.gds", "mirror_cascode_n.intent.toml", cwd=tmp_path / "mirror_cascode_n")
+    assert result.returncode == 1
+    assert result.stdout.splitlines()[-1] == "layout check mirror_cascode_n: FAIL (1 findings)"
+
+
+@pytest.mark.slow
+def test_mirror_outputs_widened_alike(built, tmp_path):
+    outputs = places(built, "mirror_cascode_n", "ma")
+    report = altered(built, tmp_path, "mirror_cascode_n", *[("unit", x, y, "size", 0, 0.1) for x, y in outputs])
+    assert spreads_zero(report)
+    assert report.findings == [
+        f"matched mirror: group ma unit at {x:.3f}, {y:.3f} has gate length 1.000 um, width 2.100 um; 3 of the 5 "
+        "units matched with it have gate length 1.000 um, width 2.000 um" for x, y in outputs]
+
+
+@pytest.mark.slow
+def test_capacitor_units_of_one_group_smaller_point_symmetric(built, tmp_path):
+    units = places(built, "cap_array", "csp")
+    first, last = units[0], units[-1]
+    clean = run(built / "gds" / "cap_array.gds", built / "cells" / "cap_array.intent.toml")
+    assert [round((a + b) / 2, 4) for a, b in zip(first, last)] == [clean.um(value) for value in clean.groups["csp"].centroid]
+
+    report = altered(built, tmp_path, "cap_array", *[("unit", x, y, "size", -0.5, -0.5) for x, y in (first, last)])
+    assert spreads_zero(report)
+    assert report.findings == [
+        f"matched array: group csp unit at {x:.3f}, {y:.3f} has MIM width 5.250 um, length 5.250 um; 18 of the 20 "
+        "units matched with it have MIM width 5.750 um, length 5.750 um" for x, y in (first, last)]
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("step", [0.005, -0.005])
+def test_pair_finger_one_grid_step_off_the_set_size(built, tmp_path, step):
+    # the second unit of a stands at slot 4, away from the row's ends and their next fingers
+    x, y = places(built, "pair_cc_n", "a")[1]
+    assert altered(built, tmp_path, "pair_cc_n", ("unit", x, y, "size", 0, 0)).findings == []
+
+    report = altered(built, tmp_path, "pair_cc_n", ("unit", x, y, "size", step, 0))
+    # the right side takes the odd nm, so the centre moves by half a nm
+    centre = Fraction(str(x)) + Fraction(1 if step > 0 else -1, 2000)
+    assert report.findings == [
+        f"matched pair: group a unit at {float(centre):.3f}, {y:.3f} has gate length {0.5 + step:.3f} um, width "
+        "1.000 um; 7 of the 8 units matched with it have gate length 0.500 um, width 1.000 um"]
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("cell, name, dx, dy", [
+    ("pair_cc_n", "left", -0.4, 0),
+    ("pair_cc_p", "right", 0.4, 0),
+    ("mirror_cascode_n", "cascode_right", 0, 0.4),
+    ("pair_cc_n", "right", -0.005, 0),
+    ("mirror_cascode_p", "mirror_left", 0.005, 0),
+])
+def test_dummy_moved_from_its_place(built, tmp_path, cell, name, dx, dy):
+    assert altered(built, tmp_path, cell, ("dummy", name, "move", 0, 0)).findings == []
+
+    findings = altered(built, tmp_path, cell, ("dummy", name, "move", dx, dy)).findings
+    assert len(findings) == 1
+    assert findings[0].startswith(f"dummy {name}: off its place by {dx:.4f}, {dy:.4f} um at ")
+    assert "one finger pitch" in findings[0]
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("cell, name, dy, width", [
+    ("pair_cc_n", "left", -0.5, "0.500"),
+    ("mirror_cascode_p", "mirror_left", -2.0, "2.000"),
+    ("pair_cc_p", "right", -0.005, "1.995"),
+])
+def test_dummy_narrower_than_its_neighbour(built, tmp_path, cell, name, dy, width):
+    findings = altered(built, tmp_path, cell, ("dummy", name, "size", 0, dy)).findings
+    sized = [finding for finding in findings if finding.startswith(f"dummy {name}: at ")]
+    assert len(sized) == 1
+    assert f"width {width} um; the units matched with its neighbour, the group " in sized[0]
+
+
+@pytest.mark.slow
+def test_capacitor_dummy_shrunk(built, tmp_path):
+    x, y = dummy_centre(built, "cap_array", "row0_col3")
+    assert altered(built, tmp_path, "cap_array", ("dummy", "row0_col3", "size", 0, 0)).findings == []
+
+    findings = altered(built, tmp_path, "cap_array", ("dummy", "row0_col3", "size", -4.25, -4.25)).findings
+    assert len(findings) == 1
+    assert findings[0].startswith(f"dummy row0_col3: at {float(x):.3f}, {float(y):.3f} has MIM width 1.500 um, "
+                                  "length 1.500 um; the units matched with its neighbour, the group cap unit at ")
+    assert findings[0].endswith("have MIM width 5.750 um, length 5.750 um")
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("dx, dy", [(0, -0.4), (0.4, 0), (0, 0.005)])
+def test_capacitor_dummy_moved(built, tmp_path, dx, dy):
+    x, y = dummy_centre(built, "cap_array", "row0_col3")
+    findings = altered(built, tmp_path, "cap_array", ("dummy", "row0_col3", "move", dx, dy)).findings
+    place = f"{float(x + Fraction(str(dx))):.3f}, {float(y + Fraction(str(dy))):.3f}"
+    assert findings == [f"dummy ring: dummy row0_col3 at {place} is off the array's grid by {dx:.4f}, {dy:.4f} um"]
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("index, dx, dy", [(0, 0.005, 0), (3, -0.005, 0), (5, 0, 0.005)])
+def test_capacitor_unit_one_grid_step_off_is_no_hole(built, tmp_path, index, dx, dy):
+    x, y = places(built, "cap_array", "csn")[index]
+    findings = altered(built, tmp_path, "cap_array", ("unit", x, y, "move", dx, dy)).findings
+    place = f"{float(Fraction(str(x)) + Fraction(str(dx))):.3f}, {float(Fraction(str(y)) + Fraction(str(dy))):.3f}"
+    assert findings == [f"dummy ring: group csn unit at {place} is off the array's grid by {dx:.4f}, {dy:.4f} um"]
+
+
+@pytest.mark.parametrize(
+    "arguments, message",
+    [
+        (["pair.gds", "pair.toml", "unit", "4.2", "4.0", "move", "0.4", "0"], "0 unit instances at"),
+        (["pair.gds", "pair.toml", "unit", "x", "4.0", "move", "0.4", "0"], "'x' is not a number"),
+        (["pair.gds", "pair.toml", "dummy", "left", "size", "0.4", "y"], "'y' is not a number"),
+        (["pair.gds", "pair.toml", "dummy", "middle", "move", "0.4", "0"], "no dummy 'middle'"),
+        (["pair.gds", "pair.toml", "dummy", "left", "spin", "0.4", "0"], "usage"),
+        (["pair.gds", "pair.toml", "dummy", "left", "move", "0.4"], "usage"),
+        (["pair.gds", "pair.toml"], "usage"),
+        (["gone.gds", "pair.toml", "dummy", "left", "move", "0.4", "0"], "gone.gds: no such file"),
+        (["pair.gds", "gone.toml", "dummy", "left", "move", "0.4", "0"], "gone.toml: no such file"),
+        (["/tmp/pair.gds", "pair.toml", "dummy", "left", "move", "0.4", "0"], "only paths inside the working"),
+        (["garbled.gds", "pair.toml", "dummy", "left", "move", "0.4", "0"], "garbled.gds: cannot read GDS"),
+        (["pair.gds", "garbled.toml", "dummy", "left", "move", "0.4", "0"], "not a valid TOML intent file"),
+    ],
+)
+def test_alter_script_refuses(clean, tmp_path, arguments, message):
+    folder = copy_case(clean, tmp_path / "fault")
+    (folder / "garbled.gds").write_bytes(b"not a stream file\n")
+    (folder / "garbled.toml").write_text("[[dummy\n")
+    before = (folder / "pair.gds").read_bytes()
+    result = planting("alter_gds.py", *arguments, cwd=folder)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert (folder / "pair.gds").read_bytes() == before

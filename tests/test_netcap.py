@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from approx import just_past, near
 from gumdrop_cells.kit import LAYERS, pdk_root
 from gumdrop_cells.layoutcheck.intent import Group, Intent, Matched, read_intent
 from gumdrop_cells.netcap import NetcapError, measure, net_of, parse_value, read_subcircuit, roles
@@ -46,7 +47,9 @@ def spread_lines(lines):
     ],
 )
 def test_value(text, value):
-    assert parse_value(text) == pytest.approx(value, rel=1e-12)
+    assert parse_value(text) == near(value, rel=1e-12)
+    for past in just_past(value, 1e-12):
+        assert past != near(value, rel=1e-12)
 
 
 @pytest.mark.parametrize("text", ["0,6f", "1.2x", "f", "", "1e", "1.2.3f", "-1f", "6e-16x"])
@@ -81,7 +84,9 @@ def test_capacitance_of_each_net():
     subcircuit = read_subcircuit(CASES / "past_a" / "pair.spice", "pair")
     expected = {"da": 2.042, "db": 2.0, "ga": 2.042, "gb": 2.0}
     for net, value in expected.items():
-        assert subcircuit.capacitance(net) == pytest.approx(value * FEMTO, rel=1e-9)
+        assert subcircuit.capacitance(net) == near(value * FEMTO, rel=1e-9)
+        for past in just_past(value * FEMTO, 1e-9):
+            assert past != near(value * FEMTO, rel=1e-9)
 
 
 def test_capacitors_within_one_net_are_left_out():
@@ -93,15 +98,24 @@ def test_capacitors_within_one_net_are_left_out():
 
 def test_scaled_values_give_the_same_sums():
     scaled = read_subcircuit(CASES / "inside_b" / "pair.spice", "pair")
-    assert scaled.capacitance("da") == pytest.approx(2.0 * FEMTO, rel=1e-9)
-    assert scaled.capacitance("db") == pytest.approx(2.038 * FEMTO, rel=1e-9)
+    assert scaled.capacitance("da") == near(2.0 * FEMTO, rel=1e-9)
+    assert scaled.capacitance("db") == near(2.038 * FEMTO, rel=1e-9)
+    for value in (2.0, 2.038):
+        for past in just_past(value * FEMTO, 1e-9):
+            assert past != near(value * FEMTO, rel=1e-9)
+
+    # the two nets' sums, each against the other
+    assert scaled.capacitance("da") != near(2.038 * FEMTO, rel=1e-9)
+    assert scaled.capacitance("db") != near(2.0 * FEMTO, rel=1e-9)
 
 
 def test_substrate_written_with_and_without_bang():
     subcircuit = read_subcircuit(CASES / "substrate" / "line.spice", "line")
     assert subcircuit.nets == {"wire", "sub"}
-    assert subcircuit.capacitance("wire") == pytest.approx(0.75 * FEMTO, rel=1e-9)
-    assert subcircuit.capacitance("sub") == pytest.approx(0.75 * FEMTO, rel=1e-9)
+    assert subcircuit.capacitance("wire") == near(0.75 * FEMTO, rel=1e-9)
+    assert subcircuit.capacitance("sub") == near(0.75 * FEMTO, rel=1e-9)
+    for past in just_past(0.75 * FEMTO, 1e-9):
+        assert past != near(0.75 * FEMTO, rel=1e-9)
 
 
 def test_continued_port_line():
@@ -326,7 +340,9 @@ def test_metal2_line_against_hand_calculation(tmp_path):
     area = LINE_WIDTH_UM * LINE_LENGTH_UM
     perimeter = 2 * (LINE_WIDTH_UM + LINE_LENGTH_UM)
     hand = (area * METAL2_AREA_AF_UM2 + perimeter * METAL2_FRINGE_AF_UM) * 1e-18
-    assert subcircuit.capacitance("wire") == pytest.approx(hand, rel=0.15)
+    assert subcircuit.capacitance("wire") == near(hand, rel=1e-3)
+    for past in just_past(hand, 1e-3):
+        assert past != near(hand, rel=1e-3)
 
 
 def capacitor_intent(*groups, wiring=True):

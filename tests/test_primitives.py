@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import pytest
 import gumdrop_cells.primitives.__main__ as primitives_main
 from gumdrop_cells.kit import KitError, check_kit
 from gumdrop_cells.primitives.cells import common_centroid
+from gumdrop_cells.primitives.draw import Canvas, mos_params
 from gumdrop_cells.primitives.params import ParameterError, cell_parameters, length_um, read_library
 from conftest import primitives_command
 
@@ -192,3 +194,30 @@ def test_command_fails_when_klayout_stalls(stand_in, tmp_path, capsys, monkeypat
     assert main(["--out", str(out), "ring_ptap"]) == 1
     assert "did not finish" in capsys.readouterr().err
     assert not out.exists()
+
+
+# a missing SG13_dev library names the remedy of each place
+
+def test_pcell_outside_klayout_names_the_klayout_command():
+    with pytest.raises(RuntimeError) as error:
+        Canvas("probe").pcell("nmos", mos_params("nmos", 1.0, 0.5))
+    assert "klayout -zz -r" in str(error.value)
+    assert "KLAYOUT_PATH" not in str(error.value)
+
+
+def test_pcell_inside_klayout_without_the_kit_names_klayout_path(tmp_path):
+    script = tmp_path / "probe.py"
+    script.write_text("import sys\n"
+                      "sys.path.insert(0, root)\n"
+                      "from gumdrop_cells.primitives.draw import Canvas, mos_params\n"
+                      "try:\n"
+                      "    Canvas('probe').pcell('nmos', mos_params('nmos', 1.0, 0.5))\n"
+                      "except RuntimeError as error:\n"
+                      "    print(f'message: {error}')\n")
+    environment = {key: value for key, value in os.environ.items() if key != "KLAYOUT_PATH"}
+    result = subprocess.run(["klayout", "-zz", "-rd", f"root={ROOT}", "-r", str(script)], env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert "message: " in result.stdout, result.stdout + result.stderr
+    assert "KLAYOUT_PATH to $PDK_ROOT/ihp-sg13g2/libs.tech/klayout" in result.stdout
+    assert "klayout -zz -r" not in result.stdout

@@ -1,4 +1,4 @@
-"""Centroid, dummy and ring check of a primitive's GDS against its intent file."""
+"""Centroid, size, dummy and ring check of a primitive's GDS against its intent file."""
 
 from collections import Counter
 from dataclasses import dataclass, field
@@ -20,18 +20,24 @@ CONTACT_END_UM = 0.34
 
 @dataclass
 class Unit:
-    """One device found in the layout: a MOS gate, or a MIM with its top and bottom plate nets."""
+    """One device found in the layout: a MOS gate, or a MIM with its top and bottom plate nets.
+
+    size is (length, width) of a gate or (width, length) of a MIM, in dbu, and None for a shape that is
+    no rectangle. The kit's cmim draws its w along x and its l along y."""
 
     x: Fraction
     y: Fraction
     area: Fraction
     device: str
+    box: object = None
+    size: tuple = None
     gate: str = None
     diffusion: frozenset = frozenset()
     top: str = None
     bottom: str = None
     group: str = None
     dummy: bool = False
+    name: str = None
 
     @property
     def key(self):
@@ -49,6 +55,20 @@ class Unit:
         if self.device == "cmim":
             return f"cmim top {self.top or 'none'}, bottom {self.bottom or 'none'}"
         return f"{self.device} gate {self.gate}, diffusion {' '.join(sorted(self.diffusion)) or 'none'}"
+
+    def label(self):
+        """The unit as findings name it: its dummy or its group, else its nets."""
+        if self.name:
+            return f"dummy {self.name}"
+        if self.group:
+            return f"group {self.group} unit"
+        return self.describe()
+
+    def cross(self, other, axis):
+        """True when other lies in line with this unit along axis (0 for x), their spans across it overlapping."""
+        if axis == 0:
+            return max(self.box.bottom, other.box.bottom) < min(self.box.top, other.box.top)
+        return max(self.box.left, other.box.left) < min(self.box.right, other.box.right)
 
 
 @dataclass
@@ -84,6 +104,7 @@ class Report:
     spreads: dict
     rings: dict
     findings: list
+    sizes: dict = field(default_factory=dict)
 
     def um(self, value):
         return float(value * self.dbu)
@@ -101,6 +122,9 @@ class Report:
             )
         for name, (dx, dy) in self.spreads.items():
             lines.append(f"matched {name}: centroid spread {self.um(dx):.4f} um in x, {self.um(dy):.4f} um in y")
+        for name, (device, size) in self.sizes.items():
+            shown = f"every unit {describe_size(device, size, self.dbu)}" if size else "unit sizes differ"
+            lines.append(f"matched {name}: {shown}")
         dummies = sum(1 for unit in self.units if unit.dummy)
         lines.append(f"dummy units: {dummies}")
         for result in self.rings.values():
@@ -149,6 +173,32 @@ def inner_point(polygon):
     x = sum(point.x for point in points) // len(points)
     y = sum(point.y for point in points) // len(points)
     return db.Point(x, y)
+
+
+def gate_size(gate, diffusions):
+    """(length, width) of a rectangular gate, the length running between its diffusions (boxes), or None
+    when the gate is no rectangle or its diffusions do not show which way the channel runs."""
+    if not gate.is_box():
+        return None
+    box = gate.bbox()
+    beside_x = any(piece.right <= box.left or piece.left >= box.right for piece in diffusions)
+    beside_y = any(piece.top <= box.bottom or piece.bottom >= box.top for piece in diffusions)
+    if beside_x == beside_y:
+        return None
+    return (box.width(), box.height()) if beside_x else (box.height(), box.width())
+
+
+def describe_size(device, size, dbu):
+    if size is None:
+        return "a MIM that is no rectangle" if device == "cmim" else "a gate of no measurable length"
+    first, second = (f"{float(value * dbu):.3f}" for value in size)
+    if device == "cmim":
+        return f"MIM width {first} um, length {second} um"
+    return f"gate length {first} um, width {second} um"
+
+
+def offset_um(value, dbu):
+    return f"{float(value * dbu):.4f}"
 
 
 def to_dbu(box_um, dbu):
@@ -247,6 +297,8 @@ class Checker:
         self.dbu = Fraction(repr(self.layout.dbu))
         self.grid = Fraction(repr(GRID_UM)) / self.dbu
         self.findings = []
+        # the size most units of each group's matched sets share
+        self.common_size = {}
 
     def region(self, name):
         return db.Region(self.top.begin_shapes_rec(self.layout.layer(*LAYERS[name])))
@@ -269,7 +321,9 @@ class Checker:
         units = self.find_units()
         groups = self.assign(units)
         spreads = self.check_matched(groups)
-        self.check_dummies(units)
+        sizes = self.check_sizes(groups)
+        placed = self.check_dummies(units)
+        self.check_dummy_copies(placed, units)
         if any(dummy.device == "cmim" for dummy in self.intent.dummies):
             self.check_dummy_ring([unit for unit in units if unit.device == "cmim"])
 
@@ -281,6 +335,7 @@ class Checker:
             spreads=spreads,
             rings=rings,
             findings=self.findings,
+            sizes=sizes,
         )
 
     def intent_nets(self):
@@ -316,9 +371,11 @@ class Checker:
                 continue
 
             gate_net = self.nets.name_at(self.nets.poly, gate)
-            touching = diffusion.interacting(gate_region)
-            nets = frozenset(self.nets.name_at(self.nets.diffusion, piece) for piece in touching.each())
-            units.append(Unit(x=x, y=y, area=area, device=device, gate=gate_net, diffusion=nets))
+            touching = list(diffusion.interacting(gate_region).each())
+            nets = frozenset(self.nets.name_at(self.nets.diffusion, piece) for piece in touching)
+            size = gate_size(gate, [piece.bbox() for piece in touching])
+            units.append(Unit(x=x, y=y, area=area, device=device, box=gate.bbox(), size=size, gate=gate_net,
+                              diffusion=nets))
         units += self.find_capacitors()
         units.sort(key=lambda unit: (unit.y, unit.x))
         return units
@@ -332,7 +389,9 @@ class Checker:
             bottom = self.nets.name_at(self.nets.metal5, mim, required=False)
             if bottom is None:
                 self.findings.append(f"capacitor at {self.um(x)}, {self.um(y)}: no Metal5 bottom plate")
-            units.append(Unit(x=x, y=y, area=area, device="cmim", top=top, bottom=bottom))
+            box = mim.bbox()
+            size = (box.width(), box.height()) if mim.is_box() else None
+            units.append(Unit(x=x, y=y, area=area, device="cmim", box=box, size=size, top=top, bottom=bottom))
         return units
 
     def assign(self, units):
@@ -380,11 +439,68 @@ class Checker:
                 self.findings.append(finding)
         return spreads
 
+    def where(self, unit):
+        return f"{self.um(unit.x)}, {self.um(unit.y)}"
+
+    def check_sizes(self, groups):
+        """Every unit of a matched set must be drawn exactly as large as the others, because a unit 1 % larger
+        is a 1 % ratio error. Sets that share a group are compared as one."""
+        sizes = {}
+        for component in matched_components(self.intent.matched):
+            set_of = {}
+            for matched in component:
+                for name in matched.groups:
+                    set_of.setdefault(name, matched.name)
+            units = [unit for name in set_of for unit in groups[name].units]
+            if not units:
+                continue
+            device = groups[units[0].group].device
+            for unit in units:
+                if unit.size is None:
+                    self.findings.append(f"matched {set_of[unit.group]}: {unit.label()} at {self.where(unit)} is "
+                                         f"{describe_size(device, None, self.dbu)}, so its size cannot be compared")
+            counts = Counter(unit.size for unit in units if unit.size is not None)
+            reference = None
+            if counts:
+                most = max(counts.values())
+                common = [size for size, count in counts.items() if count == most]
+                if len(common) == 1:
+                    reference = common[0]
+                    self.common_size.update(dict.fromkeys(set_of, reference))
+                    self.report_sizes(units, set_of, device, reference, most)
+                else:
+                    shares = "; ".join(
+                        f"{count} of {describe_size(device, size, self.dbu)} "
+                        f"({', '.join(unique(unit.group for unit in units if unit.size == size))})"
+                        for size, count in sorted(counts.items())
+                    )
+                    self.findings.append(f"matched {component[0].name}: no unit size is the most common ({shares})")
+            for matched in component:
+                members = [unit.size for name in matched.groups for unit in groups[name].units]
+                alike = reference is not None and all(size == reference for size in members)
+                sizes[matched.name] = (device, reference if alike else None)
+        return {matched.name: sizes[matched.name] for matched in self.intent.matched if matched.name in sizes}
+
+    def report_sizes(self, units, set_of, device, reference, most):
+        for unit in units:
+            if unit.size is not None and unit.size != reference:
+                self.findings.append(
+                    f"matched {set_of[unit.group]}: {unit.label()} at {self.where(unit)} has "
+                    f"{describe_size(device, unit.size, self.dbu)}; {most} of the {len(units)} units matched "
+                    f"with it have {describe_size(device, reference, self.dbu)}"
+                )
+
     def check_dummies(self, units):
+        """Findings for dummies missing from their boxes; returns (dummy, unit) for the ones found."""
+        placed = []
         for dummy in self.intent.dummies:
             box = to_dbu(dummy.box, self.dbu)
             inside = [unit for unit in units if contains(box, unit.x, unit.y)]
-            if any(unit.dummy and unit.device == dummy.device and unit.on_rail({dummy.net}) for unit in inside):
+            matches = [unit for unit in inside
+                       if unit.dummy and unit.device == dummy.device and unit.on_rail({dummy.net})]
+            if matches:
+                matches[0].name = dummy.name
+                placed.append((dummy, matches[0]))
                 continue
             centre = box.center()
             where = f"at {self.um(centre.x)}, {self.um(centre.y)}"
@@ -393,22 +509,84 @@ class Checker:
                 self.findings.append(f"dummy {dummy.name}: missing {where} (box holds {found})")
             else:
                 self.findings.append(f"dummy {dummy.name}: missing {where}")
+        return placed
+
+    def check_dummy_copies(self, placed, units):
+        """A dummy must be drawn as its nearest active unit is; a MOS dummy must also stand one finger pitch from
+        it. Capacitor dummies are placed by the array's grid instead."""
+        actives = [unit for unit in units if unit.group]
+        for dummy, unit in placed:
+            peers = [other for other in actives if other.device == unit.device]
+            if not peers:
+                self.findings.append(f"dummy {dummy.name}: no active {unit.device} unit to copy")
+                continue
+            neighbour = min(peers, key=lambda other: ((other.x - unit.x) ** 2 + (other.y - unit.y) ** 2,
+                                                      other.y, other.x))
+            beside = f"its neighbour, the {neighbour.label()} at {self.where(neighbour)}"
+            # a neighbour off its matched size is reported with its set, so the dummy is held to the set's size
+            wanted = self.common_size.get(neighbour.group)
+            source = f"the units matched with {beside}, have" if wanted else f"{beside}, has"
+            wanted = wanted or neighbour.size
+            if unit.size is None or unit.size != wanted:
+                self.findings.append(f"dummy {dummy.name}: at {self.where(unit)} has "
+                                     f"{describe_size(unit.device, unit.size, self.dbu)}; {source} "
+                                     f"{describe_size(unit.device, wanted, self.dbu)}")
+            if unit.device != "cmim":
+                self.check_dummy_pitch(dummy, unit, neighbour, peers, beside)
+
+    def check_dummy_pitch(self, dummy, unit, neighbour, peers, beside):
+        offsets, steps = [], []
+        for axis in (0, 1):
+            # the pitch the neighbour keeps to the next finger in line, so that it sees the same on both sides
+            gaps = [abs(position(other, axis) - position(neighbour, axis)) for other in peers
+                    if other is not neighbour and neighbour.cross(other, axis)]
+            pitch = min(gaps, default=0)
+            distance = position(unit, axis) - position(neighbour, axis)
+            count = max(-1, min(1, round(distance / pitch))) if pitch else 0
+            offsets.append(distance - count * pitch)
+            if count:
+                steps.append(f"one finger pitch ({self.um(pitch)} um) in {'xy'[axis]}")
+        if any(offsets):
+            shown = ", ".join(offset_um(offset, self.dbu) for offset in offsets)
+            place = (f"the place is {' and '.join(steps)} from {beside}" if steps
+                     else f"no unit in line with {beside}, gives a finger pitch")
+            self.findings.append(f"dummy {dummy.name}: off its place by {shown} um at {self.where(unit)}; {place}")
 
     def check_dummy_ring(self, units):
-        """Capacitor units must fill a whole grid whose outer rows and columns are dummies, so that
-        every active unit has the same neighbours."""
-        columns = sorted({unit.x for unit in units})
-        rows = sorted({unit.y for unit in units})
-        places = {(unit.x, unit.y): unit for unit in units}
-        for y in rows:
-            for x in columns:
-                unit = places.get((x, y))
-                edge = x in (columns[0], columns[-1]) or y in (rows[0], rows[-1])
-                if unit is None:
+        """Capacitor units must fill a whole grid whose outer rows and columns are dummies, so that every active
+        unit has the same neighbours. The grid's pitch and origin are the ones most units share, so a unit off its
+        place is reported as that unit and not read as a row or column of its own."""
+        axes = [GridAxis.of(units, axis) for axis in (0, 1)]
+        for axis, grid in enumerate(axes):
+            if grid is None:
+                self.findings.append(f"dummy ring: no two capacitor units stand in line along {'xy'[axis]}, "
+                                     "so the array has no pitch")
+        if None in axes:
+            return
+
+        places = {}
+        for unit in units:
+            index, offsets = zip(*(grid.place(position(unit, axis)) for axis, grid in enumerate(axes)))
+            if any(offsets):
+                shown = ", ".join(offset_um(offset, self.dbu) for offset in offsets)
+                self.findings.append(f"dummy ring: {unit.label()} at {self.where(unit)} is off the array's grid "
+                                     f"by {shown} um")
+            places.setdefault(index, []).append(unit)
+
+        columns, rows = (range(min(index[axis] for index in places), max(index[axis] for index in places) + 1)
+                         for axis in (0, 1))
+        for row in rows:
+            for column in columns:
+                here = places.get((column, row), [])
+                x, y = axes[0].at(column), axes[1].at(row)
+                edge = column in (columns[0], columns[-1]) or row in (rows[0], rows[-1])
+                if not here:
                     self.findings.append(f"dummy ring: no capacitor unit at {self.um(x)}, {self.um(y)} of the "
                                          f"{len(columns)} by {len(rows)} grid")
-                elif edge and not unit.dummy:
-                    self.findings.append(f"dummy ring: {unit.describe()} at {self.um(x)}, {self.um(y)} stands on "
+                elif len(here) > 1:
+                    self.findings.append(f"dummy ring: {len(here)} capacitor units at {self.um(x)}, {self.um(y)}")
+                elif edge and not here[0].dummy:
+                    self.findings.append(f"dummy ring: {here[0].describe()} at {self.where(here[0])} stands on "
                                          "the array's edge")
         if len(columns) < 3 or len(rows) < 3:
             self.findings.append(f"dummy ring: {len(columns)} by {len(rows)} units leave no active unit inside")
@@ -506,6 +684,64 @@ class Checker:
             return False
         hole = db.Region(db.Polygon(list(pieces[0].each_point_hole(0))))
         return (db.Region(inner) - hole).is_empty()
+
+
+def position(unit, axis):
+    return unit.y if axis else unit.x
+
+
+def unique(items):
+    return list(dict.fromkeys(items))
+
+
+def matched_components(matched):
+    """The matched sets joined wherever they share a group, each list in the order of the intent file."""
+    order = {item.name: index for index, item in enumerate(matched)}
+    components = []
+    for item in matched:
+        joined = [component for component in components
+                  if any(set(item.groups) & set(other.groups) for other in component)]
+        merged = sorted([other for component in joined for other in component] + [item],
+                        key=lambda other: order[other.name])
+        components = [component for component in components if component not in joined] + [merged]
+    return sorted(components, key=lambda component: order[component[0].name])
+
+
+@dataclass(frozen=True)
+class GridAxis:
+    """Places origin + k * pitch along one axis of a unit array, in dbu."""
+
+    origin: Fraction
+    pitch: Fraction
+
+    @classmethod
+    def of(cls, units, axis):
+        """The pitch most units keep to their next unit in line, and the origin most of them sit on; None
+        when no two units stand in line."""
+        gaps = []
+        for unit in units:
+            ahead = [position(other, axis) for other in units
+                     if unit.cross(other, axis) and position(other, axis) > position(unit, axis)]
+            if ahead:
+                gaps.append(min(ahead) - position(unit, axis))
+        if not gaps:
+            return None
+        pitch = most_common(gaps)
+        return cls(most_common([position(unit, axis) % pitch for unit in units]), pitch)
+
+    def place(self, value):
+        """Index of the nearest place, and how far value lies from it."""
+        index = round((value - self.origin) / self.pitch)
+        return index, value - self.at(index)
+
+    def at(self, index):
+        return self.origin + index * self.pitch
+
+
+def most_common(values):
+    """The value given most often, the least of them on a tie."""
+    counts = Counter(values)
+    return min(counts, key=lambda value: (-counts[value], value))
 
 
 def compare_centroids(name, centroids, grid, dbu):

@@ -9,9 +9,10 @@ import tempfile
 from pathlib import Path
 
 from gumdrop_cells.kit import KitError, klayout_path
-from gumdrop_cells.primitives.params import ParameterError, read_library
+from gumdrop_cells.primitives.params import GENERATORS, ParameterError, read_library
 
 ROOT = Path(__file__).resolve().parents[2]
+LIBRARY = "design/library.toml"
 TIMEOUT_S = 600
 
 
@@ -20,12 +21,41 @@ def views(entry):
     return (".gds", ".cdl") if entry["generator"] == "abutted" else (".gds", ".cdl", ".intent.toml")
 
 
+def library_listing(library):
+    """The cells of a library table with their generators, as --help lists them."""
+    try:
+        entries = read_library(ROOT / library)
+    except (ParameterError, KitError) as error:
+        return f"The cells of {library} cannot be listed: {error}"
+    if not entries:
+        return f"{library} names no cell."
+    width = max(len(entry["name"]) for entry in entries)
+    rows = [f"  {entry['name']:<{width}}  {entry['generator']}" for entry in entries]
+    return "\n".join([f"cells of {library} and their generators:", *rows, "",
+                      f"generators: {', '.join(GENERATORS)}"])
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(
+        prog="python3 -m gumdrop_cells.primitives",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="Draw primitive cells of a library table with the kit's PCells. The drawing runs under\n"
+                    "klayout -zz -r scripts/build_primitives.py, with KLAYOUT_PATH set to\n"
+                    "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout. Every parameter is checked first, and nothing\n"
+                    "is written unless every view was made. An abutted cell gets no intent file.",
+        epilog=library_listing(LIBRARY))
+    parser.add_argument("--library", default=LIBRARY, metavar="TABLE",
+                        help="library table of cell sizes (default: %(default)s)")
+    parser.add_argument("--out", default="build", metavar="FOLDER",
+                        help="folder that receives gds/CELL.gds, cells/CELL.cdl and cells/CELL.intent.toml "
+                             "(default: %(default)s)")
+    parser.add_argument("cells", nargs="*", metavar="CELL",
+                        help="cells of the table to build (default: every cell of the table)")
+    return parser
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m gumdrop_cells.primitives")
-    parser.add_argument("--library", default="design/library.toml")
-    parser.add_argument("--out", default="build")
-    parser.add_argument("cells", nargs="*")
-    args = parser.parse_args(argv)
+    args = build_parser().parse_args(argv)
 
     # every parameter is checked before anything is drawn or written
     try:

@@ -4,7 +4,7 @@ import math
 
 import klayout.db as db
 
-from gumdrop_cells.kit import DEVICES, EDGE_SPACING_UM, GRID_UM, LAYERS
+from gumdrop_cells.kit import DEVICES, EDGE_SPACING_UM, GRID_UM, KIT, LAYERS
 
 VIA1_UM = 0.19
 VIA1_PAD_UM = 0.29
@@ -22,6 +22,26 @@ def margin(layer):
 
 def box(x1, y1, x2, y2):
     return db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+
+
+def inside_klayout():
+    """True under the KLayout application, false for the klayout package in a plain Python."""
+    try:
+        import klayout.lay as lay
+    except ImportError:
+        return False
+    return hasattr(lay, "Application") and lay.Application.instance() is not None
+
+
+def pcell_missing(name):
+    # The klayout package of a plain Python does not load the kit's SG13_dev library, so there the
+    # remedy is to run under KLayout. Inside KLayout the library comes from KLAYOUT_PATH.
+    if not inside_klayout():
+        return (f"the kit's PCell {name} could not be made: this Python's klayout package has no SG13_dev "
+                "library, which KLayout itself loads from the kit. Run the generator from a script under "
+                "`klayout -zz -r SCRIPT`, or use python3 -m gumdrop_cells.primitives, which does that.")
+    return (f"the kit's PCell {name} could not be made: KLayout did not load the SG13_dev library. Set "
+            f"KLAYOUT_PATH to $PDK_ROOT/{KIT}/libs.tech/klayout.")
 
 
 class Canvas:
@@ -53,7 +73,7 @@ class Canvas:
     def pcell(self, name, params):
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
-            raise RuntimeError(f"the kit's PCell {name} could not be made; is KLAYOUT_PATH set?")
+            raise RuntimeError(pcell_missing(name))
         return cell
 
     def place(self, cell, x, y, rotation=0):

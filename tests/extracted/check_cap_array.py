@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from approx import just_past, near
 from gumdrop_cells.netcap import read_subcircuit
 from gumdrop_cells.primitives.params import read_library
 
@@ -39,8 +40,10 @@ def between(subcircuit, first, second):
 
 
 def test_hand_calculation_of_one_unit():
-    # 5.75 um square: 1.5 fF/um2 x 33.0625 um2 + 0.04 fF/um x 23 um = 49.59 + 0.92 fF
-    assert model_capacitance(5.75, 5.75) == pytest.approx(50.51875e-15, rel=1e-9)
+    # 5.75 um square: 1.5 fF/um2 x 33.0625 um2 + 0.04 fF/um x 23 um = 49.59375 + 0.92 fF
+    assert model_capacitance(5.75, 5.75) == near(50.51375e-15, rel=1e-9)
+    for past in just_past(50.51375e-15, 1e-9):
+        assert past != near(50.51375e-15, rel=1e-9)
 
 
 @pytest.mark.parametrize("top, bottom", [("sp", "bsp"), ("sn", "bsn")])
@@ -50,4 +53,6 @@ def test_sampling_capacitor_against_eight_units(top, bottom):
     count, capacitance = between(subcircuit, top, bottom)
     expected = entry["cs"] * model_capacitance(entry["unit"], entry["unit"])
     assert count == entry["cs"] == 8
-    assert capacitance == pytest.approx(expected, rel=0.05)
+    assert capacitance == near(expected, rel=0.05)
+    for past in (0.0, *just_past(expected, 0.05)):
+        assert past != near(expected, rel=0.05)

@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 import klayout.db as db  # noqa: E402
 
 from gumdrop_cells.kit import LAYERS  # noqa: E402
-from gumdrop_cells.layoutcheck.intent import LayoutCheckError, read_intent  # noqa: E402
+from gds_arguments import fail, intent_of, layout_of, number, relative  # noqa: E402
 
 USAGE = (
     "usage: erase_from_gds.py GDS INTENT (ring RING SEGMENT | dummy NAME | metal RING SEGMENT"
@@ -27,32 +27,11 @@ DUMMY_LAYERS = {"cmim": ("MIM", "Vmim")}
 CUT_UM = 0.1
 
 
-def fail(message):
-    print(f"erase_from_gds: {message}", file=sys.stderr)
-    sys.exit(2)
-
-
-def relative(argument):
-    path = Path(argument)
-    if path.is_absolute() or ".." in path.parts:
-        fail(f"{argument}: only paths inside the working folder are taken")
-    if not path.is_file():
-        fail(f"{argument}: no such file")
-    return path
-
-
 def one(items, name, what):
     found = [item for item in items if item.name == name]
     if not found:
         fail(f"no {what} {name!r}")
     return found[0]
-
-
-def number(argument):
-    try:
-        return float(argument)
-    except ValueError:
-        fail(f"{argument!r} is not a number (um)")
 
 
 def erase(cell, box, layers):
@@ -84,19 +63,8 @@ def main(argv):
     if len(argv) < 3 or ARGUMENT_COUNTS.get(argv[2]) != len(argv):
         fail(USAGE)
     gds, intent_path = relative(argv[0]), relative(argv[1])
-    try:
-        intent = read_intent(intent_path)
-    except LayoutCheckError as error:
-        fail(str(error))
-
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        fail(f"{gds}: cannot read GDS ({error})")
-    if not layout.has_cell(intent.cell):
-        fail(f"{gds}: no cell {intent.cell!r}")
-    cell = layout.cell(intent.cell)
+    intent = intent_of(intent_path)
+    layout, cell = layout_of(gds, intent.cell)
     cell.flatten(-1, True)
 
     if argv[2] == "dummy":

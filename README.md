@@ -151,7 +151,7 @@ PMOS version gave 42.4 dB of DC gain against 60.5 dB, and 3.12 mS of input trans
 | Bench | Holds | Prints |
 |---|---|---|
 | ota_ac | ota_fc and ota_bias, 450 fF a side, DC loop closed through 100 Mohm, AC through 1 F | dc_gain_db, cmfb_offset_mv |
-| loop_gain | the amplify-phase network with its switches (cap_array, the DAC and Ca switches closed, the sample-phase switches open, cmfb_sc with Cr beside Cc, 450 fF a side) and Tian's probes at both outputs | phase_margin_deg, cm_phase_margin_deg, loop_unity_hz, cm_unity_hz |
+| loop_gain | the amplify-phase network with its switches (cap_array, the DAC and Ca switches closed, the sample-phase switches open, cmfb_sc with Cr beside Cc, 450 fF a side) and Tian's probes at both outputs | phase_margin_deg, cm_phase_margin_deg, loop_unity_hz, cm_unity_hz; input_cap_ff and feedback_factor at 100 kHz, input_cap_unity_ff and feedback_factor_unity at loop_unity_hz, sampling_cap_ff, feedback_cap_ff, switch_cap_ff |
 | offset | ota_fc with ideal bench sources closing the differential loop around vcmi, DC | offset_mv, signed, one value a sample |
 | ota_psrr | the loop_gain network, 1 V of AC on vdd at 1 MHz | psrr_db, closed_loop_gain |
 
@@ -169,6 +169,16 @@ OTA side. They are driven as a differential pair for phase_margin_deg and as a c
 cm_phase_margin_deg, and the loop gain follows from one voltage and one current injection (Tian's
 method). ota_psrr takes its output single-ended, from voutp. The two halves of the schematic match
 exactly, so no supply signal reaches the differential output there.
+
+With the probes at rest, loop_gain drives its closed loop from the DAC levels, as a residue does,
+and reads the current through each branch of a summing node at that branch's own pin: Cs, Ca, the
+OTA's gate and the open top-plate switch. Each current over the voltage across its branch gives that
+branch's capacitance a side, and beta = Ca / (Cs + Ca + Cgate + Cswitch) is the feedback factor that
+the stage sees. The OTA's gate carries 750 to 860 fF at 100 kHz, nearly three times the pair's own
+gate and overlap capacitance, because the fold nodes follow the inputs and multiply the gate-drain
+capacitance. beta is 0.066 to 0.082 at 100 kHz and 0.093 to 0.107 at the loop's unity frequency
+(runs/input_capacitance.md). tests/test_input_cap.py compares beta with the gain error of a 10 mV
+step of the same loop and ota_ac's DC gain.
 
 ### Figures on the schematic
 
@@ -335,9 +345,17 @@ each group's unit count and centroid and fails when:
 
 - a count differs from the intent file;
 - the centroids of a matched set differ by more than one grid step (0.005 um);
-- a dummy is missing (named, with its place);
-- the capacitor units do not fill a whole grid whose outer rows and columns are dummies;
+- a unit of a matched set differs from the set's most common size by any amount (gate length and
+  width of a finger, width and length of a MIM), named by its group and place;
+- a dummy is missing, differs in size from the unit its neighbour is matched to, or stands off one
+  finger pitch (or the array's pitch) from it (named, with its place);
+- the capacitor units do not fill a whole grid whose outer rows and columns are dummies, or a unit
+  stands off the grid that most units agree on (one finding, with its offset);
 - a ring is open, narrowed, missing a segment, or has a side without contacts.
+
+The check reads no wiring capacitance. A change of wiring, such as a removed shield line, shows in
+`make matched-cap` on the extracted netlists, and the fault shield_line_removed plants one in
+pair_cc_n, extracts it again with `signoff extract` and runs `python3 -m gumdrop_cells.netcap` on it.
 
 The intent file names its generator, and a file with an unknown key or without a section of its
 generator stops the check with exit 2.
@@ -367,7 +385,12 @@ The main job, on a fresh machine, from the project's root:
     make
 
 `make` makes a virtual environment in build/venv with the Python packages of pyproject.toml, so two
-clones on one machine never share an install, and runs every project command from it. It draws every
+clones on one machine never share an install, and runs every project command from it. The venv is
+made from Python 3.11, which make takes as `python3.11` from PATH, or from the interpreter given with
+`make PYTHON311=/path/to/python3.11`. make checks the interpreter's version before it makes anything
+and stops with a message naming the interpreter when it is missing or is not 3.11. A build/venv made
+by another interpreter (for instance by a plain `python3` of 3.13) is made again, so no `make clean`
+is needed after such a try. It draws every
 layout into build/gds, writes the schematics and intent files into build/cells, and runs
 `signoff run signoff/residue_stage.toml`. `make cells` copies the generated schematics and intent
 files over the committed ones in cells/, which is needed after a change of size.
@@ -387,7 +410,13 @@ The test command is
 It builds, runs pytest, the layout check and the kit's KLayout LVS deck on every cell, the whole
 sign-off run, the matched-capacitance measurement and the tests of the extracted netlists
 (`make extracted`), then prints the open items of signoff/pending.
-`bash .ci/run` installs what these need and calls `make check`.
+
+`bash .ci/run` is the CI job. It installs the Debian packages make, patch, rsync, python3.11 and
+python3.11-venv with apt where dpkg does not list them, and nothing else system-wide. It puts
+/usr/local/bin, where this machine keeps KLayout, Magic, netgen, ngspice and signoff, on PATH (a
+plain system PATH leaves it out), stops if one of these five is missing, sets HOME to an empty
+folder and calls `make check`. make then installs the Python packages of pyproject.toml, with their
+test extras, from PyPI into build/venv.
 
 ## Sign-off
 
@@ -399,6 +428,122 @@ signoff/pending, with its reason, and that nothing else failed. Any other verdic
 
 The kit's own KLayout LVS deck is not part of signoff, so `make kit-lvs` runs it (deep mode) on every
 cell and fails unless it reports a match.
+
+## Where the code lives
+
+Every cell starts from a table of sizes, and a generator turns the table into the cell's views.
+
+| Part | Primitives | Stage cells |
+|---|---|---|
+| Sizes | design/library.toml, one table a cell, naming its generator | design/residue_stage.toml |
+| Size checks | gumdrop_cells/primitives/params.py | gumdrop_cells/stage/design.py |
+| Layout generator | gumdrop_cells/primitives/generators.py, which maps each generator to its function in cells.py (pair, ringed_device), mirror.py (mirror_cascode), caparray.py (cap_array, cap_row) or abutted.py (abutted) | none yet |
+| Drawing helpers | draw.py (the Canvas and the kit's PCells), row.py and rings.py in gumdrop_cells/primitives/ | none yet |
+| Schematic writer | cdl and cdl_assembly in gumdrop_cells/primitives/views.py | one function a cell in gumdrop_cells/stage/schematic.py, listed in its CELLS |
+| Intent file writer | intent in gumdrop_cells/primitives/views.py | none |
+| Command | `python3 -m gumdrop_cells.primitives`, which runs scripts/build_primitives.py under KLayout | `python3 -m gumdrop_cells.stage` |
+| Built views | build/gds/CELL.gds, build/cells/CELL.cdl and build/cells/CELL.intent.toml | build/cells/CELL.cdl |
+| Committed views | cells/CELL.cdl and cells/CELL.intent.toml | cells/CELL.cdl |
+
+Both commands print their options, the defaults and the cells they can build with `--help`.
+
+The testbenches are the ngspice decks in benches/, and each is a [[bench]] entry of
+signoff/residue_stage.toml. The residue and clocks benches have post commands in gumdrop_cells/stage/
+(residue.py and clocks.py) that measure the waveform that the deck wrote. signoff/residue_stage.toml
+also lists the cells that signoff judges, the committed views that it compares with the built ones,
+and the planted faults. The rows and corners come from the locked signoff/residue_stage.limits.toml,
+which is never edited here.
+
+## Adding a cell
+
+A new primitive gets a table in design/library.toml. When no generator fits, its drawing function
+returns a Canvas and a Description as build_device_row in cells.py does. The function is added to
+BUILDERS in generators.py, and its name and parameter checks to GENERATORS and OWN_CHECKS in
+params.py. Then:
+
+1. Add the name to PRIMITIVES in the Makefile, so that `make` draws it and `make check` runs the
+   layout check and the kit's LVS on it. An assembly such as primitives_abutted goes to CELLS instead,
+   because it has no intent file and the layout check judges primitives only.
+2. Add the name to the cells list of [library] in signoff/residue_stage.toml, which gives it DRC,
+   LVS and extraction with the defaults of that table. A [[cell]] entry is needed only for a value of
+   its own, such as parasitics = "c" for a cell without MOS devices, where Magic's resistance
+   extraction can fail.
+3. Run `make cells` and commit the new files in cells/. The [[rebuilt]] entries compare every
+   cells/*.cdl and cells/*.intent.toml with the file just built under build/cells, so a view that was
+   not copied fails the sign-off.
+
+A new stage cell is a function in gumdrop_cells/stage/schematic.py that takes the Design and returns
+the CDL text, and it is listed in CELLS there. Its sizes go in design/residue_stage.toml and are read
+and checked in design.py. Its name goes to STAGE in the Makefile, and it gets a [[cell]] entry with
+layout = "" in signoff/residue_stage.toml until it is laid out. `make cells` copies its schematic to
+cells/ as above.
+
+A new testbench is a deck in benches/ and a [[bench]] entry with its name, its deck and, when a script
+measures the waveform, its post command. The deck instantiates the cells by name and prints each
+figure as "name = number", and signoff supplies the models, the temperature and the cells' netlists.
+The rows that judge the figures are in the locked limits file, so a new bench starts with no row, as
+switch_ron has.
+
+## Drawing a cell from a script
+
+The generators place the kit's PCells of the SG13_dev library, which KLayout itself loads from the
+kit through KLAYOUT_PATH. The klayout package of a plain Python has no such library, so a script
+that calls a generator must run under `klayout -zz -r`, with its parameters passed by -rd. A
+generator run outside KLayout stops with a message that names `klayout -zz -r`. KLayout's Python
+ignores PYTHONPATH, so the script puts the project on sys.path itself.
+
+This script, saved as pair8.py, draws an NMOS pair of 8 fingers a device with its schematic and
+intent file:
+
+```python
+import sys
+from pathlib import Path
+
+sys.path.insert(0, root)
+
+from gumdrop_cells.primitives.generators import build
+from gumdrop_cells.primitives.params import cell_parameters
+from gumdrop_cells.primitives.views import cdl, intent
+
+parameters = cell_parameters("pair8_n", {"generator": "pair", "device": "nmos", "w": 1.0, "l": 0.5, "fingers": 8})
+canvas, description = build(parameters)
+canvas.write(Path(out, "pair8_n.gds"))
+Path(out, "pair8_n.cdl").write_text(cdl(description))
+Path(out, "pair8_n.intent.toml").write_text(intent(description))
+```
+
+From the project's root, it runs and its layout is checked with
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd root=$PWD -rd out=/tmp -r pair8.py
+    build/venv/bin/python -m gumdrop_cells.layoutcheck /tmp/pair8_n.gds /tmp/pair8_n.intent.toml
+
+and the check ends with `layout check pair8_n: PASS`. cell_parameters applies the same checks as the
+library table. scripts/build_primitives.py is the full version that the primitives command runs.
+
+## Running one testbench
+
+While a design changes, one bench runs on its own, here ota_ac at the typical corner:
+
+    signoff sim signoff/residue_stage.toml ota_ac --schematic --corner tt
+
+It takes about 2 s and prints every figure of each run, then each row that reads them:
+
+    ota_ac tt temp=0: output_cm_v=0.60035, input_cm_v=0.74886, cmfb_offset_mv=4.3301, dc_gain_db=60.224
+    ota_ac tt temp=85: output_cm_v=0.60032, input_cm_v=0.74862, cmfb_offset_mv=1.8319, dc_gain_db=57.813
+    row dc_gain, met on the schematic: 57.81301 dB (at least 55) at tt temp=85; 2 values from 57.813 to 60.224
+    row dc_gain_stretch, missed on the schematic: 57.81301 dB (at least 66) at tt temp=85; 2 values from 57.813 to 60.224, 2 outside
+    Not a sign-off. Schematic of ota_bias, ota_fc; runs in build/signoff/residue_stage.sim.ota_ac/spec
+
+The bench runs at 0 and 85 C because its rows ask for both temperatures. dc_gain_stretch is a stretch
+row, which is printed and gates nothing. `--schematic` keeps every cell on its schematic, where a
+drawn cell would otherwise be simulated from its extracted netlist. `--corner` takes corners
+separated by commas, `--at NAME=VALUES` sets vdd, the temperature or a parameter (commas make a
+sweep), and `--samples N` sets the mismatch samples of the rows that have them. The decks, logs and tables stay in
+build/signoff/residue_stage.sim.BENCH/. The clocks bench takes about 50 s and the residue bench about
+155 s. Their post commands run python3 from the project's root, and the Makefile puts build/venv/bin
+first on PATH for this, which a run by hand can copy:
+
+    PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/residue_stage.toml clocks --schematic --corner tt
 
 ## Tools
 

@@ -5,11 +5,21 @@
 We compared an NMOS pair at vcmi = 0.75 V with a PMOS pair at vcmi = 0.4 V, both with the same
 tail current and the same stand-in bias (`make pair-choice`, runs/pair_choice_figures.md, ss and
 0 C). The PMOS pair of 48 um by 0.15 um meets the offset budget with a seventh of the NMOS pair's gate
-area and has a quarter of its input capacitance, so its feedback factor is better (0.170 against
-0.124). It gave only 42 dB of DC gain and 3.1 mS of transconductance, against 60.5 dB and 5.4 mS,
+area and has a sixth of its input capacitance in the amplify-phase loop (135 fF against 835 fF), so
+its feedback factor is twice as good (0.151 against 0.074). It gave only 42 dB of DC gain and 3.1 mS
+of transconductance, against 60.5 dB and 5.4 mS,
 because its folding devices are NMOS sinks of half the tail plus the output current, and its tail
-cascode kept only 23 mV above saturation at 0.4 V of input common mode. We chose the NMOS pair. Its
-offset sigma at ss and 0 C is 0.80 mV over 40 samples, against the 2.1 mV design target.
+cascode kept only 23 mV above saturation at 0.4 V of input common mode. We chose the NMOS pair,
+whose loop gain A beta is still about four times the PMOS pair's (78 against 20). Its offset sigma at
+ss and 0 C is 0.80 mV over 40 samples, against the 2.1 mV design target.
+
+The input capacitance of the NMOS pair is nearly three times its gate capacitance with both overlaps
+(286 fF). In the closed loop the fold node follows the input with a gain near -9 at low frequency,
+because the output moves by A times the input and the fold cascode passes a share of that back to its
+source, so the pair's gate-drain capacitance is multiplied. The first records of this study took
+cgg with the overlaps as the input capacitance and gave a feedback factor of 0.124. The
+input capacitance is now measured as the gate current over the summing node's voltage in the
+amplify-phase loop, both by this study and by loop_gain.
 
 ## Sizing steps
 
@@ -37,11 +47,14 @@ Three figures from these runs bear on the next issues:
 
 | Figure | Value | Budget | Bears on |
 |---|---|---|---|
-| Input capacitance of each input device (cgg and both overlaps, ss and 0 C) | 286 fF | about 200 fF | the feedback factor (0.124 against 0.135) and settling |
+| Input capacitance a side in the amplify-phase loop at 100 kHz (input_cap_ff of loop_gain, ss and 0 C) | 811 fF, and 432 fF at the loop's unity frequency | about 200 fF | the feedback factor (feedback_factor 0.077 at 100 kHz and 0.105 at unity, against the budget's 0.135), the gain error and settling |
 | Differential loop unity frequency (loop_unity_hz) | 72 to 95 MHz | about 120 MHz for 0.5 % in 8 ns | settling_error |
 | Common-mode loop unity frequency (cm_unity_hz) | 4.5 to 6.6 MHz | not budgeted | output_cm_error: the cmfb node carries the whole gate of both sinks (2 x 320 um2) against about 100 fF of Cc and Cr |
 
-The unity frequencies are from `make ota-corners`; the input capacitance is from `make pair-choice`.
+The unity frequencies are from `make ota-corners`. The input capacitance and the feedback factor are
+from `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ss`, with the stage's
+switches around the OTA and its own bias; `make pair-choice` gives 835 fF with the stand-in bias and
+no switches.
 The common-mode loop is slower still because the four bias nets move with the output common mode
 (finding O5 of the design review).
 

@@ -2,10 +2,12 @@
 
 Written by scripts/pair_choice.py (40 mismatch samples, ss and 0 C, schematic of ota_fc with an ideal 20 uA stand-in bias, so both pairs are biased alike).
 
-| Pair | vcmi (V) | W x L (um) | W L (um2) | DC gain (dB) | gm (mS) | Cin (fF) | beta | offset sigma (mV) |
-|---|---|---|---|---|---|---|---|---|
-| nmos | 0.75 | 128.0 x 0.4 | 51.2 | 60.5 | 5.35 | 286 | 0.124 | 0.80 |
-| pmos | 0.4 | 48.0 x 0.15 | 7.2 | 42.4 | 3.12 | 61 | 0.170 | 1.65 |
+Cin is the input capacitance in the amplify-phase loop (cap_array around the OTA, no switches, 450 fF load), the gate current over the summing node's voltage at 100 kHz, a side. The device's own cgg with both overlaps is given beside it; it leaves out the pair's gate-drain capacitance multiplied by the fold node's gain. beta is Ca / (Cs + Ca + Cin + 30 fF of wiring), with the array's extracted Cs and Ca.
+
+| Pair | vcmi (V) | W x L (um) | W L (um2) | DC gain (dB) | gm (mS) | Cin (fF) | cgg and overlaps (fF) | beta | offset sigma (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| nmos | 0.75 | 128.0 x 0.4 | 51.2 | 60.5 | 5.35 | 835 | 286 | 0.074 | 0.80 |
+| pmos | 0.4 | 48.0 x 0.15 | 7.2 | 42.4 | 3.12 | 135 | 61 | 0.151 | 1.65 |
 
 Headroom: volts above the saturation voltage (PSP vdss) at the ends of the output swing and in the tail; a negative figure is a device pushed into its linear region there.
 
