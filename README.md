@@ -514,8 +514,9 @@ Path(out, "pair8_n.intent.toml").write_text(intent(description))
 
 From the project's root, it runs and its layout is checked with
 
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd root=$PWD -rd out=/tmp -r pair8.py
-    build/venv/bin/python -m gumdrop_cells.layoutcheck /tmp/pair8_n.gds /tmp/pair8_n.intent.toml
+    mkdir -p build/example
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd root=$PWD -rd out=build/example -r pair8.py
+    build/venv/bin/python -m gumdrop_cells.layoutcheck build/example/pair8_n.gds build/example/pair8_n.intent.toml
 
 and the check ends with `layout check pair8_n: PASS`. cell_parameters applies the same checks as the
 library table. scripts/build_primitives.py is the full version that the primitives command runs.

@@ -14,12 +14,12 @@ whose loop gain A beta is still about four times the PMOS pair's (78 against 20)
 ss and 0 C is 0.80 mV over 40 samples, against the 2.1 mV design target.
 
 The input capacitance of the NMOS pair is nearly three times its gate capacitance with both overlaps
-(286 fF). In the closed loop the fold node follows the input with a gain near -9 at low frequency,
+(286 fF). In the closed loop the fold node follows the input with a gain near -10 at low frequency,
 because the output moves by A times the input and the fold cascode passes a share of that back to its
-source, so the pair's gate-drain capacitance is multiplied. The first records of this study took
-cgg with the overlaps as the input capacitance and gave a feedback factor of 0.124. The
-input capacitance is now measured as the gate current over the summing node's voltage in the
-amplify-phase loop, both by this study and by loop_gain.
+source, so the pair's gate-drain capacitance is multiplied (runs/input_capacitance.md). The first
+records of this study took cgg with the overlaps as the input capacitance and gave a feedback factor
+of 0.124. The input capacitance is now measured as the gate current over the summing node's voltage
+in the amplify-phase loop, both by this study and by loop_gain.
 
 ## Sizing steps
 
