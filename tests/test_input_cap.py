@@ -6,7 +6,7 @@ import pytest
 
 from gumdrop_cells.sizing.runner import corners, deck, run, with_probes
 from test_ota_benches import _switch_node, cmim, probe
-from test_residue_bench import TEMP, bench, cells
+from test_residue_bench import TEMP, bench, cells, loop_gain_through_1g
 
 pytestmark = pytest.mark.slow
 
@@ -19,12 +19,11 @@ DESIGN_GAIN = 4
 def small_step():
     """loop_gain as a transient of its closed loop.
 
-    The DC paths take 1 Gohm, as at 27 C the open top-plate switch leaks little. Beside Ca they take
-    the output down with a time constant near 100 us, 0.02 % in 20 ns, under 2 % of the gain error.
+    The DC paths take 1 Gohm. Beside Ca they take the output down with a time constant near 100 us,
+    0.02 % in 20 ns, under 2 % of the gain error.
     """
-    text = bench("loop_gain")
-    for old, new in (("Rdcp dcp vinp 10meg", "Rdcp dcp vinp 1g"), ("Rdcn dcn vinn 10meg", "Rdcn dcn vinn 1g"),
-                     ("Vdacp dacp vcm dc 0 ac 0", f"Vdacp dacp vcm pwl(0 0 {STEP_NS}n 0 {STEP_NS + 0.1}n {STEP_V / 2})"),
+    text = loop_gain_through_1g()
+    for old, new in (("Vdacp dacp vcm dc 0 ac 0", f"Vdacp dacp vcm pwl(0 0 {STEP_NS}n 0 {STEP_NS + 0.1}n {STEP_V / 2})"),
                      ("Vdacn dacn vcm dc 0 ac 0", f"Vdacn dacn vcm pwl(0 0 {STEP_NS}n 0 {STEP_NS + 0.1}n {-STEP_V / 2})")):
         assert old in text, old
         text = text.replace(old, new, 1)

@@ -56,16 +56,24 @@ def with_line_after(text, anchor, addition):
     return text.replace(anchor, anchor + addition, 1)
 
 
+def loop_gain_through_1g():
+    """loop_gain with its summing nodes taking their DC through 1 Gohm.
+
+    At 27 C the open top-plate switch leaks little, so the summing nodes stay within a few mV of vcmi,
+    and at 100 kHz that path carries under 2 % of Ca's current.
+    """
+    text = bench("loop_gain")
+    for side in ("p", "n"):
+        old = f"Rdc{side} dc{side} vin{side} 10meg"
+        assert old in text, old
+        text = text.replace(old, f"Rdc{side} dc{side} vin{side} 1g", 1)
+    return text
+
+
 def loop_gain():
     """loop_gain with its loop gain at 100 kHz and the capacitance that the pair puts on a summing node.
-
-    At 27 C the open top-plate switch leaks little, so the summing nodes take their DC through 1 Gohm
-    and stay within a few mV of vcmi, and at 100 kHz that path carries under 2 % of Ca's current. The
-    OTA's own pole lies near 1 MHz, so its gain there is its DC gain.
-    """
-    text = bench("loop_gain").replace("Rdcp dcp vinp 10meg", "Rdcp dcp vinp 1g").replace("Rdcn dcn vinn 10meg",
-                                                                                          "Rdcn dcn vinn 1g")
-    text = with_line_after(text, "  meas ac loop_unity_hz when vdb(loop) = 0 fall = 1\n",
+    The OTA's own pole lies near 1 MHz, so its gain there is its DC gain."""
+    text = with_line_after(loop_gain_through_1g(), "  meas ac loop_unity_hz when vdb(loop) = 0 fall = 1\n",
                            "  meas ac loop_low_db find vdb(loop) at = 100e3\n")
     return with_probes(text, input_capacitance())
 
