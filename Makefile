@@ -11,14 +11,14 @@ CELLS := $(PRIMITIVES) primitives_abutted
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard gumdrop_cells/primitives/*.py) scripts/build_primitives.py design/library.toml
 # schematics of the stage, not laid out yet
-STAGE := ota_fc ota_bias clock_gen cmfb_sc sw_input sw_dac sw_top sw_ca_reset sw_ca_connect sw_out_reset sw_cmfb \
+STAGE := ota_fc booster_n booster_p ota_bias clock_gen cmfb_sc sw_input sw_dac sw_top sw_ca_reset sw_ca_connect sw_out_reset sw_cmfb \
 	residue_stage
 STAGE_CDL := $(STAGE:%=build/cells/%.cdl)
 STAGE_SOURCES := $(wildcard gumdrop_cells/stage/*.py) design/residue_stage.toml
 BENCHES := ota_ac loop_gain offset ota_psrr
 
 .PHONY: all setup venv-interpreter build cells layout-check kit-lvs test signoff matched-cap extracted check pending clean \
-	ota-corners clock-corners switch-corners residue-corners pair-choice quartered-pair sizing-steps
+	ota-corners clock-corners switch-corners residue-corners booster-corners fold-current pair-choice quartered-pair sizing-steps
 
 all: build signoff
 
@@ -110,6 +110,14 @@ switch-corners: build
 residue-corners: build
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config $(CONFIG) \
 	  --out runs/residue_corners.md residue
+
+# boosters and fold-cascode current, on the schematic only
+booster-corners: build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config $(CONFIG) --information \
+	  --temps 0,85 --out runs/booster_corners.md booster
+
+fold-current: build
+	$(PYTHON) scripts/fold_current.py
 
 pair-choice: build
 	$(PYTHON) scripts/pair_choice.py --record runs/pair_choice_figures.md

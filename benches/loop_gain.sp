@@ -16,8 +16,8 @@ Vcm vcm 0 {vcm}
 Vcmi vcmi 0 {vcmi}
 Ibias vdd ibias {ibias}
 
-Xbias ibias vbfold vbfoldc vbcasc vbsink vdd vss ota_bias
-Xota gatep gaten otap otan cmfb ibias vbfold vbfoldc vbcasc vdd vss ota_fc
+Xbias ibias vbfold vbfoldc vbcasc vbsink vrefn vrefp vdd vss ota_bias
+Xota gatep gaten otap otan cmfb ibias vbfold vbfoldc vbcasc vbsink vrefn vrefp vdd vss ota_fc
 
 * gate current of each input
 Vgatep vinp gatep 0
@@ -75,8 +75,14 @@ Vshiftp dcp voutn {vcmi - vcm}
 Rdcp dcp vinp 10meg
 Vshiftn dcn voutp {vcmi - vcm}
 Rdcn dcn vinn 10meg
-Ecm cmerr 0 value = {1000 * ((v(voutp) + v(voutn)) / 2 - v(vcm))}
+* The common-mode amplifier stops 0.5 V beyond the rails, and the operating point starts from cmfb
+* and the outputs at their levels. With the boosted OTA, ngspice otherwise found false operating
+* points in some mismatch samples, with cmfb driven far below vss (to -312 V unbounded, -1.35 V
+* with 2 V of room) and the outputs at a rail. Held at the rails, the amplifier could not outdrive
+* through 1 Gohm the switches' leakage into cmfb at ff and 85 C.
+Ecm cmerr 0 value = {max(-0.5, min(v(vdd) + 0.5, 1000 * ((v(voutp) + v(voutn)) / 2 - v(vcm))))}
 Rcm cmerr cmfb 1g
+.nodeset v(cmfb)=0.3 v(voutp)={vcm} v(voutn)={vcm}
 
 .control
 op

@@ -2,15 +2,15 @@ residue: residue of residue_stage at 50 MS/s into the next stage's sampling capa
 * One DAC code (N = 3, 0.3 V differential) throughout. Forty warm-up cycles sample vin = vda while
 * the switched CMFB settles from the operating point, and the last of them is the zero-residue cycle.
 * Then vin = 0.4 V (residue +0.4 V), vin = 0.2 V (-0.4 V), and vin = 0.4 V again with clk held low
-* for half a period more, so that amplify phase lasts about twice as long and its residue is the
-* final value. A longer phase would let the slow common-mode loop lift the outputs toward the top
-* of their swing (design review, A1). The waveform goes to residue.txt for the post command.
+* for a whole period more, so that amplify phase lasts 1.5 periods. Its residue at the end is the
+* final value, and its residue from 12 to 20 ns shows a slow doublet. The waveform goes to
+* residue.txt for the post command.
 .param vcm = 0.6 vcmi = 0.75 ibias = 20u
 .param period = 20n warmup = 40 dac = 0.3 step = 0.1 preload = 0.3
 .param tpos = {warmup * period}
 .param tneg = {tpos + period}
 .param tlong = {tneg + period}
-.param tstop = {tlong + 3 * period / 2 + 4n}
+.param tstop = {tlong + 2 * period + 4n}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -20,10 +20,10 @@ Vcmi vcmi 0 {vcmi}
 Vbiasrail biasrail 0 {vdd}
 Ibias biasrail ibias {ibias}
 
-* clk high = sample; the last amplify phase ends half a period late, on an edge of its own
+* clk high = sample; the last amplify phase ends a whole period late, on an edge of its own
 Vclkreg clkreg 0 pulse({vdd} 0 {period / 2} 50p 50p {period / 2 - 50p} {period})
 Vhold hold 0 pwl(0 0 {tlong + period / 2 + 1n} 0 {tlong + period / 2 + 1.05n} 1)
-Vlast last 0 pwl(0 0 {tlong + 3 * period / 2} 0 {tlong + 3 * period / 2 + 50p} {vdd})
+Vlast last 0 pwl(0 0 {tlong + 2 * period} 0 {tlong + 2 * period + 50p} {vdd})
 Bclk clk 0 v = v(clkreg) * (1 - v(hold)) + v(last)
 
 Xdut vinp vinn dap dan voutp voutn vcm vcmi clk ibias vdd vss residue_stage
@@ -49,6 +49,11 @@ Vprep prep vcm pwl(0 {-preload / 2} {tneg + 2n} {-preload / 2} {tneg + 3n} {prel
 Epren pren vcm vcm prep 1
 * about the on-resistance of the next stage's sampling switch (runs/switch_ron.md)
 .model load_switch sw vt = {vdd / 2} vh = 0 ron = 250 roff = 1e12
+
+* The DC operating point holds cmfb only through capacitors and open switches, and at ss and 0 C
+* ngspice finds none unless the outputs, cmfb and the summing nodes start near their levels. All of
+* them are pins or labels of the stage's top cell.
+.ic v(voutp)={vcm} v(voutn)={vcm} v(xdut.cmfb)=0.3 v(xdut.sump)={vcmi} v(xdut.sumn)={vcmi}
 
 .tran 20p {tstop}
 

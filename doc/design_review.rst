@@ -411,10 +411,13 @@ These were found while ota_fc was sized on the schematic. Figures come from `mak
        with the output common mode. The common-mode loop then crosses well below the two-pole
        estimate, which agrees with the bench within 30 % once the four nets are held by 1 F.
      - minor
-     - Not fixed in this release. Decoupling capacitors on the bias nets, or references of lower
-       impedance, come with the CMFB of step 4.
+     - Closed by the boosted OTA. cmfb drives two of the sinks' ten units a side, through a gate of a
+       quarter of the old length, and the other units sit on vbsink, so the shared bias nets carry
+       little of the common-mode signal.
      - tests/test_ota_benches.py: test_common_mode_margin_with_held_bias_nets_against_a_two_pole_estimate,
-       and test_the_bias_nets_do_not_slow_the_common_mode_loop, a listed miss (xfail) until then.
+       and test_the_bias_nets_do_not_slow_the_common_mode_loop, which now holds every ota_bias net by
+       1 F and requires the loop's crossover within 20 % of the free one. It was a listed miss until
+       this release.
 
 Found while drawing the clocks, switches and CMFB
 -------------------------------------------------
@@ -602,3 +605,154 @@ passes on this release, except where the last column says otherwise.
        cites the plan by title and section, and finding 1 names the benches' resistances.
      - tests/test_help.py and two cases in tests/test_primitives.py, which fail on the old code.
 
+
+The gain-boosted OTA on the schematic
+-------------------------------------
+
+These rows follow the findings of "Design review of the residue stage plan" that concern the
+boosted OTA (18, 19, 21 to 27, 30 and 32), and B1 to B5 were found while it was drawn and sized. The
+record of the sizing is runs/boosted_ota.md. Findings 19 (start-up), 24 and 25 are closed only in
+part here; the start-up bench and the runs at 1.14 V come with the next step of "gumdrop-cells:
+architecture", section "Order of work".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The plain OTA in the stage missed the gain error row (5.93 % at ss and 85 C) because the
+       fold nodes multiply the pair's gate-drain capacitance and beta fell to 0.072.
+     - serious
+     - Boosters on all four cascodes; beta is read from the closed loop.
+     - The gain_error row on the schematic at every corner: 0.490 % at worst (ss, 85 C,
+       runs/residue_corners.md). loop_gain gives 533 fF at the OTA's gate and beta 0.096 at
+       ss and 85 C (runs/booster_study.md). Open as residue_stage:spec:gain_error until the stage is laid out.
+   * - 19
+     - A boosted OTA can hide a slow doublet, ring when a booster's margin is low, lose a booster
+       where its output sits outside its headroom, or fail to start.
+     - serious
+     - benches/booster.sp prints each booster's gain, unity frequency, phase margin and every
+       booster device's margin over saturation; the residue bench prints the residue from 4 to
+       8 ns and the doublet from 12 to 20 ns.
+     - runs/booster_corners.md (`make booster-corners`) and runs/residue_corners.md: the doublet is
+       0.059 % at worst. The start-up run is not written yet, so this row stays open for it.
+   * - 21
+     - With the precharged load the falling output needs more current than the sinks gave, the fold
+       cascode turns off and its booster must recover.
+     - serious
+     - Sinks of 200 uA a side (ten units); the least fold-cascode current in p2 and the peak
+       pull-down current are printed by a schematic-only copy of the residue deck.
+     - runs/fold_current.md (`make fold-current`): the sinks carry 1.34 times the peak pull-down at
+       ff and 0 C and 1.75 times at ff and 85 C (1.27 and 1.28 at tt and ss, 0 C), and the least
+       fold-cascode current is 27 % of its bias or more. tests/test_foldcurrent.py.
+   * - 22
+     - A doublet bound on the residue from 6 ns rejects ordinary ringing, and the clocked p2 ends
+       before 20 ns.
+     - serious
+     - The long amplify phase now lasts 1.5 periods, and the doublet is the largest departure from
+       its final value between 12 and 20 ns.
+     - tests/test_residue.py (departures at 11.9 and 20.1 ns that must not count, unequal ones in
+       both orders, a long phase that ends before 20 ns) and tests/test_doublet_bench.py, which
+       plants a known doublet with tests/faults/residue_doublet.patch and reads it back.
+   * - 23
+     - A booster loop can be broken only inside ota_fc, and probes there would put ideal elements in
+       a cell.
+     - serious
+     - The stage generator writes build/benches/ota_fc_probed.cdl, which is never a cell; the
+       booster bench runs on the schematic only.
+     - benches/booster.sp and tests/test_booster_bench.py. tests/test_stage_design.py checks the
+       probed copy's ports.
+   * - 24
+     - A booster's devices can leave saturation at ss, 0 C and at 1.14 V.
+     - serious
+     - The booster bench prints every booster device's margin over saturation.
+     - runs/booster_corners.md at 1.2 V. booster_p's tail is out of saturation at ss and tt (B2).
+       The runs at 1.14 V come with the start-up step.
+   * - 25
+     - A start-up bench judged on first crossings passes a stage that rails in every p2.
+     - serious
+     - Judged at the end of p2 on the last cycles.
+     - Not written yet; the next step.
+   * - 26
+     - The static output common-mode error grows as 1/k.
+     - minor
+     - k = 2/10, chosen against output_cm_error; the replica copies the sink unit with its drain at
+       vrefn.
+     - output_cm_error at every corner: 23.0 mV at worst against 30 mV (runs/residue_corners.md).
+       Four of eight units gave 3.4 mV but a doublet of 0.13 % (runs/boosted_ota.md).
+   * - 27
+     - With boosting no fault of the request tests the boosters.
+     - minor
+     - The fault booster_disabled.
+     - The [[fault]] booster_disabled; see 32.
+   * - 30
+     - A device figure printed by the residue bench reads @m probes, which an extracted netlist does
+       not have, so one failed probe voids every residue row.
+     - serious
+     - The residue bench reads only pins and top-cell labels; the least fold-cascode current comes
+       from a copy of the residue deck that gumdrop_cells.stage.foldcurrent writes for the schematic
+       alone.
+     - benches/residue.sp probes the pins and xdut.p1 to p2b only (tests/test_residue.py holds its
+       columns to that list); scripts/fold_current.py runs the copy at every corner
+       (runs/fold_current.md). The extracted residue run comes with the stage's layout.
+   * - 32
+     - A booster_disabled that tied only the NMOS cascodes' boosters might leave the row met.
+     - serious
+     - The fault ties the fold-node boosters; the NMOS boosters' case is run once.
+     - With the fold-node boosters tied the gain error is 5.62 % at ss and 85 C, so the fault is
+       caught; with only the NMOS cascodes' boosters tied it is 2.09 % (DC gain 52.6 dB, beta
+       0.115), so in this design the NMOS boosters are needed too, because its cascodes are 0.3 um
+       and its sinks 0.5 um long (runs/booster_study.md).
+   * - B1
+     - booster_n drove the NMOS cascode's gate (0.55 to 0.65 V) from a PMOS pair whose drain stays
+       saturated only up to its gate plus |Vtp|, about 0.6 V, so it sat at its rail and sn was 40 to
+       100 mV off vrefn.
+     - serious
+     - PMOS source followers, in wells tied to their sources, lift sn and vrefn before the pair.
+     - booster_sn_error_mv of the booster bench, 6.1 to 8.5 mV below vrefn at every corner
+       (runs/booster_corners.md).
+   * - B2
+     - The boosters' tails sit out of saturation at tt and ss (booster_p's by up to 121 mV at ss
+       and 85 C, booster_n's by up to 58 mV at ss and 0 C), because each pair must stay saturated
+       at ff and 85 C, where every Vgs is least.
+     - minor
+     - Kept: the tails still carry most of their current, and the boosters' gains are 18.5 to
+       27.5 dB with 62.7 deg of phase margin or more at every corner.
+     - runs/booster_corners.md. The runs at 1.14 V come with the start-up step.
+   * - B3
+     - The offset bench's ideal common-mode amplifier drove cmfb to -312 V in one mismatch sample,
+       and ngspice found a false operating point with the outputs at 7 mV; held at the rails, the
+       amplifier could not outdrive the switches' leakage through 1 Gohm at ff and 85 C.
+     - serious
+     - The amplifier of every OTA bench stops 2 V beyond the rails.
+     - The offset row gives 40 of 40 samples at every corner (runs/ota_schematic_corners.md), and
+       loop_gain at ff and 85 C sits at 0.600 V.
+   * - B4
+     - The probed copy's ports bsn and bsp had the names of loop_gain's Cs bottom-plate nets, and a
+       bench that took the port names shorted the NMOS boosters' loops.
+     - minor
+     - benches/booster.sp uses nets boostNODE and cascNODE.
+     - tests/test_booster_bench.py.
+   * - B5
+     - A hand estimate of a booster's phase margin from its output node and the node it holds alone
+       reads 83 deg against 38 to 55 deg, because booster_n's margin is set by its mirror and
+       follower nodes.
+     - minor
+     - The estimate adds the mirror's pole and zero and the follower's pole, and matches within
+       10 deg.
+     - tests/test_booster_bench.py. The two-node form stays as two listed misses, and so does the
+       check that a swap of the two node capacitances moves the fuller estimate by more than
+       10 deg: with the committed sizes it moves it by 7.2 deg.
+   * - B6
+     - tests/test_residue_bench.py compares the settling error with the decay of the main loop's two
+       poles from the error at 6 ns. With the boosted OTA the error at 8 ns (0.049 % at tt and 27 C)
+       is three times that estimate, because what is left by then is a slow tail of the boosters and
+       the common-mode loop.
+     - minor
+     - None yet; the row itself is met with a margin of six (runs/residue_corners.md).
+     - The test stays as a listed miss until the estimate models the tail.

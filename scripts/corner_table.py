@@ -12,6 +12,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from gumdrop_cells.sizing.runner import figures
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -50,6 +52,19 @@ def simulate(config, bench, corner, root=ROOT, temps=None, expected=()):
     return " ".join(command), rows, runs
 
 
+def logged(config, bench, place, root=ROOT):
+    """Every figure of one run from its logs, for a run whose summary line signoff shortened"""
+    corner, temp = place.split(" temp=")
+    folder = Path(root) / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench / f"{corner}_temp_{temp}"
+    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+    if not logs:
+        raise RuntimeError(f"{folder}: no run.log, and signoff's summary of {bench} at {place} is shortened")
+    found = {}
+    for log in logs:
+        found.update(figures(log.read_text()))
+    return {name: f"{value:.5g}" for name, value in found.items()}
+
+
 def information_table(config, benches, corner_names, temps, root=ROOT):
     """Every figure that benches without rows print, a line for each corner and temperature"""
     lines = ["| Bench | Corner and temperature | Figures | Run |", "|---|---|---|---|"]
@@ -59,9 +74,15 @@ def information_table(config, benches, corner_names, temps, root=ROOT):
             for place, figures in runs.items():
                 if not place.startswith(f"{corner} "):
                     continue
+                if any(SHORTENED.search(value) for value in figures.values()):
+                    figures = logged(config, bench, place, root)
                 lines.append(f"| {bench} | {place} | {', '.join(f'{key} = {value}' for key, value in figures.items())} "
                              f"| `{command}` |")
     return lines
+
+
+# signoff sim ends a long summary line with "and N more"
+SHORTENED = re.compile(r"\sand \d+ more$")
 
 
 def printed(output, bench):

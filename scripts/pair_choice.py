@@ -6,9 +6,11 @@ python3 scripts/pair_choice.py [--out build/pair_choice] [--samples 40]
 import argparse
 import statistics
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import sizing_steps
 from gumdrop_cells.sizing.runner import ROOT, RunError, corners, deck, run
 from gumdrop_cells.stage.design import read_design, surrounding_tables
 from gumdrop_cells.stage.schematic import ota_fc
@@ -19,9 +21,21 @@ CS_F, CA_F, CP_F = 408.7e-15, 102.3e-15, 30e-15
 # frequency at which the closed loop's input capacitance is read, well below the OTA's own pole
 INPUT_CAP_HZ = 100e3
 
+
+def plain(text):
+    """A design table's text as the plain folded cascode, with cmfb on every sink unit, as the study ran it"""
+    ota = tomllib.loads(text)["ota"]
+    if ota.get("boosted", False):
+        raise ValueError("the pair choice compares plain folded cascodes; ota.boosted is true")
+    added = [line for key, line in (("boosted", "boosted = false"), ("cmfb_units", f"cmfb_units = {ota['sink_units']}"))
+             if key not in ota]
+    return text.replace("[ota]\n", "[ota]\n" + "".join(line + "\n" for line in added), 1)
+
+
+# the NMOS pair in the plain OTA that the sizing steps landed on
 CASES = {
-    "nmos": {"design": ROOT / "design" / "residue_stage.toml", "vcmi": 0.75},
-    "pmos": {"design": ROOT / "runs" / "pair_choice_pmos.toml", "vcmi": 0.4},
+    "nmos": {"design": lambda: sizing_steps.design_text(sizing_steps.landed()), "vcmi": 0.75},
+    "pmos": {"design": lambda: (ROOT / "runs" / "pair_choice_pmos.toml").read_text(), "vcmi": 0.4},
 }
 
 
@@ -64,7 +78,7 @@ Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Vcm vcm 0 {{vcm}}
 Vcmi vcmi 0 {{vcmi}}
-{stand_in_bias(design)}Xota gatep gaten voutp voutn cmfb vbtail vbfold vbfoldc vbcasc vdd vss ota_fc
+{stand_in_bias(design)}Xota gatep gaten voutp voutn cmfb vbtail vbfold vbfoldc vbcasc vbsink vrefn vrefp vdd vss ota_fc
 Vgatep vinp gatep 0
 Vgaten vinn gaten 0
 Ecm cmerr 0 value = {{1000 * ((v(voutp) + v(voutn)) / 2 - v(vcm))}}
@@ -155,7 +169,7 @@ def study(pair, case, out, samples):
     # the PMOS alternative sizes the OTA only; the rest of the stage is the committed one
     path = out / f"{pair}.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
-    text = Path(case["design"]).read_text()
+    text = plain(case["design"]())
     if "[clocks]" not in text:
         text += surrounding_tables(ROOT / "design" / "residue_stage.toml")
     path.write_text(text)

@@ -1,4 +1,4 @@
-"""Replay the hand-sizing steps of ota_fc with ota_ac and loop_gain at every corner and temperature.
+"""Replay the hand-sizing steps of the plain ota_fc with ota_ac and loop_gain at every corner and temperature.
 
 python3 scripts/sizing_steps.py [--out build/sizing_steps] [--record runs/ota_sizing_steps.md]
 """
@@ -32,10 +32,21 @@ STEPS = [
      {"tail_cascode": (10.0, 0.3, 56), "tail": (3.0, 1.0, 28)}),
 ]
 OTA = ("input", "tail", "tail_cascode", "fold", "fold_cascode", "cascode", "sink")
+SINK_UNITS = 4
+
+
+def landed():
+    """Sizes after the last step: the plain folded cascode that landed first"""
+    sizes = dict(FIRST)
+    for _, change in STEPS:
+        sizes.update(change)
+    return sizes
 
 
 def design_text(sizes):
-    lines = ['kit = "ihp-sg13g2"', "", "[ota]", 'pair = "nmos"', "tail_units = 28", "sink_units = 4"]
+    """A design table of the plain folded cascode, cmfb on every sink unit, with the committed rest of the stage"""
+    lines = ['kit = "ihp-sg13g2"', "", "[ota]", 'pair = "nmos"', "boosted = false", "tail_units = 28",
+             f"sink_units = {SINK_UNITS}", f"cmfb_units = {SINK_UNITS}"]
     lines += [f"{name} = {{w = {w}, l = {l}, fingers = {f}}}" for name in OTA for w, l, f in [sizes[name]]]
     lines += ["", "[bias]"]
     lines += [f"{name} = {{w = {w}, l = {l}, fingers = {f}}}" for name in ("fold_cascode_diode", "cascode_diode")
@@ -59,7 +70,7 @@ def figures(step, sizes, out):
 
     with ThreadPoolExecutor() as pool:
         values = list(pool.map(one, jobs))
-    return {job: value for job, value in zip(jobs, values)}, design
+    return {job: value for job, value in zip(jobs, values)}
 
 
 def main(argv=None):
@@ -80,18 +91,12 @@ def main(argv=None):
     try:
         for step, (reason, change) in enumerate(STEPS):
             sizes.update(change)
-            values, design = figures(step, sizes, out)
+            values = figures(step, sizes, out)
             for bench, figure in BENCHES.items():
                 row = [f"{values[(bench, corner, temp)]:.1f}" for corner in corners().values() for temp in TEMPS]
                 lines.append(f"| {step} | {reason if bench == 'ota_ac' else ''} | {figure} | " + " | ".join(row) + " |")
     except RunError as error:
         print(f"error: {error}", file=sys.stderr)
-        return 1
-
-    # the last step must be the committed design
-    committed = read_design(ROOT / "design" / "residue_stage.toml")
-    if committed != design:
-        print("error: the last step differs from design/residue_stage.toml", file=sys.stderr)
         return 1
     Path(args.record).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

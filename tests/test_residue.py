@@ -38,9 +38,10 @@ def standard(**changes):
     return list(cycles.values())
 
 
-def residue_waveform(path, cycles, long_extra_ns=20.0, p2_after_fall=None):
+def residue_waveform(path, cycles, long_extra_ns=20.0, p2_after_fall=None, tail=None):
     """wrdata of the residue bench: clk high for 10 ns then low for 10, the last cycle low for long_extra_ns
-    more; each amplify phase settles exponentially to its final residue and resets in p1"""
+    more; each amplify phase settles exponentially to its final residue and resets in p1. tail(ns after
+    p2 rises) adds to the long phase's residue."""
     after_fall = {**AFTER_FALL, **({"p2": p2_after_fall, "p2b": p2_after_fall - 0.05} if p2_after_fall else {})}
     starts = [0.0]
     for index in range(len(cycles)):
@@ -61,6 +62,8 @@ def residue_waveform(path, cycles, long_extra_ns=20.0, p2_after_fall=None):
             if start <= time < reset + 0.2:
                 final = cycles[number]["final"]
                 settled = final * (1 - math.exp(-(min(time, reset) - start) / TAU_NS))
+                if tail and number == len(amplify) - 1:
+                    settled += tail(min(time, reset) - start)
                 residue = settled * (1 - max(0.0, time - reset) / 0.2)
                 common_mode = cycles[number]["common_mode"]
         return sampled, residue, common_mode
@@ -172,9 +175,116 @@ def test_an_amplify_phase_under_8_ns_fails(tmp_path, p2_after_fall, short):
 
 @pytest.mark.parametrize("extra_ns, long", [(4.0, False), (5.0, True)])
 def test_the_long_phase_must_be_half_as_long_again_as_the_shortest(tmp_path, extra_ns, long):
-    # regular phases last 8.9 ns, so the last one is long from 13.35 ns on
+    # regular phases last 8.9 ns, so the last one is long from 13.35 ns on; under 20 ns it then stops
+    # at the doublet instead
     path = residue_waveform(tmp_path / "residue.txt", standard(), long_extra_ns=extra_ns)
-    measured_unless(path, not long, "must be long")
+    with pytest.raises(WaveformError, match="doublet is read to 20 ns" if long else "must be long"):
+        figures(path)
+
+
+# the long phase: 4 to 8 ns table and doublet
+
+LONG_NS = AMPLIFY_NS + 20
+
+
+def bump(center_ns, half_width_ns, size):
+    """A triangle of height size at center_ns after p2 rises"""
+    return lambda after: size * max(0.0, 1 - abs(after - center_ns) / half_width_ns)
+
+
+def departure_pct(final, after_ns, tail=lambda after: 0.0):
+    """The drawn long phase's departure from its end value, in % of that value's magnitude"""
+    end = settled(final, LONG_NS) + tail(LONG_NS)
+    return 100 * (settled(final, after_ns) + tail(after_ns) - end) / abs(end)
+
+
+@pytest.mark.parametrize("final", [0.3965, -0.3965])
+def test_the_table_from_4_to_8_ns_follows_the_drawn_settling_with_the_departure_sign(tmp_path, final):
+    path = residue_waveform(tmp_path / "residue.txt", standard(positive={"final": final}, long={"final": final}))
+    result = figures(path)
+    for after in (4, 5, 6, 7, 8):
+        expected = departure_pct(final, after)
+        assert getattr(result, f"residue_{after}ns_pct") == pytest.approx(expected, rel=1e-3)
+        assert (expected < 0) == (final > 0)
+    # the 8 ns entry is the settling error with its sign
+    assert abs(result.residue_8ns_pct) == pytest.approx(result.settling_error_pct, rel=1e-6)
+
+
+@pytest.mark.parametrize("size", [0.004, -0.004])
+def test_a_planted_doublet_is_read_at_its_size_and_time(tmp_path, size):
+    # a step of size 14.505 ns after p2 rises, between samples, that decays with 3 ns
+    def tail(after):
+        return size * math.exp(-(after - 14.505) / 3) if after >= 14.505 else 0.0
+
+    result = figures(residue_waveform(tmp_path / "residue.txt", standard(), tail=tail))
+    assert result.doublet_at_ns == pytest.approx(14.51, abs=2e-3)
+    assert result.doublet_pct == pytest.approx(abs(departure_pct(0.3965, 14.51, tail)), rel=1e-3)
+    assert 0.9 < result.doublet_pct < 1.1
+    # the table stays the plain settling's
+    assert result.residue_8ns_pct == pytest.approx(departure_pct(0.3965, 8, tail), rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second, greater_ns", [
+    (0.003, 0.002, 14.0), (0.002, 0.003, 17.0),
+    # by magnitude, whatever the sign
+    (-0.003, 0.002, 14.0), (0.002, -0.003, 17.0),
+])
+def test_the_greater_of_two_departures_is_the_doublet_in_either_order(tmp_path, first, second, greater_ns):
+    humps = (bump(14.0, 0.2, first), bump(17.0, 0.2, second))
+
+    def tail(after):
+        return sum(hump(after) for hump in humps)
+
+    result = figures(residue_waveform(tmp_path / "residue.txt", standard(), tail=tail))
+    assert result.doublet_at_ns == pytest.approx(greater_ns, abs=2e-3)
+    assert result.doublet_pct == pytest.approx(abs(departure_pct(0.3965, greater_ns, tail)), rel=1e-3)
+
+
+def undisturbed_doublet():
+    """The drawn settling alone departs most at the window's start"""
+    return abs(departure_pct(0.3965, 12.0)), 12.0
+
+
+@pytest.mark.parametrize("center_ns, counts", [(11.9, False), (12.05, True), (19.95, True), (20.1, False)])
+def test_a_departure_counts_only_inside_12_to_20_ns(tmp_path, center_ns, counts):
+    tail = bump(center_ns, 0.04, 0.004)
+    result = figures(residue_waveform(tmp_path / "residue.txt", standard(), tail=tail))
+    if counts:
+        assert result.doublet_at_ns == pytest.approx(center_ns, abs=2e-3)
+        assert result.doublet_pct == pytest.approx(abs(departure_pct(0.3965, center_ns, tail)), rel=1e-3)
+    else:
+        size, after = undisturbed_doublet()
+        assert result.doublet_pct == pytest.approx(size, rel=1e-6)
+        assert result.doublet_at_ns == pytest.approx(after, abs=1e-6)
+
+
+@pytest.mark.parametrize("edge_ns, after_edge", [(12.0, False), (20.0, True)])
+def test_the_window_ends_are_read_between_samples(tmp_path, edge_ns, after_edge):
+    # p2 rises between samples, so they fall 5 ps either side of each end of the window. The step of
+    # 4 mV lies outside the window but for the interpolation at its end, which sees half of it.
+    def tail(after):
+        outside = edge_ns <= after < edge_ns + 1 if after_edge else edge_ns - 1 < after <= edge_ns
+        return 0.004 if outside else 0.0
+
+    path = residue_waveform(tmp_path / "residue.txt", standard(), p2_after_fall=1.105, tail=tail)
+    result = figures(path)
+    end = settled(0.3965, 28.895)
+    assert result.doublet_at_ns == pytest.approx(edge_ns, abs=1e-6)
+    assert result.doublet_pct == pytest.approx(100 * abs(settled(0.3965, edge_ns) + 0.002 - end) / end, rel=1e-3)
+
+
+@pytest.mark.parametrize("extra_ns, long_enough", [(11.0, False), (11.2, True)])
+def test_a_long_phase_that_ends_by_20_ns_fails(tmp_path, capsys, extra_ns, long_enough):
+    # the long phase lasts 8.9 ns plus extra_ns
+    path = residue_waveform(tmp_path / "residue.txt", standard(), long_extra_ns=extra_ns)
+    if long_enough:
+        assert figures(path).doublet_pct > 0
+    else:
+        with pytest.raises(WaveformError, match="lasts 19.90 ns; the doublet is read to 20 ns"):
+            figures(path)
+        assert main([str(path)]) == 1
+        captured = capsys.readouterr()
+        assert "doublet is read to 20 ns" in captured.err and captured.out == ""
 
 
 @pytest.mark.parametrize("offset_v, found", [(0.9e-4, True), (1.1e-4, False)])
@@ -199,11 +309,18 @@ def test_a_bench_that_lacks_a_cycle_fails(tmp_path, changes, says):
     ("no_current.txt", "no column i(vdd)"),
     ("not_a_number.txt", "not a number"),
     ("short_row.txt", "fields where the header names"),
+    ("not_finite.txt", "not a finite number"),
 ])
 def test_a_garbled_waveform_fails_with_its_reason(capsys, case, says):
     assert main([str(CASES / case)]) == 1
     captured = capsys.readouterr()
     assert says in captured.err and captured.out == ""
+
+
+def test_a_missing_waveform_fails(tmp_path, capsys):
+    assert main([str(tmp_path / "residue.txt")]) == 1
+    captured = capsys.readouterr()
+    assert "No such file" in captured.err and captured.out == ""
 
 
 def test_without_a_waveform_or_a_run_folder_nothing_is_measured(capsys, monkeypatch):

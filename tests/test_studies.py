@@ -11,7 +11,8 @@ import corner_table  # noqa: E402
 import pair_choice  # noqa: E402
 import quartered_pair  # noqa: E402
 import sizing_steps  # noqa: E402
-from gumdrop_cells.stage.design import read_design  # noqa: E402
+from gumdrop_cells.stage.design import read_design, surrounding_tables  # noqa: E402
+from gumdrop_cells.stage.schematic import ota_fc  # noqa: E402
 
 
 def test_a_figure_just_past_a_least_value_is_missed_and_at_it_met():
@@ -24,6 +25,27 @@ def test_a_figure_just_past_a_greatest_value_is_missed_and_at_it_met():
     row = {"max": 2.5}
     assert corner_table.judged(row, 2.5) == "met"
     assert corner_table.judged(row, 2.501) == "missed"
+
+
+def test_a_shortened_summary_is_read_from_the_run_logs(tmp_path):
+    output = "booster tt temp=0.0: output_cm_v=0.6, booster_fn_unity_hz=1.5e8, booster_sn_m6_sat_margin_mv=325.68 and 33 more\n"
+    runs = corner_table.printed(output, "booster")
+    assert corner_table.SHORTENED.search(runs["tt temp=0.0"]["booster_sn_m6_sat_margin_mv"])
+    folder = tmp_path / "build" / "signoff" / "stage.sim.booster" / "spec" / "booster" / "tt_temp_0.0"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("output_cm_v = 0.6\nbooster_sn_m6_sat_margin_mv = 325.68\nbooster_sp_m6_sat_margin_mv = 12\n")
+    found = corner_table.logged("signoff/stage.toml", "booster", "tt temp=0.0", root=tmp_path)
+    assert found == {"output_cm_v": "0.6", "booster_sn_m6_sat_margin_mv": "325.68", "booster_sp_m6_sat_margin_mv": "12"}
+
+
+def test_a_shortened_summary_without_its_run_log_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="no run.log"):
+        corner_table.logged("signoff/stage.toml", "booster", "ff temp=85.0", root=tmp_path)
+
+
+def test_a_whole_summary_is_not_taken_for_a_shortened_one():
+    runs = corner_table.printed("clocks ff temp=0.0: clock_gap_ns=0.25, p1_duty=0.45\n", "clocks")
+    assert not any(corner_table.SHORTENED.search(value) for value in runs["ff temp=0.0"].values())
 
 
 def test_a_row_without_bounds_is_measured_and_a_stretch_row_says_so():
@@ -93,13 +115,42 @@ def test_a_design_without_an_input_size_cannot_be_quartered():
         quartered_pair.quartered('kit = "ihp-sg13g2"\n[ota]\n')
 
 
-def test_the_last_sizing_step_is_the_committed_design(tmp_path):
-    sizes = dict(sizing_steps.FIRST)
-    for _, change in sizing_steps.STEPS:
-        sizes.update(change)
-    path = tmp_path / "last.toml"
-    path.write_text(sizing_steps.design_text(sizes))
-    assert read_design(path) == read_design(ROOT / "design" / "residue_stage.toml")
+def plain_design(tmp_path, text):
+    path = tmp_path / "plain.toml"
+    path.write_text(text)
+    return read_design(path)
+
+
+def test_the_sizing_steps_are_the_plain_ota_with_cmfb_on_every_sink_unit(tmp_path):
+    design = plain_design(tmp_path, sizing_steps.design_text(sizing_steps.landed()))
+    assert not design.boosted and design.cmfb_units == design.sink_units
+    text = ota_fc(design)
+    assert " booster_" not in text
+    gates = {fields[3]: fields[2] for fields in map(str.split, text.splitlines())
+             if fields[0].startswith("M") and fields[3] in ("fn", "fp", "sn", "sp")}
+    assert gates == {"fn": "vbfoldc", "fp": "vbfoldc", "sn": "vbcasc", "sp": "vbcasc"}
+    sinks = [fields[2] for fields in map(str.split, text.splitlines())
+             if fields[0].startswith("M") and fields[1] in ("sn", "sp")]
+    assert sinks == ["cmfb", "cmfb"]
+
+
+def test_the_pair_choice_measures_the_pair_that_the_sizing_steps_landed_on(tmp_path):
+    nmos = plain_design(tmp_path, pair_choice.plain(pair_choice.CASES["nmos"]["design"]()))
+    assert nmos == plain_design(tmp_path, sizing_steps.design_text(sizing_steps.landed()))
+    # the boosted design kept that pair
+    assert nmos.ota["input"] == read_design(ROOT / "design" / "residue_stage.toml").ota["input"]
+
+
+def test_the_pmos_alternative_is_made_plain_with_cmfb_on_every_sink_unit(tmp_path):
+    text = pair_choice.plain(pair_choice.CASES["pmos"]["design"]())
+    design = plain_design(tmp_path, text + surrounding_tables(ROOT / "design" / "residue_stage.toml"))
+    assert design.pair == "pmos" and not design.boosted
+    assert design.cmfb_units == design.sink_units == 4
+
+
+def test_the_pair_choice_refuses_a_boosted_design():
+    with pytest.raises(ValueError, match="boosted is true"):
+        pair_choice.plain('kit = "ihp-sg13g2"\n\n[ota]\npair = "nmos"\nboosted = true\nsink_units = 4\n')
 
 
 def test_headroom_of_an_nmos_pair_by_hand():

@@ -6,10 +6,12 @@ from pathlib import Path
 import pytest
 
 from gumdrop_cells.sizing.runner import RunError, corners, deck, run, with_probes
+from test_ota_benches import probe
 
 ROOT = Path(__file__).resolve().parents[1]
 KINDS = ("input", "dac", "top", "ca_reset", "ca_connect", "out_reset", "cmfb")
-CELLS = tuple(f"sw_{kind}" for kind in KINDS) + ("cap_array", "cap_cmfb", "ota_fc", "ota_bias")
+CELLS = tuple(f"sw_{kind}" for kind in KINDS) + ("cap_array", "cap_cmfb", "ota_fc", "booster_n", "booster_p",
+                                                 "ota_bias")
 FIGURES = ("cs_ff", "ca_ff", "cc_ff", "cr_ff", "cin_sample_ff", "top_open_ff",
            *(f"{figure}_{kind}_{unit}" for kind in KINDS for figure, unit in (("ron", "ohm"), ("rc", "ns"))))
 TEMP = 27
@@ -128,12 +130,28 @@ def test_a_run_with_a_missing_or_garbled_figure_fails(tmp_path, old, new, says):
 
 
 
+def node_swing(text, nodes):
+    """The bench printing the real part of each node's voltage in its AC run, as node_ac"""
+    anchor = 'echo "cin_sample_ff = $&value"\n'
+    assert anchor in text
+    lines = "".join(f'let {name}_ac = real(v(xota.{name}))\necho "{name}_ac = ${"&"}{name}_ac"\n' for name in nodes)
+    return text.replace(anchor, anchor + lines, 1)
+
+
 def test_the_open_top_switch_and_the_sample_phase_input_against_their_devices(tmp_path):
-    # the open switch: junction and overlap of both devices on terminal a; the input: gate and both overlaps
+    # the open switch: junction and overlap of both devices on terminal a; the input: its gate's intrinsic
+    # capacitance to each terminal and both overlaps
     switch = {f"{device}_{part}": f"@n.xtop_open.x{device}.n{model}[{part}]"
               for device, model in (("m1", "sg13_lv_nmos"), ("m2", "sg13_lv_pmos")) for part in ("cjd", "cgdol")}
-    pair = {f"input_{part}": f"@n.xota.xm3.nsg13_lv_nmos[{part}]" for part in ("cgg", "cgsol", "cgdol")}
-    v = simulate(with_probes(bench(), {**switch, **pair}), tmp_path, want=FIGURES + tuple(switch) + tuple(pair))
+    pair = {f"input_{part}": probe("input", part) for part in ("cgs", "cgd", "cgb", "cgsol", "cgdol")}
+    text = node_swing(with_probes(bench(), {**switch, **pair}), ("tail", "fn"))
+    v = simulate(text, tmp_path, want=FIGURES + tuple(switch) + tuple(pair) + ("tail_ac", "fn_ac"))
     assert v["top_open_ff"] == pytest.approx(1e15 * sum(abs(v[name]) for name in switch), rel=0.05)
-    # with the outputs held at vcm the drains barely move, so little Miller multiplication is left
-    assert v["cin_sample_ff"] == pytest.approx(1e15 * sum(abs(v[name]) for name in pair), rel=0.1)
+
+    # Only vinp is driven, so the tail follows it by about half and the gate-source capacitance sees the
+    # rest. The booster holds the fold node, and the gate-drain capacitance sees vinp less the fold node.
+    part = {name: abs(v[f"input_{name}"]) for name in ("cgs", "cgd", "cgb", "cgsol", "cgdol")}
+    hand = ((part["cgs"] + part["cgsol"]) * (1 - v["tail_ac"]) + (part["cgd"] + part["cgdol"]) * (1 - v["fn_ac"])
+            + part["cgb"])
+    assert 0.3 < v["tail_ac"] < 0.6 and abs(v["fn_ac"]) < 0.2
+    assert v["cin_sample_ff"] == pytest.approx(1e15 * hand, rel=0.1)

@@ -6,7 +6,8 @@ import textwrap
 from pathlib import Path
 
 from gumdrop_cells.stage.design import DesignError, read_design
-from gumdrop_cells.stage.schematic import CELLS
+from gumdrop_cells.stage.probed import BENCH_COPIES
+from gumdrop_cells.stage.schematic import BOOSTER_CELLS, CELLS
 
 
 def build_parser():
@@ -16,7 +17,9 @@ def build_parser():
         formatter_class=argparse.RawDescriptionHelpFormatter,
         description="Write the CDL schematics of the stage's cells from its design table. Every schematic\n"
                     "is made before any is written, so a missing or garbled entry stops the command with\n"
-                    "the entry named and nothing is written.",
+                    "the entry named and nothing is written. A boosted design also gets\n"
+                    "FOLDER/benches/ota_fc_probed.cdl, the copy of ota_fc that the booster bench opens;\n"
+                    "a plain one (ota.boosted = false) gets no booster cells.",
         epilog=f"stage cells:\n{listing}")
     parser.add_argument("--design", default="design/residue_stage.toml", metavar="TABLE",
                         help="design table of the stage's sizes (default: %(default)s)")
@@ -39,7 +42,10 @@ def main(argv=None):
     # every schematic is made before any is written
     try:
         design = read_design(args.design)
+        if not args.cells and not design.boosted:
+            cells = [name for name in cells if name not in BOOSTER_CELLS]
         texts = {name: CELLS[name](design) for name in cells}
+        copies = {name: write(design) for name, write in BENCH_COPIES.items()} if design.boosted else {}
     except (DesignError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -48,6 +54,15 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     for name, text in texts.items():
         (folder / f"{name}.cdl").write_text(text)
+    # schematic-only copies for benches, never cells; a plain design removes a boosted one's
+    benches = Path(args.out) / "benches"
+    for name in BENCH_COPIES:
+        if name not in copies:
+            (benches / name).unlink(missing_ok=True)
+    if copies:
+        benches.mkdir(parents=True, exist_ok=True)
+    for name, text in copies.items():
+        (benches / name).write_text(text)
     return 0
 
 

@@ -17,6 +17,10 @@ CLOCK_GATES = ("nand", "delay", "feedback", "predriver", "driver_p1", "driver_p1
 CLOCK_COUNTS = ("chain_pairs", "advance_pairs")
 SWITCHES = ("input", "dac", "top", "ca_reset", "ca_connect", "out_reset", "cmfb")
 CMFB_CAPS = ("cc", "cr")
+# booster_n holds the NMOS cascodes' sources, booster_p the fold nodes
+BOOSTERS = ("booster_n", "booster_p")
+BOOSTER_DEVICES = ("input", "load", "follower")
+BOOSTER_COUNTS = ("tail_units", "follower_units")
 CAP_KEYS = ("w", "l")
 
 
@@ -66,8 +70,10 @@ class Design:
     """units count the bias unit (the current into ibias) that each mirrored device carries"""
 
     pair: str
+    boosted: bool
     tail_units: int
     sink_units: int
+    cmfb_units: int
     ota: dict
     bias: dict
     clocks: dict
@@ -75,6 +81,8 @@ class Design:
     advance_pairs: int
     switches: dict
     cmfb: dict
+    boosters: dict
+    booster_units: dict
 
     @property
     def fold_units(self):
@@ -87,6 +95,11 @@ class Design:
     def unit_fingers(self, device):
         """fingers of one unit, which is what the bias copies of the device"""
         return self.ota[device].fingers // self.units(device)
+
+    @property
+    def cmfb_share(self):
+        """k, the share of the sinks that cmfb drives"""
+        return self.cmfb_units / self.sink_units
 
     @property
     def fold_type(self):
@@ -166,13 +179,14 @@ def read_design(path):
         check_kit(data.get("kit"))
     except KitError as error:
         raise DesignError(f"{path}: {error}") from None
-    unknown = sorted(set(data) - {"kit", "ota", "bias", "clocks", "switches", "cmfb"})
+    unknown = sorted(set(data) - {"kit", "ota", "bias", "clocks", "switches", "cmfb", *BOOSTERS})
     if unknown:
         raise DesignError(f"{path}: unknown table or key {unknown[0]}")
 
     ota, bias, clocks, switches, cmfb = (_table(data, name, str(path))
                                          for name in ("ota", "bias", "clocks", "switches", "cmfb"))
-    for name, table, known in (("ota", ota, {"pair", "tail_units", "sink_units", *OTA_DEVICES}),
+    for name, table, known in (("ota", ota, {"pair", "boosted", "tail_units", "sink_units", "cmfb_units",
+                                             *OTA_DEVICES}),
                                ("bias", bias, set(BIAS_DEVICES)),
                                ("clocks", clocks, {*CLOCK_GATES, *CLOCK_COUNTS}),
                                ("switches", switches, set(SWITCHES)), ("cmfb", cmfb, set(CMFB_CAPS))):
@@ -185,17 +199,45 @@ def read_design(path):
         sink_units = finger_count(ota.get("sink_units"), "ota.sink_units")
     except ParameterError as error:
         raise DesignError(f"ota: {error}") from None
+    boosted = ota.get("boosted")
+    if not isinstance(boosted, bool):
+        raise DesignError(f"{path}: ota.boosted must be true or false, not {boosted!r}")
+    cmfb_units = _count(ota, "cmfb_units", "ota", least=1)
+    if cmfb_units > sink_units:
+        raise DesignError(f"ota.cmfb_units = {cmfb_units} is more than the {sink_units} sink units")
+    if boosted and pair != "nmos":
+        raise DesignError(f"{path}: the boosters are drawn for an NMOS pair only, and ota.pair is {pair}")
+    # a plain design may keep its booster tables, but they must still read right
+    present = boosted or any(name in data for name in BOOSTERS)
+    boosters, booster_units = _boosters(data, path) if present else ({}, {})
 
-    design = Design(pair=pair, tail_units=tail_units, sink_units=sink_units,
+    design = Design(pair=pair, boosted=boosted, tail_units=tail_units, sink_units=sink_units, cmfb_units=cmfb_units,
                     ota={key: _size(ota, key, "ota") for key in OTA_DEVICES},
                     bias={key: _size(bias, key, "bias") for key in BIAS_DEVICES},
                     clocks={key: _gate(clocks, key, "clocks") for key in CLOCK_GATES},
                     chain_pairs=_count(clocks, "chain_pairs", "clocks"),
                     advance_pairs=_count(clocks, "advance_pairs", "clocks", least=1),
                     switches={key: _gate(switches, key, "switches") for key in SWITCHES},
-                    cmfb={key: _cap(cmfb, key, "cmfb") for key in CMFB_CAPS})
+                    cmfb={key: _cap(cmfb, key, "cmfb") for key in CMFB_CAPS},
+                    boosters=boosters, booster_units=booster_units)
     _check_units(design)
     return design
+
+
+def _boosters(data, path):
+    """Device sizes and unit counts of both boosters; every entry must be there"""
+    sizes, units = {}, {}
+    for name in BOOSTERS:
+        table = data.get(name)
+        if not isinstance(table, dict):
+            raise DesignError(f"{path}: [{name}] is missing; the boosters need both [booster_n] and [booster_p]")
+        unknown = sorted(set(table) - {*BOOSTER_DEVICES, *BOOSTER_COUNTS, "compensation"})
+        if unknown:
+            raise DesignError(f"{path}: {name}: unknown key {unknown[0]}")
+        sizes[name] = {device: _size(table, device, name) for device in BOOSTER_DEVICES}
+        sizes[name]["compensation"] = _cap(table, "compensation", name)
+        units[name] = {count: _count(table, count, name, least=1) for count in BOOSTER_COUNTS}
+    return sizes, units
 
 
 def _check_units(design):
@@ -213,7 +255,7 @@ def surrounding_tables(path):
     """TOML text of the clocks, switches and CMFB tables of a design file, for a study that varies only the OTA"""
     data = tomllib.loads(Path(path).read_text())
     lines = []
-    for table in ("clocks", "switches", "cmfb"):
+    for table in ("clocks", "switches", "cmfb", *(name for name in BOOSTERS if name in data)):
         lines += ["", f"[{table}]"]
         for key, value in data[table].items():
             if isinstance(value, dict):

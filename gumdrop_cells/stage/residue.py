@@ -5,7 +5,9 @@ vdd/2. p2 follows that edge only after the latch and its drivers, so every ampli
 fully on there, and the next stage's own p1e falls later still. A cycle's input is the differential
 input when p1e falls (the top plates open); its DAC level and residue are read at its end. The bench
 must give a zero-residue cycle (vin = vda), one above and one below with the same DAC level, and then
-one long amplify phase with the positive cycle's input, whose residue is the final value.
+one long amplify phase with the positive cycle's input, whose residue is the final value. The long
+phase also gives the departure from the final value 4 to 8 ns after p2 rises, and the doublet: the
+largest departure from 12 to 20 ns.
 """
 
 import argparse
@@ -27,6 +29,8 @@ SAME_V = 1e-4
 # a cycle counts as positive or negative once its input is this far from the DAC level
 SIDE_V = 0.05
 LONG = 1.5
+TABLE_NS = (4, 5, 6, 7, 8)
+DOUBLET_S = (12e-9, 20e-9)
 
 
 class OperatingPointError(WaveformError):
@@ -57,6 +61,13 @@ class Figures:
     clock_gap_ns: float
     stage_gain: float
     stage_offset_mv: float
+    residue_4ns_pct: float
+    residue_5ns_pct: float
+    residue_6ns_pct: float
+    residue_7ns_pct: float
+    residue_8ns_pct: float
+    doublet_pct: float
+    doublet_at_ns: float
 
 
 def at(time, values, instant):
@@ -154,6 +165,25 @@ def supply_current_ma(columns, start, end):
     return 1e3 * charge / (end - start) + BIAS_MA
 
 
+def departures(time, residue, long):
+    """Signed departure from the final value in % of its magnitude, TABLE_NS after p2 rises"""
+    return {instant: 100 * (at(time, residue, long.start + instant * 1e-9) - long.residue) / abs(long.residue)
+            for instant in TABLE_NS}
+
+
+def doublet(time, residue, long):
+    """(largest |departure| in % of |final|, its time after p2 rises in s) over DOUBLET_S of the long phase"""
+    first, last = (long.start + edge for edge in DOUBLET_S)
+    if long.end <= last:
+        raise WaveformError(f"the long amplify phase lasts {long.length * 1e9:.2f} ns; the doublet is read to "
+                            f"{DOUBLET_S[1] * 1e9:.0f} ns")
+    points = [(first, at(time, residue, first))]
+    points += [(instant, value) for instant, value in zip(time, residue) if first < instant < last]
+    points.append((last, at(time, residue, last)))
+    instant, value = max(points, key=lambda point: abs(point[1] - long.residue))
+    return 100 * abs(value - long.residue) / abs(long.residue), instant - long.start
+
+
 def measure(columns):
     zero, positive, negative, long = pick(cycles(columns))
     check_operating_point((zero, positive, negative, long))
@@ -163,6 +193,8 @@ def measure(columns):
                             f"{SETTLE_S * 1e9:.0f} ns")
     residue = [p - n for p, n in zip(columns["voutp"], columns["voutn"])]
     at_settling_time = at(time, residue, positive.start + SETTLE_S)
+    doublet_pct, doublet_at = doublet(time, residue, long)
+    table = departures(time, residue, long)
 
     # one clock period around the positive cycle, and the clocks from the zero cycle on
     vdd = statistics.fmean(columns["vdd"])
@@ -181,7 +213,10 @@ def measure(columns):
         output_cm_error_mv=1e3 * abs(positive.common_mode - positive.vcm),
         clock_gap_ns=measure_clocks(clocks, zero_rise - 1e-12).clock_gap_ns,
         stage_gain=(positive.residue - negative.residue) / (positive.vin - negative.vin),
-        stage_offset_mv=1e3 * zero.residue / IDEAL_GAIN)
+        stage_offset_mv=1e3 * zero.residue / IDEAL_GAIN,
+        **{f"residue_{instant}ns_pct": value for instant, value in table.items()},
+        doublet_pct=doublet_pct,
+        doublet_at_ns=doublet_at * 1e9)
 
 
 def main(argv=None):

@@ -118,33 +118,50 @@ share their cmfb top plate on TopMetal1.
 
 ## The OTA
 
-ota_fc is a fully differential folded cascode. The NMOS input pair (16 fingers of 8 um by 0.4 um
-each) sits on a cascoded tail of 560 uA. PMOS folding sources of 360 uA feed the pair's drains (fn
-and fp) and, through PMOS cascodes, the outputs. NMOS cascodes and NMOS sinks of 80 uA pull the
-outputs down, and the sinks' gates are the cmfb pin, so cmfb sets the output common mode. A rise of
-vinp steers current away from voutn, so voutp rises.
+ota_fc is a fully differential gain-boosted folded cascode. The NMOS input pair (16 fingers of 8 um
+by 0.4 um each) sits on a cascoded tail of 640 uA. PMOS folding sources of 480 uA feed the pair's
+drains (fn and fp) and, through PMOS cascodes, the outputs. NMOS cascodes and NMOS sinks of 160 uA
+pull the outputs down. cmfb drives two of the eight sink units a side (k = 1/4) and vbsink the other
+six, so cmfb sets the output common mode through a small gate. A rise of vinp steers current away
+from voutn, so voutp rises.
 
-ota_bias makes every bias voltage from the 20 uA that enters ibias. Each mirrored device of ota_fc is
-a whole number of units, and each unit is the same fingers at 20 uA. The bias copies one unit of each
-device at the same current, so each copy sees the drain voltage of the device it biases.
+Each cascode has a booster that holds its source at a reference by driving its gate. booster_p holds
+the fold nodes at vrefp: NMOS source followers bring fn and vrefp down by about 0.4 V to an NMOS pair
+whose PMOS mirror drives the PMOS cascode's gate. booster_n holds the NMOS cascodes' sources (sn and
+sp) at vrefn: PMOS source followers, each in a well tied to its source, lift sn and vrefn to a PMOS
+pair whose NMOS mirror drives the NMOS cascode's gate. Each has a cap_cmim on its output, the loop's
+dominant pole. Their tails and followers are whole bias units (the tail unit for booster_p, the fold
+unit for booster_n). The boosters hold the fold nodes still, so the pair's gate-drain capacitance is
+no longer multiplied, and they raise the output resistance by their own gain of 18 to 27 dB.
+
+ota_bias makes every bias voltage and both references from the 20 uA that enters ibias. Each mirrored
+device of ota_fc is a whole number of units, and each unit is the same fingers at 20 uA. The bias
+copies one unit of each device at the same current, so each copy sees the drain voltage of the device
+it biases.
 
 | Net | Made by | Biases |
 |---|---|---|
-| ibias | one unit of the tail and its cascode, both gates on the drain | the tail and the tail cascode (vbtail of ota_fc) |
-| vbfold | one unit of the fold source under one unit of the fold cascode, the lower gate on the cascode's drain | the PMOS folding sources |
-| vbfoldc | a PMOS diode fed by a copy of the tail unit | the PMOS cascodes |
-| vbcasc | an NMOS diode fed by a copy of the fold unit | the NMOS cascodes |
-| vbsink | one unit of the sink under one unit of the NMOS cascode | the nominal level of cmfb |
+| ibias | one unit of the tail and its cascode, both gates on the drain | the tail, the tail cascode (vbtail of ota_fc) and booster_p's tail and followers |
+| vbfold | one unit of the fold source under one unit of the fold cascode, the lower gate on the cascode's drain | the PMOS folding sources and booster_n's tail and followers |
+| vrefp | the drain of that fold unit | booster_p's reference for the fold nodes |
+| vbfoldc | a PMOS diode fed by a copy of the tail unit | the replica's fold cascode |
+| vbcasc | an NMOS diode fed by a copy of the fold unit | the replica's NMOS cascode |
+| vbsink | one unit of the sink under one unit of the NMOS cascode | the sinks' fixed share, and the nominal level of cmfb |
+| vrefn | the drain of that sink unit | booster_n's reference for the NMOS cascodes' sources |
 
-ibias forces the first reference, and every other reference follows from it, so there is no second
-stable state with no current. The sizes of every device and the unit counts are in
-design/residue_stage.toml, and `python3 -m gumdrop_cells.stage` writes cells/ota_fc.cdl and
-cells/ota_bias.cdl from it. A missing or garbled entry stops the command with the entry named, and
-nothing is written. The cells hold transistors only.
+ibias forces the first reference, and every other reference follows from it, so the bias has no
+second stable state with no current. The sizes of every device, the unit counts and the boosters are
+in design/residue_stage.toml, and `python3 -m gumdrop_cells.stage` writes cells/ota_fc.cdl,
+cells/booster_n.cdl, cells/booster_p.cdl and cells/ota_bias.cdl from it. A missing or garbled entry
+stops the command with the entry named, and nothing is written. The cells hold transistors and
+cap_cmim only. `boosted = false` in the [ota] table gives the plain folded cascode of the same sizes,
+with the cascodes on vbfoldc and vbcasc and no booster cells, so that both can be run on the same
+benches (runs/boosted_ota.md).
 
 The NMOS pair was chosen over a PMOS pair (vcmi 0.4 V) of the same offset budget. At ss and 0 C the
 PMOS version gave 42.4 dB of DC gain against 60.5 dB, and 3.12 mS of input transconductance against
-5.35 mS at the same tail current (runs/pair_choice_figures.md, written by `make pair-choice`).
+5.35 mS at the same tail current (runs/pair_choice_figures.md, written by `make pair-choice` on the
+plain OTA).
 
 ### Testbenches
 
@@ -159,8 +176,10 @@ Every bench also prints output_cm_v and input_cm_v. Each summing node takes its 
 output through 100 Mohm, in series with a bench source of vcmi minus vcm, so the differential loop is
 closed at DC and the inputs sit at vcmi (0.75 V). Through 1 Gohm, the pair's gate current would pull
 the inputs 20 mV off vcmi at ff and 85 C. loop_gain and ota_psrr hold the stage's switches, and the
-open top-plate switch leaks into each summing node, so there the path is 10 Mohm. An ideal bench amplifier of the output common-mode error
-drives cmfb through 1 Gohm. A run whose output common mode lies outside 0.4 to 0.8 V, or whose input
+open top-plate switch leaks into each summing node, so there the path is 10 Mohm. An ideal bench
+amplifier of the output common-mode error drives cmfb through 1 Gohm. It stops 2 V beyond the rails,
+because unbounded it once drove cmfb to -312 V and ngspice found a false operating point there, while
+at the rails it could not outdrive the switches' leakage at ff and 85 C. A run whose output common mode lies outside 0.4 to 0.8 V, or whose input
 common mode is more than 20 mV from vcmi, prints "wrong operating point" and no figure, so the row
 fails instead of reading a figure at a railed operating point.
 
@@ -174,11 +193,28 @@ With the probes at rest, loop_gain drives its closed loop from the DAC levels, a
 and reads the current through each branch of a summing node at that branch's own pin: Cs, Ca, the
 OTA's gate and the open top-plate switch. Each current over the voltage across its branch gives that
 branch's capacitance a side, and beta = Ca / (Cs + Ca + Cgate + Cswitch) is the feedback factor that
-the stage sees. The OTA's gate carries 750 to 860 fF at 100 kHz, nearly three times the pair's own
-gate and overlap capacitance, because the fold nodes follow the inputs and multiply the gate-drain
-capacitance. beta is 0.066 to 0.082 at 100 kHz and 0.093 to 0.107 at the loop's unity frequency
-(runs/input_capacitance.md). tests/test_input_cap.py compares beta with the gain error of a 10 mV
-step of the same loop and ota_ac's DC gain.
+the stage sees. With the plain OTA the gate carried 750 to 860 fF at 100 kHz, nearly three times the
+pair's own gate and overlap capacitance, because the fold nodes followed the inputs and multiplied
+the gate-drain capacitance (runs/input_capacitance.md). With the boosters holding the fold nodes it
+carries 533 fF and beta is 0.096 at ss and 85 C (runs/booster_study.md). tests/test_input_cap.py
+compares beta with the gain error of a small step of the same loop and ota_ac's DC gain.
+
+#### Booster bench
+
+A booster's loop closes inside ota_fc, so benches/booster.sp holds ota_fc_probed, a copy that
+`python3 -m gumdrop_cells.stage` writes to build/benches/ota_fc_probed.cdl with each booster's output
+(bNODE) and the cascode gate that it drives (gNODE) brought out as two ports. The bench joins each pair
+through a Tian probe and opens one booster at a time, with loop_gain's network, DC paths and
+operating-point check. For each held node (fn, fp, sn, sp) it prints booster_NODE_dc_gain_db (at
+10 kHz), booster_NODE_unity_hz, booster_NODE_phase_margin_deg and booster_NODE_error_mv (the node
+against its reference). It also prints each booster device's margin over saturation (|vds| - |vdss|,
+booster_NODE_mDEVICE_sat_margin_mv) with the least of them as booster_sat_margin_min_mv, and the main
+loop's main_unity_hz, main_phase_margin_deg and main_second_pole_hz, the latter being the second pole
+of a two-pole loop with the same crossover and margin. The bench runs on the schematic only (`signoff
+sim signoff/residue_stage.toml booster --schematic`), because the probed copy is no cell and the
+margins read device operating points. After extraction the residue waveform stands in for it.
+tests/test_booster_bench.py compares the phase margin of the booster on sn with a hand estimate from
+the same operating point.
 
 ### Figures on the schematic
 
@@ -186,16 +222,15 @@ From `make ota-corners` (signoff sim on the schematic at each corner, runs/ota_s
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| dc_gain | at least 55 dB | 57.7 dB | ss, 85 C |
-| phase_margin | at least 55 deg | 68.1 deg | ff, 0 C |
-| cm_phase_margin | at least 45 deg | 79.4 deg | ff, 85 C |
-| offset_sigma | at most 2.5 mV | 0.77 mV | ff, 85 C |
+| dc_gain | at least 55 dB | 68.2 dB | ff, 85 C |
+| phase_margin | at least 55 deg | 71.6 deg | ss, 0 C |
+| cm_phase_margin | at least 45 deg | 88.2 deg | ss, 0 C |
+| offset_sigma | at most 2.5 mV | 1.20 mV | ff, 85 C |
 
-The DC gain was aimed at the gain-error budget of 60 dB at the worst corner and reaches 60.2 to
-60.4 dB at 0 C and 57.7 to 58.1 dB at 85 C. runs/ota_sizing.md records the steps and what limits it.
-With the input width divided by 4 the DC gain keeps 55.5 dB or more at every corner
-(runs/quartered_pair_figures.md, `make quartered-pair`), so the dc_gain entry of the quartered-pair
-fault will be a listed miss.
+The stretch row dc_gain_stretch (66 dB) is met too, and psrr (50 dB) is missed at 30.3 to 33.3 dB.
+The boosters' own loops are in runs/booster_corners.md (`make booster-corners`). The plain OTA's DC
+gain was 57.7 dB at worst, and with its input width divided by 4 it kept 55.5 dB or more
+(runs/quartered_pair_figures.md, made by `make quartered-pair` before the boosters).
 
 Each bench's figure is compared once with a hand calculation or a second simulation in
 tests/test_ota_benches.py: the DC gain with gm times the output resistance from the bench's own
@@ -293,8 +328,8 @@ layout will label in its top cell.
 benches/residue.sp clocks the stage at 50 MHz with one DAC code (N = 3, vda = 0.3 V) throughout.
 Forty warm-up cycles sample vin = vda while the switched CMFB settles from the operating point, and
 the last of them is the zero-residue cycle. Then come vin = 0.4 V (residue +0.4 V), vin = 0.2 V
-(-0.4 V), and vin = 0.4 V again with clk held low for half a period more, whose residue is the final
-value. The load is 450 fF of cap_cmim a side, joined to the outputs by bench switches on the stage's
+(-0.4 V), and vin = 0.4 V again with clk held low for a whole period more, so that amplify phase
+lasts 1.5 periods and its residue at the end is the final value. The load is 450 fF of cap_cmim a side, joined to the outputs by bench switches on the stage's
 own p2 and precharged on p1 to 0.3 V opposite to the residue. The bench writes its waveform to
 residue.txt, and its post command, `python3 -m gumdrop_cells.stage.residue`, prints the rows:
 
@@ -307,33 +342,40 @@ residue.txt, and its post command, `python3 -m gumdrop_cells.stage.residue`, pri
 | clock_gap_ns | as the clocks bench measures it, on the stage's clock nets |
 | stage_gain | slope from -0.4 V to +0.4 V of residue, signed |
 | stage_offset_mv | residue of the zero-residue cycle divided by 4, signed |
+| residue_4ns_pct to residue_8ns_pct | residue 4, 5, 6, 7 and 8 ns after p2 rises in the long phase against the final value, signed, for information |
+| doublet_pct, doublet_at_ns | the largest departure from the final value between 12 and 20 ns of the long phase, and when it occurs |
 
 Each residue is read where clk rises to end p2, before any amplify-phase switch starts to open. A
 run whose output common mode lies outside 0.4 to 0.8 V at the end of a measured cycle prints "wrong
 operating point" and no figure, and a missing cycle, column or number stops the command with the
 reason.
 
-On the schematic the stage meets supply_current (0.96 mA at worst), output_cm_error (7.1 mV) and
-clock_gap (0.25 ns) at every corner, and misses gain_error (1.75 to 5.93 %) and settling_error
-(0.30 to 4.90 %), worst at 85 C (runs/residue_corners.md, `make residue-corners`). The plain folded
-cascode sees a feedback factor of only 0.072 in the loop, so 1 / (A beta) alone is 1.5 to 2 %, and
-its sinks slew the precharged load slowly. runs/residue_stage.md gives the analysis and three
-resizings that did not reach the rows, and the gain-boosted OTA comes next. One residue run takes
-about 155 s.
+On the schematic the stage meets every row at every corner (runs/residue_corners.md, `make
+residue-corners`): gain_error 0.49 %, settling_error 0.078 %, output_cm_error 23.0 mV,
+supply_current 1.72 mA and clock_gap 0.25 ns at worst, and the doublet stays under 0.059 %.
+runs/boosted_ota.md records how the boosters were sized and sets the plain folded cascode of the same
+sizes beside them, and runs/booster_study.md what each pair of boosters is worth. One residue run
+takes about 3 minutes.
+
+The bench reads only the stage's pins and the clock nets that the layout will label, because signoff
+will run it on the extracted stage, where devices are renumbered. The least current through each
+fold cascode in p2 is read from a copy of the deck that `python3 -m gumdrop_cells.stage` writes to
+build/benches/residue_fold.sp with the cascodes probed; `make fold-current` runs it at every corner
+into runs/fold_current.md.
 
 tests/test_residue.py measures drawn waveforms with known residues, currents and edges.
 tests/test_residue_bench.py runs the bench at tt and 27 C and compares each kind of figure with a
 second calculation: the settling error with the decay of two poles at loop_gain's crossover and
-phase margin, the static gain error of the long phase with 1 / (A beta) from loop_gain at 100 kHz,
+phase margin (a listed miss with the boosted OTA, design review B6), the static gain error of the long phase with 1 / (A beta) from loop_gain at 100 kHz,
 the supply current with the OTA's and bias's branch currents at the operating point plus the clock
 generator's mean current on the clocks bench, stage_offset_mv of a planted skew of the pair with the
 offset bench through the feedback factor, and stage_gain with one Cs unit added to or removed from
 one side.
 
-The faults cs_unit_removed (one Csp unit removed from cap_array's schematic) and cmfb_sense_open
-(voutp's sense tie opened) are planted on the schematic. signoff catches the second by the output
-common-mode row. The first cannot catch while the gain error row is missed without it, and stands
-in signoff/pending.
+The faults cs_unit_removed (one Csp unit removed from cap_array's schematic), cmfb_sense_open
+(voutp's sense tie opened) and booster_disabled (the PMOS cascodes' gates moved from the fold-node
+boosters to vbfoldc) are planted on the schematic, and signoff catches them by the gain error, output
+common-mode and gain error rows.
 
 ## Layout check
 
@@ -395,11 +437,14 @@ layout into build/gds, writes the schematics and intent files into build/cells, 
 `signoff run signoff/residue_stage.toml`. `make cells` copies the generated schematics and intent
 files over the committed ones in cells/, which is needed after a change of size.
 
-Six studies on the schematic run outside CI and rewrite their records in runs/: `make ota-corners`
-(every OTA bench at every corner and temperature), `make residue-corners` (the residue bench likewise),
-`make clock-corners` and `make switch-corners` (the clocks and switch_ron benches at every corner,
-0 and 85 C), `make pair-choice` (the NMOS and PMOS
-pairs at ss and 0 C) and `make quartered-pair` (ota_ac with the input width divided by 4). One bench
+Eight studies on the schematic run outside CI and rewrite their records in runs/: `make ota-corners`
+(every OTA bench at every corner and temperature), `make residue-corners` (the residue bench
+likewise), `make booster-corners` (the booster bench at every corner, 0 and 85 C), `make
+fold-current` (the least fold-cascode current and the peak pull-down current in p2, from the
+schematic-only copy of the residue deck), `make clock-corners` and `make switch-corners` (the clocks
+and switch_ron benches at every corner, 0 and 85 C), `make pair-choice` (the NMOS and PMOS pairs of
+the plain OTA at ss and 0 C) and `make quartered-pair` (ota_ac with the input width divided by 4;
+its committed record was made on the plain OTA, before the boosters). One bench
 runs on the schematic with `signoff sim signoff/residue_stage.toml BENCH --schematic --corner tt`; a
 bench that no row reads runs at 27 C unless `--at temp=0,85` is given.
 

@@ -1,5 +1,8 @@
 # Input capacitance and feedback factor in the amplify phase
 
+These figures are of the plain folded cascode as it landed (e76e79c). With the gain-boosted OTA the
+gate carries 533 fF and beta is 0.096 at ss and 85 C (runs/booster_study.md).
+
 loop_gain holds ota_fc in the stage's amplify-phase network (cap_array, the stage's switches,
 cmfb_sc and the 450 fF load) and, besides its loop gain, drives the closed loop with a differential
 signal at the DAC levels. Every branch of a summing node has a 0 V source in series at its own pin,

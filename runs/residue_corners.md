@@ -2,62 +2,62 @@
 
 | Row | Limit | Corner and temperature | Value | Unit | Status | Run |
 |---|---|---|---|---|---|---|
-| settling_error | at most 0.5 | tt temp=0 | 0.5007 | % | missed | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| settling_error | at most 0.5 | tt temp=85 | 4.409 | % | missed | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| gain_error | at most 1.5 | tt temp=0 | 1.807 | % | missed | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| gain_error | at most 1.5 | tt temp=85 | 5.341 | % | missed | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| supply_current | at most 2.5 | tt temp=0 | 0.9439 | mA | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| supply_current | at most 2.5 | tt temp=85 | 0.9457 | mA | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| output_cm_error | at most 30 | tt temp=0 | 7.063 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| output_cm_error | at most 30 | tt temp=85 | 1.778 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| clock_gap | at least 0.1 | tt temp=0 | 0.3063 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| clock_gap | at least 0.1 | tt temp=85 | 0.3152 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| gain_error_stretch | at most 0.5 | tt temp=0 | 1.807 | % | missed (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| gain_error_stretch | at most 0.5 | tt temp=85 | 5.341 | % | missed (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| stage_gain |  | tt temp=0 | 3.931 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| stage_gain |  | tt temp=85 | 3.795 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| stage_offset |  | tt temp=0 | 1.251 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| stage_offset |  | tt temp=85 | 0.7135 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| settling_error | at most 0.5 | ss temp=0 | 0.6532 | % | missed | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| settling_error | at most 0.5 | ss temp=85 | 4.901 | % | missed | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| gain_error | at most 1.5 | ss temp=0 | 1.752 | % | missed | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| gain_error | at most 1.5 | ss temp=85 | 5.927 | % | missed | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| supply_current | at most 2.5 | ss temp=0 | 0.933 | mA | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| supply_current | at most 2.5 | ss temp=85 | 0.9347 | mA | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| output_cm_error | at most 30 | ss temp=0 | 6.945 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| output_cm_error | at most 30 | ss temp=85 | 1.943 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| clock_gap | at least 0.1 | ss temp=0 | 0.3749 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| clock_gap | at least 0.1 | ss temp=85 | 0.3858 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| gain_error_stretch | at most 0.5 | ss temp=0 | 1.752 | % | missed (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| gain_error_stretch | at most 0.5 | ss temp=85 | 5.927 | % | missed (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| stage_gain |  | ss temp=0 | 3.935 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| stage_gain |  | ss temp=85 | 3.776 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| stage_offset |  | ss temp=0 | 0.6175 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| stage_offset |  | ss temp=85 | 0.009189 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| settling_error | at most 0.5 | ff temp=0 | 0.3028 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| settling_error | at most 0.5 | ff temp=85 | 3.834 | % | missed | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| gain_error | at most 1.5 | ff temp=0 | 1.856 | % | missed | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| gain_error | at most 1.5 | ff temp=85 | 4.89 | % | missed | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| supply_current | at most 2.5 | ff temp=0 | 0.9544 | mA | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| supply_current | at most 2.5 | ff temp=85 | 0.957 | mA | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| output_cm_error | at most 30 | ff temp=0 | 6.951 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| output_cm_error | at most 30 | ff temp=85 | 1.716 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| clock_gap | at least 0.1 | ff temp=0 | 0.2502 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| clock_gap | at least 0.1 | ff temp=85 | 0.2579 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| gain_error_stretch | at most 0.5 | ff temp=0 | 1.856 | % | missed (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| gain_error_stretch | at most 0.5 | ff temp=85 | 4.89 | % | missed (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| stage_gain |  | ff temp=0 | 3.931 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| stage_gain |  | ff temp=85 | 3.81 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| stage_offset |  | ff temp=0 | 1.603 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| stage_offset |  | ff temp=85 | 1.019 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| settling_error | at most 0.5 | tt temp=0 | 0.05349 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| settling_error | at most 0.5 | tt temp=85 | 0.07363 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| gain_error | at most 1.5 | tt temp=0 | 0.2701 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| gain_error | at most 1.5 | tt temp=85 | 0.4676 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| supply_current | at most 2.5 | tt temp=0 | 1.698 | mA | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| supply_current | at most 2.5 | tt temp=85 | 1.694 | mA | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| output_cm_error | at most 30 | tt temp=0 | 12.03 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| output_cm_error | at most 30 | tt temp=85 | 16.43 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| clock_gap | at least 0.1 | tt temp=0 | 0.3065 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| clock_gap | at least 0.1 | tt temp=85 | 0.3153 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| gain_error_stretch | at most 0.5 | tt temp=0 | 0.2701 | % | met (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| gain_error_stretch | at most 0.5 | tt temp=85 | 0.4676 | % | met (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| stage_gain |  | tt temp=0 | 3.993 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| stage_gain |  | tt temp=85 | 3.987 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| stage_offset |  | tt temp=0 | 1.339 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| stage_offset |  | tt temp=85 | 1.624 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| settling_error | at most 0.5 | ss temp=0 | 0.0347 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| settling_error | at most 0.5 | ss temp=85 | 0.07826 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| gain_error | at most 1.5 | ss temp=0 | 0.1741 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| gain_error | at most 1.5 | ss temp=85 | 0.49 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| supply_current | at most 2.5 | ss temp=0 | 1.653 | mA | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| supply_current | at most 2.5 | ss temp=85 | 1.657 | mA | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| output_cm_error | at most 30 | ss temp=0 | 8.622 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| output_cm_error | at most 30 | ss temp=85 | 11.68 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| clock_gap | at least 0.1 | ss temp=0 | 0.3748 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| clock_gap | at least 0.1 | ss temp=85 | 0.3856 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| gain_error_stretch | at most 0.5 | ss temp=0 | 0.1741 | % | met (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| gain_error_stretch | at most 0.5 | ss temp=85 | 0.49 | % | met (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| stage_gain |  | ss temp=0 | 3.996 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| stage_gain |  | ss temp=85 | 3.986 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| stage_offset |  | ss temp=0 | 0.6829 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| stage_offset |  | ss temp=85 | 1.221 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| settling_error | at most 0.5 | ff temp=0 | 0.02607 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| settling_error | at most 0.5 | ff temp=85 | 0.04241 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| gain_error | at most 1.5 | ff temp=0 | 0.2762 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| gain_error | at most 1.5 | ff temp=85 | 0.3857 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| supply_current | at most 2.5 | ff temp=0 | 1.724 | mA | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| supply_current | at most 2.5 | ff temp=85 | 1.719 | mA | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| output_cm_error | at most 30 | ff temp=0 | 18.42 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| output_cm_error | at most 30 | ff temp=85 | 23 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| clock_gap | at least 0.1 | ff temp=0 | 0.2504 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| clock_gap | at least 0.1 | ff temp=85 | 0.258 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| gain_error_stretch | at most 0.5 | ff temp=0 | 0.2762 | % | met (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| gain_error_stretch | at most 0.5 | ff temp=85 | 0.3857 | % | met (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| stage_gain |  | ff temp=0 | 3.994 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| stage_gain |  | ff temp=85 | 3.99 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| stage_offset |  | ff temp=0 | 1.673 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| stage_offset |  | ff temp=85 | 1.711 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
 
 Every figure that the runs without mismatch printed, by the same commands:
 
 | Bench | Corner and temperature | Figures |
 |---|---|---|
-| residue | tt temp=0 | settling_error_pct = 0.50073, gain_error_pct = 1.8074, supply_current_ma = 0.94393, output_cm_error_mv = 7.0625, clock_gap_ns = 0.30628, stage_gain = 3.9312, stage_offset_mv = 1.251 |
-| residue | tt temp=85 | settling_error_pct = 4.4092, gain_error_pct = 5.3412, supply_current_ma = 0.94573, output_cm_error_mv = 1.7782, clock_gap_ns = 0.31525, stage_gain = 3.7946, stage_offset_mv = 0.71346 |
-| residue | ss temp=0 | settling_error_pct = 0.65321, gain_error_pct = 1.7519, supply_current_ma = 0.93298, output_cm_error_mv = 6.9447, clock_gap_ns = 0.37495, stage_gain = 3.935, stage_offset_mv = 0.61753 |
-| residue | ss temp=85 | settling_error_pct = 4.9006, gain_error_pct = 5.9274, supply_current_ma = 0.93472, output_cm_error_mv = 1.9433, clock_gap_ns = 0.38577, stage_gain = 3.7758, stage_offset_mv = 0.0091894 |
-| residue | ff temp=0 | settling_error_pct = 0.30283, gain_error_pct = 1.8558, supply_current_ma = 0.9544, output_cm_error_mv = 6.9507, clock_gap_ns = 0.25022, stage_gain = 3.9305, stage_offset_mv = 1.6032 |
-| residue | ff temp=85 | settling_error_pct = 3.834, gain_error_pct = 4.8902, supply_current_ma = 0.95701, output_cm_error_mv = 1.7155, clock_gap_ns = 0.2579, stage_gain = 3.8102, stage_offset_mv = 1.0187 |
+| residue | tt temp=0 | settling_error_pct = 0.053486, gain_error_pct = 0.27013, supply_current_ma = 1.6978, output_cm_error_mv = 12.028, clock_gap_ns = 0.30646, stage_gain = 3.9931, stage_offset_mv = 1.3387, residue_4ns_pct = -1.7219, residue_5ns_pct = -0.14871, residue_6ns_pct = -0.06813, residue_7ns_pct = -0.061356, residue_8ns_pct = -0.050077, doublet_pct = 0.045941, doublet_at_ns = 12 |
+| residue | tt temp=85 | settling_error_pct = 0.073635, gain_error_pct = 0.46759, supply_current_ma = 1.6943, output_cm_error_mv = 16.432, clock_gap_ns = 0.31533, stage_gain = 3.9868, stage_offset_mv = 1.6236, residue_4ns_pct = -10.447, residue_5ns_pct = -3.3801, residue_6ns_pct = -1.0466, residue_7ns_pct = -0.30523, residue_8ns_pct = -0.070955, doublet_pct = 0.030905, doublet_at_ns = 18.882 |
+| residue | ss temp=0 | settling_error_pct = 0.034699, gain_error_pct = 0.17411, supply_current_ma = 1.6525, output_cm_error_mv = 8.6219, clock_gap_ns = 0.37483, stage_gain = 3.9961, stage_offset_mv = 0.68288, residue_4ns_pct = -2.7224, residue_5ns_pct = 0.19043, residue_6ns_pct = 0.24302, residue_7ns_pct = 0.051428, residue_8ns_pct = -0.036131, doublet_pct = 0.058609, doublet_at_ns = 12 |
+| residue | ss temp=85 | settling_error_pct = 0.078264, gain_error_pct = 0.49, supply_current_ma = 1.657, output_cm_error_mv = 11.68, clock_gap_ns = 0.38563, stage_gain = 3.9859, stage_offset_mv = 1.2211, residue_4ns_pct = -13.543, residue_5ns_pct = -4.4886, residue_6ns_pct = -1.3156, residue_7ns_pct = -0.33536, residue_8ns_pct = -0.074302, doublet_pct = 0.054955, doublet_at_ns = 15.425 |
+| residue | ff temp=0 | settling_error_pct = 0.026072, gain_error_pct = 0.2762, supply_current_ma = 1.7243, output_cm_error_mv = 18.424, clock_gap_ns = 0.25041, stage_gain = 3.9942, stage_offset_mv = 1.6731, residue_4ns_pct = -0.93125, residue_5ns_pct = 0.004437, residue_6ns_pct = -0.013631, residue_7ns_pct = -0.021127, residue_8ns_pct = -0.018514, doublet_pct = 0.038717, doublet_at_ns = 14.235 |
+| residue | ff temp=85 | settling_error_pct = 0.04241, gain_error_pct = 0.3857, supply_current_ma = 1.7193, output_cm_error_mv = 23, clock_gap_ns = 0.25797, stage_gain = 3.9896, stage_offset_mv = 1.711, residue_4ns_pct = -8.5102, residue_5ns_pct = -2.5692, residue_6ns_pct = -0.69542, residue_7ns_pct = -0.12358, residue_8ns_pct = 0.046394, doublet_pct = 0.053565, doublet_at_ns = 12 |

@@ -1,5 +1,8 @@
 # The residue stage on the schematic
 
+This record is of the stage with the plain folded cascode as it landed (e76e79c). The gain-boosted
+OTA that replaced it is in runs/boosted_ota.md, and runs/residue_corners.md now holds its figures.
+
 residue_stage puts cap_array, ota_fc, ota_bias, clock_gen, the transmission gates and cmfb_sc
 together as the architecture draws them, with the landed plain folded cascode. benches/residue.sp
 clocks it at 50 MHz into 450 fF a side that arrives precharged to the opposite DAC level, and its
