@@ -187,6 +187,18 @@ def test_command_fails_when_klayout_does_not_deliver(stand_in, tmp_path, capsys,
     assert not out.exists()
 
 
+def test_each_klayout_run_has_a_temporary_folder_of_its_own(stand_in, tmp_path, capfd):
+    # the kit's PCell library keeps fixed file names there, so two runs must not share one
+    stand_in("klayout_tells_tmpdir")
+    folders = []
+    for _ in range(2):
+        assert main(["--out", str(tmp_path / "out"), "ring_ptap"]) == 1
+        (line,) = [line for line in capfd.readouterr().err.splitlines() if line.startswith("TMPDIR=")]
+        folders.append(line.removeprefix("TMPDIR="))
+    assert all(Path(folder).name.startswith("primitives-") for folder in folders)
+    assert folders[0] != folders[1]
+
+
 def test_command_fails_when_klayout_stalls(stand_in, tmp_path, capsys, monkeypatch):
     stand_in("klayout_stalls")
     monkeypatch.setattr(primitives_main, "TIMEOUT_S", 0.5)

@@ -78,8 +78,10 @@ def run_deck(gds, netlist, cell, run_dir, script=None, timeout=DECK_TIMEOUT_S):
     # run in its own session so a time-out can stop klayout as well
     command = deck_command(gds, netlist, cell, run_dir, script, deck_python())
     with open(run_dir / DECK_OUTPUT, "w") as output:
+        # the kit's PCell library keeps fixed file names in the temporary folder, so each run has its own
         process = subprocess.Popen(
-            command, stdout=output, stderr=subprocess.STDOUT, cwd=run_dir, start_new_session=True)
+            command, stdout=output, stderr=subprocess.STDOUT, cwd=run_dir, start_new_session=True,
+            env=dict(os.environ, TMPDIR=str(run_dir.resolve())))
         try:
             returncode = process.wait(timeout=timeout)
         except subprocess.TimeoutExpired:

@@ -74,8 +74,11 @@ def main(argv=None):
         command = ["klayout", "-zz", "-r", str(ROOT / "scripts" / "build_primitives.py"),
                    "-rd", f"root={ROOT}", "-rd", f"library={Path(args.library).resolve()}", "-rd", f"out={staging}",
                    "-rd", f"cells={' '.join(cells)}"]
+        # The kit's PCell library writes its modules under fixed names in the temporary folder and
+        # deletes them after use, so two KLayout runs at once (signoff's faults build side by side)
+        # can delete each other's. Each run gets a folder of its own.
         try:
-            result = subprocess.run(command, env=environment, timeout=TIMEOUT_S)
+            result = subprocess.run(command, env=dict(environment, TMPDIR=staging), timeout=TIMEOUT_S)
         except (OSError, subprocess.TimeoutExpired) as error:
             print(f"error: klayout did not finish: {error}", file=sys.stderr)
             return 1
