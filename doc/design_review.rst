@@ -756,3 +756,13 @@ architecture", section "Order of work".
      - minor
      - None yet; the row itself is met with a margin of six (runs/residue_corners.md).
      - The test stays as a listed miss until the estimate models the tail.
+   * - B7
+     - In a clean-clone CI run the fault mirror_finger_to_end gave an error, not a catch: its build
+       of mirror_cascode_n ran beside other KLayout runs, and the kit's PCell library, which writes
+       its modules to the temporary folder under fixed names (ptap1_code_pre.py) and deletes them
+       after use, lost its file to another run.
+     - serious
+     - Each KLayout run of the primitives and of the kit's LVS deck gets a temporary folder of its
+       own (TMPDIR).
+     - tests/test_primitives.py (test_each_klayout_run_has_a_temporary_folder_of_its_own, which
+       fails on the old command), and the clean-clone CI run of this release.
