@@ -100,6 +100,14 @@ def test_the_branches_against_the_kit_units_and_the_operating_point(runs):
     assert figures["switch_cap_ff"] == pytest.approx(femto(junctions), rel=0.15, abs=0)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the plain OTA's gate carried over twice the pair's own gate and "
+                   "overlap capacitance at 100 kHz; with the boosters holding the fold nodes it carries less than that")
+def test_the_input_capacitance_is_over_twice_the_pairs_own(runs):
+    figures = runs["loop_gain"]
+    own = femto(sum(abs(figures[name]) for name in ("cgg_in", "cgsol_in", "cgdol_in")))
+    assert figures["input_cap_ff"] > 2 * own
+
+
 def test_the_fold_nodes_multiply_the_gate_drain_capacitance(runs):
     # The output reaches each fold node through its cascode, so in the closed loop the fold node swings
     # several times the summing node, against it, and the gate-drain capacitance carries the difference.
