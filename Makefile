@@ -17,8 +17,8 @@ STAGE_CDL := $(STAGE:%=build/cells/%.cdl)
 STAGE_SOURCES := $(wildcard gumdrop_cells/stage/*.py) design/residue_stage.toml
 BENCHES := ota_ac loop_gain offset ota_psrr
 
-.PHONY: all setup venv-interpreter build cells layout-check kit-lvs test signoff matched-cap extracted check pending clean \
-	ota-corners clock-corners switch-corners residue-corners booster-corners fold-current pair-choice quartered-pair sizing-steps
+.PHONY: all setup venv-interpreter build cells layout-check kit-lvs test signoff startup matched-cap extracted check pending clean \
+	ota-corners clock-corners switch-corners residue-corners booster-corners startup-corners low-supply fold-current pair-choice quartered-pair sizing-steps
 
 all: build signoff
 
@@ -92,7 +92,12 @@ pending:
 	if [ -n "$$rows" ]; then echo "Open items ($(PENDING)):"; echo "$$rows"; \
 	else echo "$(PENDING) holds no open item"; fi
 
-check: build test layout-check kit-lvs signoff matched-cap extracted pending
+# start-up from a cold supply ramp at every corner, 0 and 85 C, on the schematic: the bench reads nets
+# inside ota_fc, and signoff sim exits with 1 when the judge prints a miss
+startup: build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) startup --schematic --corner tt,ss,ff --at temp=0,85
+
+check: build test layout-check kit-lvs signoff startup matched-cap extracted pending
 
 # studies on the schematic, outside CI; each writes its record in runs/
 ota-corners: build
@@ -115,6 +120,17 @@ residue-corners: build
 booster-corners: build
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config $(CONFIG) --information \
 	  --temps 0,85 --out runs/booster_corners.md booster
+
+startup-corners: build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config $(CONFIG) --information \
+	  --temps 0,85 --out runs/startup_corners.md startup
+
+# the residue rows, start-up and boosters at the low end of the supply range (signoff/crossings.toml)
+low-supply: build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config signoff/crossings.toml \
+	  --corners ss_low,ff_low --out runs/low_supply_rows.md residue
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config signoff/crossings.toml \
+	  --corners ss_low,ff_low --information --temps 0,85 --out runs/low_supply_benches.md startup booster
 
 fold-current: build
 	$(PYTHON) scripts/fold_current.py

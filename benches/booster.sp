@@ -120,53 +120,83 @@ if wrong = 0
     echo "booster_{$node}_error_mv = $&held_error"
   end
 
-  * Margin over saturation of every booster device. PSP gives a PMOS device's vds and vdss as
-  * magnitudes, and abs() keeps the same lines right either way. A margin whose probe fails is left
-  * empty and not counted, and the least margin is then not printed.
+  * Headroom of every booster device, as its margin over saturation and as vds over vdss. PSP gives
+  * a PMOS device's vds and vdss as magnitudes, and abs() keeps the same lines right either way. A
+  * figure whose probe fails is left empty and not counted, and the least of its kind is then not
+  * printed.
   let least_margin = 1e6
-  let counted = 0
+  let least_ratio = 1e6
+  let counted_margins = 0
+  let counted_ratios = 0
   foreach node fn fp
     foreach device m1 m2 m3 m4 m5 m6 m7
-      unlet margin
+      unlet margin ratio
       let margin = 1e3 * (abs(@n.xota.xboost{$node}.x{$device}.nsg13_lv_nmos[vds]) - abs(@n.xota.xboost{$node}.x{$device}.nsg13_lv_nmos[vdss]))
       echo "booster_{$node}_{$device}_sat_margin_mv = $&margin"
-      let counted = counted + 1 + 0 * margin
+      let counted_margins = counted_margins + 1 + 0 * margin
       if margin < least_margin
         let least_margin = margin
       end
+      let ratio = abs(@n.xota.xboost{$node}.x{$device}.nsg13_lv_nmos[vds]) / abs(@n.xota.xboost{$node}.x{$device}.nsg13_lv_nmos[vdss])
+      echo "booster_{$node}_{$device}_vds_over_vdsat = $&ratio"
+      let counted_ratios = counted_ratios + 1 + 0 * ratio
+      if ratio < least_ratio
+        let least_ratio = ratio
+      end
     end
     foreach device m8 m9
-      unlet margin
+      unlet margin ratio
       let margin = 1e3 * (abs(@n.xota.xboost{$node}.x{$device}.nsg13_lv_pmos[vds]) - abs(@n.xota.xboost{$node}.x{$device}.nsg13_lv_pmos[vdss]))
       echo "booster_{$node}_{$device}_sat_margin_mv = $&margin"
-      let counted = counted + 1 + 0 * margin
+      let counted_margins = counted_margins + 1 + 0 * margin
       if margin < least_margin
         let least_margin = margin
+      end
+      let ratio = abs(@n.xota.xboost{$node}.x{$device}.nsg13_lv_pmos[vds]) / abs(@n.xota.xboost{$node}.x{$device}.nsg13_lv_pmos[vdss])
+      echo "booster_{$node}_{$device}_vds_over_vdsat = $&ratio"
+      let counted_ratios = counted_ratios + 1 + 0 * ratio
+      if ratio < least_ratio
+        let least_ratio = ratio
       end
     end
   end
   foreach node sn sp
     foreach device m1 m2 m3 m4 m5 m6 m7
-      unlet margin
+      unlet margin ratio
       let margin = 1e3 * (abs(@n.xota.xboost{$node}.x{$device}.nsg13_lv_pmos[vds]) - abs(@n.xota.xboost{$node}.x{$device}.nsg13_lv_pmos[vdss]))
       echo "booster_{$node}_{$device}_sat_margin_mv = $&margin"
-      let counted = counted + 1 + 0 * margin
+      let counted_margins = counted_margins + 1 + 0 * margin
       if margin < least_margin
         let least_margin = margin
+      end
+      let ratio = abs(@n.xota.xboost{$node}.x{$device}.nsg13_lv_pmos[vds]) / abs(@n.xota.xboost{$node}.x{$device}.nsg13_lv_pmos[vdss])
+      echo "booster_{$node}_{$device}_vds_over_vdsat = $&ratio"
+      let counted_ratios = counted_ratios + 1 + 0 * ratio
+      if ratio < least_ratio
+        let least_ratio = ratio
       end
     end
     foreach device m8 m9
-      unlet margin
+      unlet margin ratio
       let margin = 1e3 * (abs(@n.xota.xboost{$node}.x{$device}.nsg13_lv_nmos[vds]) - abs(@n.xota.xboost{$node}.x{$device}.nsg13_lv_nmos[vdss]))
       echo "booster_{$node}_{$device}_sat_margin_mv = $&margin"
-      let counted = counted + 1 + 0 * margin
+      let counted_margins = counted_margins + 1 + 0 * margin
       if margin < least_margin
         let least_margin = margin
       end
+      let ratio = abs(@n.xota.xboost{$node}.x{$device}.nsg13_lv_nmos[vds]) / abs(@n.xota.xboost{$node}.x{$device}.nsg13_lv_nmos[vdss])
+      echo "booster_{$node}_{$device}_vds_over_vdsat = $&ratio"
+      let counted_ratios = counted_ratios + 1 + 0 * ratio
+      if ratio < least_ratio
+        let least_ratio = ratio
+      end
     end
   end
-  if counted = 36
+  if counted_margins = 36
     echo "booster_sat_margin_min_mv = $&least_margin"
+  end
+  if counted_ratios = 36
+    echo "booster_headroom_min = $&least_ratio"
   end
 
   * main loop, differential: voltage then current injection

@@ -1,4 +1,5 @@
-"""The booster bench's deck, and at tt and 27 C one booster's phase margin against a hand estimate."""
+"""The booster bench's deck, and at tt and 27 C one booster's phase margin and two devices' headroom against
+hand reads."""
 
 import math
 import re
@@ -12,6 +13,7 @@ from gumdrop_cells.sizing.runner import RunError, corners, deck, figures, run, w
 from gumdrop_cells.stage.probed import BOOSTED_NODES, probe_ports
 from gumdrop_cells.stage.schematic import OTA_PORTS
 
+from approx import near
 from bench_edges import COMMON_MODE_EDGES
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,6 +24,8 @@ PRIMITIVE_CELLS = ("cap_array", "cap_cmfb")
 TEMP = 27
 # the NMOS cascode's booster, whose unity frequency the study put above the main second pole
 NODE = "sn"
+# the tails of booster_p on fn and booster_n on sn, an NMOS and a PMOS device
+TAILS = {"fn": {"d": "bt", "s": "vss"}, "sn": {"d": "bt", "s": "vdd"}}
 
 
 def bench(name):
@@ -91,13 +95,33 @@ def booster_kinds(generated):
             for fields in map(str.split, text.splitlines()) if fields and fields[0].lower().startswith("xboost")}
 
 
+def subcircuit_ports(cdl):
+    return next(line.split()[2:] for line in cdl.splitlines() if line.upper().startswith(".SUBCKT "))
+
+
+def bench_net(generated, node, net):
+    """A net of the booster on node as the bench names it"""
+    kind = booster_kinds(generated)[node]
+    ports = subcircuit_ports((generated / "cells" / f"{kind}.cdl").read_text())
+    if net not in ports:
+        return f"xota.xboost{node}.{net}"
+    probed = (generated / "benches" / "ota_fc_probed.cdl").read_text()
+    booster = next(fields for fields in map(str.split, probed.splitlines())
+                   if fields and fields[0].lower() == f"xboost{node}")
+    net = dict(zip(ports, booster[1:-1]))[net]
+    ota_ports = subcircuit_ports(probed)
+    if net not in ota_ports:
+        return f"xota.{net}"
+    return dict(zip(ota_ports, instance(bench("booster"), "Xota")[1:-1]))[net]
+
+
 def control(text):
     return text.partition("\n.control\n")[2].partition("\n.endc")[0].splitlines()
 
 
-def margin_loops(text):
-    """(node, device, model) of every margin over saturation that the deck prints"""
-    found, nodes, names = set(), [], []
+def saturation_loops(text):
+    """{vector: {(node, device, model)}} of every device whose vds and vdss a let line reads"""
+    found, nodes, names = {}, [], []
     for line in control(text):
         words = line.split()
         if words[:2] == ["foreach", "node"]:
@@ -105,8 +129,10 @@ def margin_loops(text):
         elif words[:2] == ["foreach", "device"]:
             names = words[2:]
         elif "[vdss]" in line:
-            model = re.search(r"\.x\{\$device\}\.n(\w+)\[vds\]", line)[1]
-            found |= {(node, name, model) for node in nodes for name in names}
+            reads = re.findall(r"\.x\{\$device\}\.n(\w+)\[(vdss?)\]", line)
+            models, quantities = map(set, zip(*reads))
+            assert words[0] == "let" and len(models) == 1 and quantities == {"vds", "vdss"}, line
+            found.setdefault(words[1], set()).update((node, name, *models) for node in nodes for name in names)
     return found
 
 
@@ -142,13 +168,13 @@ def test_the_deck_holds_the_loop_gain_network_and_operating_point_check():
     assert check(control(text)) == check(control(reference))
 
 
-def test_every_booster_device_has_its_margin_with_its_own_model(generated):
+def test_every_booster_device_has_its_margin_and_ratio_with_its_own_model(generated):
     expected = set()
     for node, kind in booster_kinds(generated).items():
         cell = (generated / "cells" / f"{kind}.cdl").read_text()
         expected |= {(node, name, device["model"]) for name, device in transistors(cell).items()}
     assert set(booster_kinds(generated)) == set(BOOSTED_NODES)
-    assert margin_loops(bench("booster")) == expected
+    assert saturation_loops(bench("booster")) == {"margin": expected, "ratio": expected}
 
 
 # one booster's phase margin against a hand estimate
@@ -260,10 +286,30 @@ def margin_estimate(parts, inner_nodes, gm=None, out_cap=None, held_cap=None):
     return 90 - math.degrees(lag(low))
 
 
+def tail(generated, node):
+    """Path and terminals of the tail of the booster on node"""
+    kind = booster_kinds(generated)[node]
+    cell = devices((generated / "cells" / f"{kind}.cdl").read_text(), f"xota.xboost{node}")
+    path = role(cell, **TAILS[node])
+    return path, cell[path]
+
+
+def tail_quantities(generated):
+    """What a hand read of each tail's headroom needs: its drain and source nets, id, gm and vds"""
+    found = {}
+    for node in TAILS:
+        path, device = tail(generated, node)
+        found[f"tail_{node}_drain"] = f"v({bench_net(generated, node, device['d'])})"
+        found[f"tail_{node}_source"] = f"v({bench_net(generated, node, device['s'])})"
+        for quantity in ("ids", "gm", "vds"):
+            found[f"tail_{node}_{quantity}"] = f"@n.{path}.n{device['model']}[{quantity}]"
+    return found
+
+
 @pytest.fixture(scope="module")
 def nominal(generated, tmp_path_factory):
     booster = Booster(generated, NODE)
-    text = with_probes(bench("booster"), booster.quantities())
+    text = with_probes(bench("booster"), {**booster.quantities(), **tail_quantities(generated)})
     return booster, simulate(text, generated, tmp_path_factory.mktemp("booster") / "nominal")
 
 
@@ -302,14 +348,42 @@ def test_the_estimate_tells_swapped_nodes_and_a_doubled_gm(nominal, inner_nodes)
     assert abs(doubled - estimate) > 10, (estimate, doubled)
 
 
+# the tails' headroom against a hand read
+
+# PSP's vdss comes from its surface-potential model, with the body factor and velocity saturation, while
+# 2 id / gm is the square-law overdrive. That reads high in moderate inversion, and below saturation it
+# reads high by the overdrive less vds. At tt and 27 C the two agree within a fifth on these tails, so
+# 35 % holds them and still refuses a ratio off by a factor of 2.
+HEADROOM_TOLERANCE = 0.35
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("node", TAILS)
+def test_a_tail_headroom_against_a_hand_read(nominal, generated, node):
+    _, values = nominal
+    path, device = tail(generated, node)
+    assert device["model"] == {"fn": "sg13_lv_nmos", "sn": "sg13_lv_pmos"}[node]
+    vds = abs(values[f"tail_{node}_drain"] - values[f"tail_{node}_source"])
+    assert abs(vds - abs(values[f"tail_{node}_vds"])) <= 1e-3, (vds, values[f"tail_{node}_vds"])
+    vdsat = 2 * abs(values[f"tail_{node}_ids"]) / abs(values[f"tail_{node}_gm"])
+    printed = values[f"booster_{node}_{path.rpartition('.x')[2]}_vds_over_vdsat"]
+    assert printed == near(vds / vdsat, HEADROOM_TOLERANCE)
+    for wrong in (printed / 2, printed * 2):
+        assert wrong != near(vds / vdsat, HEADROOM_TOLERANCE)
+
+
 # figures and their absence
 
 def margins(values):
     return {name: value for name, value in values.items() if re.fullmatch(r"booster_(\w+)_m\d+_sat_margin_mv", name)}
 
 
+def ratios(values):
+    return {name: value for name, value in values.items() if re.fullmatch(r"booster_(\w+)_m\d+_vds_over_vdsat", name)}
+
+
 @pytest.mark.slow
-def test_the_least_margin_is_the_least_printed_in_either_order(nominal, generated, tmp_path):
+def test_the_least_margin_and_ratio_are_the_least_printed_in_either_order(nominal, generated, tmp_path):
     _, values = nominal
     text = bench("booster")
     # the same loops run backwards
@@ -322,10 +396,13 @@ def test_the_least_margin_is_the_least_printed_in_either_order(nominal, generate
     expected = sum(len(transistors((generated / "cells" / f"{kind}.cdl").read_text()))
                    for kind in booster_kinds(generated).values())
     for printed in (values, backwards):
-        assert len(margins(printed)) == expected
+        assert len(margins(printed)) == len(ratios(printed)) == expected
         assert printed["booster_sat_margin_min_mv"] == min(margins(printed).values())
+        assert printed["booster_headroom_min"] == min(ratios(printed).values())
     assert margins(backwards) == margins(values)
+    assert ratios(backwards) == ratios(values)
     assert len(set(margins(values).values())) > 2
+    assert len(set(ratios(values).values())) > 2
 
 
 @pytest.mark.slow
@@ -355,11 +432,12 @@ def test_a_failed_crossing_gives_no_margin(generated, tmp_path):
                *(f"booster_{node}_{name}" for node in BOOSTED_NODES for name in ("unity_hz", "phase_margin_deg"))]
     assert not [name for name in resting if name in printed]
     assert "booster_sat_margin_min_mv" in printed
+    assert "booster_headroom_min" in printed
 
 
 @pytest.mark.slow
-def test_a_failed_device_probe_leaves_out_the_least_margin(generated, tmp_path):
-    # deliberate test bug: one margin loop names a device that no booster has
+def test_a_failed_device_probe_leaves_out_the_least_margin_and_ratio(generated, tmp_path):
+    # deliberate test bug: one device loop names a device that no booster has
     text = bench("booster")
     old = "    foreach device m8 m9\n"
     assert text.count(old) == 2
@@ -370,3 +448,6 @@ def test_a_failed_device_probe_leaves_out_the_least_margin(generated, tmp_path):
     assert "booster_fn_m8_sat_margin_mv" in printed
     assert "booster_fn_m90_sat_margin_mv" not in printed
     assert "booster_sat_margin_min_mv" not in printed
+    assert "booster_fn_m8_vds_over_vdsat" in printed
+    assert "booster_fn_m90_vds_over_vdsat" not in printed
+    assert "booster_headroom_min" not in printed

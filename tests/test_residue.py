@@ -38,10 +38,12 @@ def standard(**changes):
     return list(cycles.values())
 
 
-def residue_waveform(path, cycles, long_extra_ns=20.0, p2_after_fall=None, tail=None):
+def residue_waveform(path, cycles, long_extra_ns=20.0, p2_after_fall=None, tail=None, extra=None, end_ns=None):
     """wrdata of the residue bench: clk high for 10 ns then low for 10, the last cycle low for long_extra_ns
     more; each amplify phase settles exponentially to its final residue and resets in p1. tail(ns after
-    p2 rises) adds to the long phase's residue."""
+    p2 rises) adds to the long phase's residue. extra maps more column names to functions of the time in
+    ns; end_ns cuts the waveform short."""
+    extra = extra or {}
     after_fall = {**AFTER_FALL, **({"p2": p2_after_fall, "p2b": p2_after_fall - 0.05} if p2_after_fall else {})}
     starts = [0.0]
     for index in range(len(cycles)):
@@ -69,7 +71,7 @@ def residue_waveform(path, cycles, long_extra_ns=20.0, p2_after_fall=None, tail=
         return sampled, residue, common_mode
 
     rows = []
-    for index in range(int((starts[-1] + 4.0) / STEP_NS) + 1):
+    for index in range(int(min(starts[-1] + 4.0, end_ns or math.inf) / STEP_NS) + 1):
         time = index * STEP_NS
         sampled, residue, common_mode = state(time)
         clk = level(time, edges["clk"], True, RAMP_NS)
@@ -77,9 +79,11 @@ def residue_waveform(path, cycles, long_extra_ns=20.0, p2_after_fall=None, tail=
         current = -1e-3 if clk > 0.6 else -2e-3
         vda = sampled["vda"]
         rows.append([time * 1e-9, clk, 1.2, *clocks, common_mode + residue / 2, common_mode - residue / 2,
-                     VCM + sampled["vin"] / 2, VCM - sampled["vin"] / 2, VCM + vda / 2, VCM - vda / 2, VCM, current])
+                     VCM + sampled["vin"] / 2, VCM - sampled["vin"] / 2, VCM + vda / 2, VCM - vda / 2, VCM, current,
+                     *(column(time) for column in extra.values())])
     names = [f"v({name})" for name in ("clk", "vdd", *(f"xdut.{name}" for name in AFTER_RISE), "voutp", "voutn",
                                        "vinp", "vinn", "dap", "dan", "vcm")] + ["i(vdd)"]
+    names += [f"v({name})" for name in extra]
     return wrdata(Path(path), names, rows)
 
 

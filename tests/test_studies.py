@@ -153,6 +153,31 @@ def test_the_pair_choice_refuses_a_boosted_design():
         pair_choice.plain('kit = "ihp-sg13g2"\n\n[ota]\npair = "nmos"\nboosted = true\nsink_units = 4\n')
 
 
+def test_limits_follow_every_include_and_keep_the_added_corners(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "stage.limits.toml").write_text(
+        '[[corner]]\nname = "tt"\n[[corner]]\nname = "ss"\n[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 55\n')
+    (tmp_path / "signoff" / "stage.toml").write_text('include = "signoff/stage.limits.toml"\n')
+    (tmp_path / "signoff" / "crossings.toml").write_text(
+        'include = "signoff/stage.toml"\n[[corner]]\nname = "ss_low"\n')
+    rows, corners = corner_table.limits("signoff/crossings.toml", root=tmp_path)
+    assert set(rows) == {"gain"}
+    assert corners == ["tt", "ss", "ss_low"]
+    assert corner_table.limits("signoff/stage.toml", root=tmp_path)[1] == ["tt", "ss"]
+
+
+def test_limits_without_a_row_fail(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "empty.toml").write_text('[[corner]]\nname = "tt"\n')
+    with pytest.raises(ValueError, match="no \\[\\[spec\\]\\] row"):
+        corner_table.limits("signoff/empty.toml", root=tmp_path)
+
+
+def test_an_unknown_corner_is_refused(capsys):
+    assert corner_table.main(["--out", "unused.md", "--corners", "nokit_low", "residue"]) == 1
+    assert "has no corner nokit_low" in capsys.readouterr().err
+
+
 def test_headroom_of_an_nmos_pair_by_hand():
     values = {"vds_fold": -0.25, "vds_sink": 0.2, "vdss_cascode": 0.15, "vdss_fold_cascode": -0.1,
               "vds_tail_cascode": 0.3, "vdss_tail_cascode": 0.12}

@@ -86,10 +86,11 @@ def at(time, values, instant):
     return values[low] + fraction * (values[high] - values[low])
 
 
-def cycles(columns):
-    """Every amplify phase that ends inside the waveform"""
+def cycles(columns, vdd=None):
+    """Every amplify phase that ends inside the waveform, with edges at vdd/2 (default: vdd's mean)"""
     time = columns["time"]
-    vdd = statistics.fmean(columns["vdd"])
+    if vdd is None:
+        vdd = statistics.fmean(columns["vdd"])
     p2 = columns["xdut.p2"]
     starts = crossings(time, p2, vdd / 2, True)
     ends = crossings(time, columns["clk"], vdd / 2, True)
