@@ -18,7 +18,7 @@ STAGE_SOURCES := $(wildcard gumdrop_cells/stage/*.py) design/residue_stage.toml
 BENCHES := ota_ac loop_gain offset ota_psrr
 
 .PHONY: all setup venv-interpreter build cells layout-check kit-lvs test signoff startup matched-cap extracted check pending clean \
-	ota-corners clock-corners switch-corners residue-corners booster-corners startup-corners low-supply fold-current pair-choice quartered-pair sizing-steps
+	ota-corners clock-corners switch-corners residue-corners booster-corners swing-corners startup-corners low-supply crossings fold-current pair-choice quartered-pair sizing-steps
 
 all: build signoff
 
@@ -100,37 +100,46 @@ startup: build
 check: build test layout-check kit-lvs signoff startup matched-cap extracted pending
 
 # studies on the schematic, outside CI; each writes its record in runs/
+TABLE = PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py
+# a bench that no row reads, at every corner, 0 and 85 C
+INFORMATION = $(TABLE) --config $(CONFIG) --information --temps 0,85
+
 ota-corners: build
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config $(CONFIG) \
+	$(TABLE) --config $(CONFIG) \
 	  --out runs/ota_schematic_corners.md $(BENCHES)
 
 clock-corners: build
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config $(CONFIG) --information \
-	  --temps 0,85 --out runs/clock_corners.md clocks
+	$(INFORMATION) --out runs/clock_corners.md clocks
 
 switch-corners: build
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config $(CONFIG) --information \
-	  --temps 0,85 --out runs/switch_corners.md switch_ron
+	$(INFORMATION) --out runs/switch_corners.md switch_ron
 
 residue-corners: build
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config $(CONFIG) \
+	$(TABLE) --config $(CONFIG) \
 	  --out runs/residue_corners.md residue
 
 # boosters and fold-cascode current, on the schematic only
 booster-corners: build
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config $(CONFIG) --information \
-	  --temps 0,85 --out runs/booster_corners.md booster
+	$(INFORMATION) --out runs/booster_corners.md booster
 
 startup-corners: build
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config $(CONFIG) --information \
-	  --temps 0,85 --out runs/startup_corners.md startup
+	$(INFORMATION) --out runs/startup_corners.md startup
 
-# the residue rows, start-up and boosters at the low end of the supply range (signoff/crossings.toml)
+# headroom of the OTA's main devices across the output swing, on the schematic only
+swing-corners: build
+	$(INFORMATION) --out runs/swing_corners.md swing
+
+# the residue rows, start-up, boosters and swing headroom at the low end of the supply range (signoff/crossings.toml)
 low-supply: build
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config signoff/crossings.toml \
+	$(TABLE) --config signoff/crossings.toml \
 	  --corners ss_low,ff_low --out runs/low_supply_rows.md residue
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/corner_table.py --config signoff/crossings.toml \
-	  --corners ss_low,ff_low --information --temps 0,85 --out runs/low_supply_benches.md startup booster
+	$(TABLE) --config signoff/crossings.toml \
+	  --corners ss_low,ff_low --information --temps 0,85 --out runs/low_supply_benches.md startup booster swing
+
+# the other crossings of the specification's ranges: capacitors against transistors, and the fastest clocks
+crossings: build
+	$(TABLE) --config signoff/crossings.toml \
+	  --corners ss_capbcs,ff_capwcs,ff_high --out runs/crossings.md residue
 
 fold-current: build
 	$(PYTHON) scripts/fold_current.py

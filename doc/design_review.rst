@@ -7,8 +7,9 @@ second (cases S1 to S4) came after it. The third (R1 to R9) was a review of the 
 The table M1 to M5 holds what was found while the mirrors and the capacitor array were drawn, O1 to
 O5 what was found while the OTA was sized on the schematic, C1 to C3 what was found while the
 clocks, the switches and the CMFB were drawn, A1 to A4 what the residue bench showed once the stage
-was assembled, and the last (F1 to F5) a review of what had landed by then, tried as a new user
-would and against a second simulation. No limit of the specification was eased for any of them.
+was assembled, F1 to F5 a review of what had landed by then, tried as a new user
+would and against a second simulation, B1 to B7 what was found while the boosted OTA was drawn, and
+G1 to G6 the review of the boosted OTA by one reader who did not design it. No limit of the specification was eased for any of them.
 
 A finding is closed only when the test or run in its last column exists and passes. Until then it
 names the step that will cover it in "gumdrop-cells: architecture", section "Order of work", and the
@@ -610,10 +611,9 @@ The gain-boosted OTA on the schematic
 -------------------------------------
 
 These rows follow the findings of "Design review of the residue stage plan" that concern the
-boosted OTA (18, 19, 21 to 27, 30 and 32), and B1 to B5 were found while it was drawn and sized. The
-record of the sizing is runs/boosted_ota.md. Findings 19 (start-up), 24 and 25 are closed only in
-part here; the start-up bench and the runs at 1.14 V come with the next step of "gumdrop-cells:
-architecture", section "Order of work".
+boosted OTA (18, 19, 21 to 27, 30 and 32), and B1 to B7 were found while it was drawn and sized. The
+record of the sizing is runs/boosted_ota.md; the start-up bench, the runs at 1.14 V and the attempts
+on the boosters' headroom are in runs/low_supply.md.
 
 .. list-table::
    :header-rows: 1
@@ -629,7 +629,7 @@ architecture", section "Order of work".
        fold nodes multiply the pair's gate-drain capacitance and beta fell to 0.072.
      - serious
      - Boosters on all four cascodes; beta is read from the closed loop.
-     - The gain_error row on the schematic at every corner: 0.490 % at worst (ss, 85 C,
+     - The gain_error row on the schematic at every corner: 0.555 % at worst (tt, 85 C,
        runs/residue_corners.md). loop_gain gives 533 fF at the OTA's gate and beta 0.096 at
        ss and 85 C (runs/booster_study.md). Open as residue_stage:spec:gain_error until the stage is laid out.
    * - 19
@@ -640,16 +640,20 @@ architecture", section "Order of work".
        booster device's margin over saturation; the residue bench prints the residue from 4 to
        8 ns and the doublet from 12 to 20 ns.
      - runs/booster_corners.md (`make booster-corners`) and runs/residue_corners.md: the doublet is
-       0.059 % at worst. The start-up run is not written yet, so this row stays open for it.
+       0.095 % at worst at 1.2 V (0.261 % at ss, 85 C and 1.14 V, G1). benches/startup.sp starts the
+       stage from a cold supply ramp and meets every criterion at tt, ss and ff, 0 and 85 C, and at
+       1.14 V (runs/startup_corners.md, runs/low_supply.md); `make startup` runs it in CI.
    * - 21
      - With the precharged load the falling output needs more current than the sinks gave, the fold
        cascode turns off and its booster must recover.
      - serious
      - Sinks of 200 uA a side (ten units); the least fold-cascode current in p2 and the peak
        pull-down current are printed by a schematic-only copy of the residue deck.
-     - runs/fold_current.md (`make fold-current`): the sinks carry 1.34 times the peak pull-down at
-       ff and 0 C and 1.75 times at ff and 85 C (1.27 and 1.28 at tt and ss, 0 C), and the least
-       fold-cascode current is 27 % of its bias or more. tests/test_foldcurrent.py.
+     - runs/fold_current.md (`make fold-current`): with four of ten sink units on cmfb (G2) the
+       sinks carry 1.29 times the peak pull-down at ff and 0 C, just under the plan's 1.3 (1.34 with
+       two units), and 1.68 times at ff and 85 C (1.21 at tt and ss, 0 C); the least fold-cascode
+       current is 27 % of its bias or more, over the 20 % that the plan asks of the optimiser.
+       Listed for the optimiser's issue. tests/test_foldcurrent.py.
    * - 22
      - A doublet bound on the residue from 6 ns rejects ordinary ringing, and the clocked p2 ends
        before 20 ns.
@@ -670,21 +674,27 @@ architecture", section "Order of work".
    * - 24
      - A booster's devices can leave saturation at ss, 0 C and at 1.14 V.
      - serious
-     - The booster bench prints every booster device's margin over saturation.
-     - runs/booster_corners.md at 1.2 V. booster_p's tail is out of saturation at ss and tt (B2).
-       The runs at 1.14 V come with the start-up step.
+     - The booster bench prints every booster device's margin over saturation and its vds over
+       vdsat; ss and 0 C and ff and 85 C at 1.14 V are run from signoff/crossings.toml.
+     - runs/booster_corners.md and runs/low_supply.md (`make low-supply`): every residue row is met
+       at 1.14 V, gain error 1.349 % at worst (ss, 85 C). The boosters' tails stay under their
+       saturation voltage (B2), listed.
    * - 25
      - A start-up bench judged on first crossings passes a stage that rails in every p2.
      - serious
-     - Judged at the end of p2 on the last cycles.
-     - Not written yet; the next step.
+     - Judged at the end of p2 on the last two cycles: residue, output common mode and each
+       booster's held node.
+     - gumdrop_cells/stage/startup.py with tests/test_startup.py (drawn waveforms just past and
+       inside each limit in either cycle, truncated and garbled ones), and the faults
+       startup_booster_railed and startup_cmfb_low, which signoff's faults check runs.
    * - 26
      - The static output common-mode error grows as 1/k.
      - minor
-     - k = 2/10, chosen against output_cm_error; the replica copies the sink unit with its drain at
-       vrefn.
-     - output_cm_error at every corner: 23.0 mV at worst against 30 mV (runs/residue_corners.md).
-       Four of eight units gave 3.4 mV but a doublet of 0.13 % (runs/boosted_ota.md).
+     - k = 4/10, chosen against output_cm_error with mismatch (G2); the replica copies the sink
+       unit with its drain at vrefn.
+     - output_cm_error at every corner: 8.5 mV at worst against 30 mV (runs/residue_corners.md),
+       and 22.4 mV at worst over 8 mismatch samples at ff and 85 C (runs/mismatch.md). With k =
+       2/10 it was 23.0 mV, and 50.0 mV in one of those samples.
    * - 27
      - With boosting no fault of the request tests the boosters.
      - minor
@@ -717,13 +727,17 @@ architecture", section "Order of work".
      - booster_sn_error_mv of the booster bench, 6.1 to 8.5 mV below vrefn at every corner
        (runs/booster_corners.md).
    * - B2
-     - The boosters' tails sit out of saturation at tt and ss (booster_p's by up to 121 mV at ss
-       and 85 C, booster_n's by up to 58 mV at ss and 0 C), because each pair must stay saturated
-       at ff and 85 C, where every Vgs is least.
+     - The boosters' tails sit under their saturation voltage at tt and ss: vds over vdsat 0.50 for
+       booster_p and 0.64 for booster_n at ss and 0 C, 0.35 and 0.39 at 1.14 V, because each tail
+       sits two Vgs (a follower's and the pair's) away from its held node.
      - minor
-     - Kept: the tails still carry most of their current, and the boosters' gains are 18.5 to
-       27.5 dB with 62.7 deg of phase margin or more at every corner.
-     - runs/booster_corners.md. The runs at 1.14 V come with the start-up step.
+     - Listed. Three attempts (a sink-unit tail for booster_p with a wider pair, the wider pair
+       alone, booster_n's followers and pair doubled) raised the ratios but missed settling_error
+       at ss and 85 C (0.516 and 0.532 %) or cost booster_n its phase margin (runs/low_supply.md).
+       The boosters still hold their nodes within 13 mV with 62.7 deg or more. A tail bias of its
+       own goes to the optimiser as a constraint.
+     - runs/booster_corners.md, runs/low_supply.md; tests/test_booster_bench.py lists
+       test_every_booster_device_is_saturated_at_tt as a miss.
    * - B3
      - The offset bench's ideal common-mode amplifier drove cmfb to -312 V in one mismatch sample,
        and ngspice found a false operating point with the outputs at 7 mV; held at the rails, the
@@ -750,8 +764,8 @@ architecture", section "Order of work".
        10 deg: with the committed sizes it moves it by 7.2 deg.
    * - B6
      - tests/test_residue_bench.py compares the settling error with the decay of the main loop's two
-       poles from the error at 6 ns. With the boosted OTA the error at 8 ns (0.049 % at tt and 27 C)
-       is three times that estimate, because what is left by then is a slow tail of the boosters and
+       poles from the error at 6 ns. With the boosted OTA the error at 8 ns (0.049 % at tt and 27 C,
+       two of ten sink units on cmfb) is three times that estimate, because what is left by then is a slow tail of the boosters and
        the common-mode loop.
      - minor
      - None yet; the row itself is met with a margin of six (runs/residue_corners.md).
@@ -766,3 +780,81 @@ architecture", section "Order of work".
        own (TMPDIR).
      - tests/test_primitives.py (test_each_klayout_run_has_a_temporary_folder_of_its_own, which
        fails on the old command), and the clean-clone CI run of this release.
+
+Review of the boosted OTA
+-------------------------
+
+One reader who did not design the OTA read "Gumdrop-cells: architecture" (sections OTA,
+Testbenches, Crossing runs), findings 18 to 27 of the plan's review, the locked table, the schematics,
+the sizes and the generator, and ran scratch decks on the schematic in a copy of the project: a cold
+start with the clock held and with ibias late, the OTA at DC with its output held at -0.4, 0 and
++0.4 V, the booster bench with the output held at 0.4 V, and a DC common-mode deck over 40 mismatch
+samples, at 1.2 and 1.14 V. Slewing with the precharged load was not run again (row 21 covers it),
+nor the capacitor crossings. The review stopped at three serious findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At the upper swing end the PMOS fold cascode leaves saturation: vrefp sits 0.18 to 0.21 V
+       under vdd and falls with it, so the cascode of an output at 0.8 V keeps 0.13 to 0.22 V
+       (margin -11 mV at ss and 85 C at 1.2 V, -66 to -73 mV at 85 C and 1.14 V). Its booster then
+       slows (unity 44.5 MHz at ss, 85 C, 1.14 V, under the main crossing), and the residue showed
+       a doublet of 0.207 % and a gain error of 0.953 % at ff, 85 C, 1.14 V, and 1.131 % at ss,
+       85 C, 1.14 V (the review's runs, with two of ten sink units on cmfb). With four units the
+       output common mode sits about 15 mV higher and the gain error at ss, 85 C, 1.14 V is
+       1.349 %. Every binding row is still met.
+     - serious
+     - Listed. Budget the upper headroom at 1.14 V: a fold source and a PMOS cascode of lower
+       saturation voltage, and vrefp from a replica that puts the fold source's drain at its own
+       saturation voltage plus a margin. A resize of the OTA, for the optimiser's issue.
+     - runs/low_supply_rows.md (`make low-supply`) gives the gain error and doublet at 1.14 V;
+       benches/swing.sp prints every main device's vds over vdsat with the output held at
+       -0.4, 0 and +0.4 V (runs/swing_corners.md, `make swing-corners`).
+   * - G2
+     - The output common-mode error with mismatch: cmfb drives a fifth of the sinks, so every
+       mismatch between the tail, the fold sources and their one-unit references falls on that
+       share. Four mismatch samples of the residue bench at ff and 85 C gave 20.2, 33.4, 31.1 and
+       27.8 mV against the 30 mV row, which the locked table judges at the nominal point only.
+     - serious
+     - Fixed in part: cmfb drives four of ten sink units (k = 2/5). Its price is a higher output
+       common mode, which brings G1 nearer (gain error 0.555 % at worst at 1.2 V, the stretch row
+       missed at 85 C). References of four times the area in ota_bias and a smaller offset of
+       booster_p are left to the optimiser's issue.
+     - signoff/mismatch.toml adds output_cm_error_mismatch (8 samples at ff and 85 C) for signoff
+       sim. With two of ten units 3 of 8 samples missed 30 mV (50.0 mV at worst); with four, the
+       design now, every sample is under 22.4 mV (runs/mismatch.md).
+   * - G3
+     - vrefp and vrefn are differences of gate voltages and do not follow the saturation voltages
+       that they protect: the fold sources keep 4.6 to 11 mV over saturation and the sinks 8 to
+       40 mV at the nominal point, the sink replica's cascode in ota_bias is in triode by 130 mV
+       at ff and 85 C, and with booster_p's offset (sigma 6.6 mV) a fold source is in triode in 4
+       of 39 samples at ss and 0 C.
+     - serious
+     - Listed with G1: replica references that set each held node at its device's saturation
+       voltage plus a margin, and a larger booster_p input stage.
+     - benches/swing.sp (runs/swing_corners.md) prints the fold sources', sinks' and ota_bias's
+       M15 and M16 ratios.
+   * - G4
+     - The boosters' tails are further under saturation at 1.14 V than at 1.2 V.
+     - minor
+     - As B2.
+     - runs/low_supply.md.
+   * - G5
+     - The output common mode still climbs through the long amplify phase (0.574 V at 8 ns to
+       0.605 V at 28 ns at ff, 85 C, 1.14 V), so output_cm_error mixes a static error with a slow
+       common-mode tail.
+     - minor
+     - Open: print the common mode at 8 ns and at the end of the long phase apart.
+     - Not covered yet.
+   * - G6
+     - No start-up bench existed.
+     - minor
+     - benches/startup.sp (finding 25).
+     - runs/startup_corners.md; `make startup` in CI.

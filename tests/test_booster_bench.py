@@ -13,8 +13,8 @@ from gumdrop_cells.sizing.runner import RunError, corners, deck, figures, run, w
 from gumdrop_cells.stage.probed import BOOSTED_NODES, probe_ports
 from gumdrop_cells.stage.schematic import OTA_PORTS
 
-from approx import near
 from bench_edges import COMMON_MODE_EDGES
+from headroom import check_hand_read, device_probes
 
 ROOT = Path(__file__).resolve().parents[1]
 INCLUDE = ".include build/benches/ota_fc_probed.cdl"
@@ -299,10 +299,8 @@ def tail_quantities(generated):
     found = {}
     for node in TAILS:
         path, device = tail(generated, node)
-        found[f"tail_{node}_drain"] = f"v({bench_net(generated, node, device['d'])})"
-        found[f"tail_{node}_source"] = f"v({bench_net(generated, node, device['s'])})"
-        for quantity in ("ids", "gm", "vds"):
-            found[f"tail_{node}_{quantity}"] = f"@n.{path}.n{device['model']}[{quantity}]"
+        found |= device_probes(f"tail_{node}", bench_net(generated, node, device["d"]),
+                               bench_net(generated, node, device["s"]), path, device["model"])
     return found
 
 
@@ -350,11 +348,6 @@ def test_the_estimate_tells_swapped_nodes_and_a_doubled_gm(nominal, inner_nodes)
 
 # the tails' headroom against a hand read
 
-# PSP's vdss comes from its surface-potential model, with the body factor and velocity saturation, while
-# 2 id / gm is the square-law overdrive. That reads high in moderate inversion, and below saturation it
-# reads high by the overdrive less vds. At tt and 27 C the two agree within a fifth on these tails, so
-# 35 % holds them and still refuses a ratio off by a factor of 2.
-HEADROOM_TOLERANCE = 0.35
 
 
 @pytest.mark.slow
@@ -363,13 +356,17 @@ def test_a_tail_headroom_against_a_hand_read(nominal, generated, node):
     _, values = nominal
     path, device = tail(generated, node)
     assert device["model"] == {"fn": "sg13_lv_nmos", "sn": "sg13_lv_pmos"}[node]
-    vds = abs(values[f"tail_{node}_drain"] - values[f"tail_{node}_source"])
-    assert abs(vds - abs(values[f"tail_{node}_vds"])) <= 1e-3, (vds, values[f"tail_{node}_vds"])
-    vdsat = 2 * abs(values[f"tail_{node}_ids"]) / abs(values[f"tail_{node}_gm"])
-    printed = values[f"booster_{node}_{path.rpartition('.x')[2]}_vds_over_vdsat"]
-    assert printed == near(vds / vdsat, HEADROOM_TOLERANCE)
-    for wrong in (printed / 2, printed * 2):
-        assert wrong != near(vds / vdsat, HEADROOM_TOLERANCE)
+    check_hand_read(values, f"tail_{node}", values[f"booster_{node}_{path.rpartition('.x')[2]}_vds_over_vdsat"])
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: booster_p's tail (M5) sits below its saturation voltage, 0.81 of it at tt and 27 C and 0.50 at ss "
+    "and 0 C (0.35 at 1.14 V), and booster_n's at 0.64 at ss and 0 C; three attempts to mend it are in "
+    "runs/low_supply.md, and the optimiser takes it as a constraint"))
+def test_every_booster_device_is_saturated_at_tt(nominal):
+    _, values = nominal
+    assert values["booster_headroom_min"] >= 1.0, values["booster_headroom_min"]
 
 
 # figures and their absence

@@ -142,8 +142,9 @@ def test_the_residue_rows_are_printed_with_a_gain_near_4(runs):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "listed miss: with the boosted OTA the error at 8 ns (0.049 % at tt and 27 C) is a slow tail of the boosters "
-    "and the common-mode loop, three times what the main loop's two poles leave from the error at 6 ns"))
+    "listed miss: with the boosted OTA the error at 8 ns (0.049 % at tt and 27 C with two of ten sink units on "
+    "cmfb) is a slow tail of the boosters and the common-mode loop, three times what the main loop's two poles "
+    "leave from the error at 6 ns"))
 def test_settling_against_the_decay_of_the_loop_gain_crossover(runs):
     # two poles at the crossover and phase margin of loop_gain: the closed loop decays at p2 / 2 once complex.
     # At 73 deg that is 1.5 times the crossover, and a single pole at the crossover alone would

@@ -167,6 +167,14 @@ def report(path, name, measure_path):
     return 0
 
 
+def waveform_command(argv, module, description, name, required, measure):
+    """A post command that reads one waveform with the columns required and prints measure(columns)"""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}", description=description)
+    parser.add_argument("waveform", nargs="?", help=f"wrdata file; default: {name} in $SIGNOFF_DIR")
+    args = parser.parse_args(argv)
+    return report(args.waveform, name, lambda path: measure(read_waveform(path, required)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gumdrop_cells.stage.clocks",
                                      description="Clock figures of a bench's waveform, printed as name = number.")

@@ -10,12 +10,11 @@ phase also gives the departure from the final value 4 to 8 ns after p2 rises, an
 largest departure from 12 to 20 ns.
 """
 
-import argparse
 import statistics
 import sys
 from dataclasses import dataclass
 
-from gumdrop_cells.stage.clocks import SIGNALS, WaveformError, crossings, read_waveform, report
+from gumdrop_cells.stage.clocks import SIGNALS, WaveformError, crossings, waveform_command
 from gumdrop_cells.stage.clocks import measure as measure_clocks
 
 PROBED = tuple(f"xdut.{name}" for name in SIGNALS)
@@ -221,12 +220,9 @@ def measure(columns):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m gumdrop_cells.stage.residue",
-                                     description="Residue figures of the residue bench's waveform, printed as "
-                                                 "name = number.")
-    parser.add_argument("waveform", nargs="?", help="wrdata file; default: residue.txt in $SIGNOFF_DIR")
-    args = parser.parse_args(argv)
-    return report(args.waveform, "residue.txt", lambda path: measure(read_waveform(path, REQUIRED)))
+    return waveform_command(argv, "gumdrop_cells.stage.residue",
+                            "Residue figures of the residue bench's waveform, printed as name = number.",
+                            "residue.txt", REQUIRED, measure)
 
 
 if __name__ == "__main__":

@@ -10,11 +10,10 @@ The figures are printed only when every criterion is met; otherwise the run is a
 names each criterion that failed and prints no figure.
 """
 
-import argparse
 import sys
 from dataclasses import dataclass
 
-from gumdrop_cells.stage.clocks import WaveformError, crossings, read_waveform, report
+from gumdrop_cells.stage.clocks import WaveformError, crossings, waveform_command
 from gumdrop_cells.stage.residue import LONG, PROBED, SAME_V, IDEAL_GAIN, at, cycles
 
 # each booster's held node inside ota_fc and the reference that it is held to
@@ -94,12 +93,9 @@ def judge(columns):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m gumdrop_cells.stage.startup",
-                                     description="Judge the start-up bench's waveform: figures as name = number "
-                                                 "when the last cycles meet every criterion, else a miss.")
-    parser.add_argument("waveform", nargs="?", help="wrdata file; default: startup.txt in $SIGNOFF_DIR")
-    args = parser.parse_args(argv)
-    return report(args.waveform, "startup.txt", lambda path: judge(read_waveform(path, REQUIRED)))
+    return waveform_command(argv, "gumdrop_cells.stage.startup",
+                            "Judge the start-up bench's waveform: figures as name = number when the last cycles "
+                            "meet every criterion, else a miss.", "startup.txt", REQUIRED, judge)
 
 
 if __name__ == "__main__":

@@ -119,10 +119,11 @@ share their cmfb top plate on TopMetal1.
 ## The OTA
 
 ota_fc is a fully differential gain-boosted folded cascode. The NMOS input pair (16 fingers of 8 um
-by 0.4 um each) sits on a cascoded tail of 640 uA. PMOS folding sources of 480 uA feed the pair's
-drains (fn and fp) and, through PMOS cascodes, the outputs. NMOS cascodes and NMOS sinks of 160 uA
-pull the outputs down. cmfb drives two of the eight sink units a side (k = 1/4) and vbsink the other
-six, so cmfb sets the output common mode through a small gate. A rise of vinp steers current away
+by 0.4 um each) sits on a cascoded tail of 720 uA. PMOS folding sources of 560 uA feed the pair's
+drains (fn and fp) and, through PMOS cascodes, the outputs. NMOS cascodes and NMOS sinks of 200 uA
+pull the outputs down. cmfb drives four of the ten sink units a side (k = 2/5) and vbsink the other
+six, so cmfb sets the output common mode through part of the sink gate. With two of ten units the
+output common mode missed 30 mV in three of eight mismatch samples (runs/mismatch.md). A rise of vinp steers current away
 from voutn, so voutp rises.
 
 Each cascode has a booster that holds its source at a reference by driving its gate. booster_p holds
@@ -207,14 +208,29 @@ A booster's loop closes inside ota_fc, so benches/booster.sp holds ota_fc_probed
 through a Tian probe and opens one booster at a time, with loop_gain's network, DC paths and
 operating-point check. For each held node (fn, fp, sn, sp) it prints booster_NODE_dc_gain_db (at
 10 kHz), booster_NODE_unity_hz, booster_NODE_phase_margin_deg and booster_NODE_error_mv (the node
-against its reference). It also prints each booster device's margin over saturation (|vds| - |vdss|,
-booster_NODE_mDEVICE_sat_margin_mv) with the least of them as booster_sat_margin_min_mv, and the main
+against its reference). It also prints each booster device's headroom, as its margin over saturation
+(|vds| - |vdss|, booster_NODE_mDEVICE_sat_margin_mv) and as its drain-source voltage over its
+saturation voltage (booster_NODE_mDEVICE_vds_over_vdsat), with the least of each as
+booster_sat_margin_min_mv and booster_headroom_min, and the main
 loop's main_unity_hz, main_phase_margin_deg and main_second_pole_hz, the latter being the second pole
 of a two-pole loop with the same crossover and margin. The bench runs on the schematic only (`signoff
 sim signoff/residue_stage.toml booster --schematic`), because the probed copy is no cell and the
 margins read device operating points. After extraction the residue waveform stands in for it.
 tests/test_booster_bench.py compares the phase margin of the booster on sn with a hand estimate from
-the same operating point.
+the same operating point, and the headroom of each booster's tail with vds from its node voltages over
+2 id / gm from the same run.
+
+#### Swing bench
+
+benches/swing.sp holds ota_fc and ota_bias at DC with the differential output held at -0.4, 0 and
++0.4 V by an ideal bench loop and the common mode by the bounded amplifier of the other OTA benches.
+At each target (suffixes _neg, _mid, _pos) it prints every main device's drain-source voltage over its
+saturation voltage (swing_mN_vds_over_vdsat), ota_bias's M15 and M16, cmfb - vbsink and vdd - vrefp,
+and the least ratio of ota_fc's devices at each target and over all three (swing_headroom_min). M1,
+the lower device of the tail's self-cascode, works below saturation by design and is printed but left
+out of the least. It runs on the schematic only; `make swing-corners` records it in
+runs/swing_corners.md. tests/test_swing_bench.py compares the ratios of M7, M8 and M13 with vds from
+their node voltages over 2 id / gm from the same run.
 
 ### Figures on the schematic
 
@@ -224,10 +240,10 @@ From `make ota-corners` (signoff sim on the schematic at each corner, runs/ota_s
 |---|---|---|---|
 | dc_gain | at least 55 dB | 68.2 dB | ff, 85 C |
 | phase_margin | at least 55 deg | 71.6 deg | ss, 0 C |
-| cm_phase_margin | at least 45 deg | 88.2 deg | ss, 0 C |
-| offset_sigma | at most 2.5 mV | 1.20 mV | ff, 85 C |
+| cm_phase_margin | at least 45 deg | 87.2 deg | ss, 0 C |
+| offset_sigma | at most 2.5 mV | 1.18 mV | ff, 85 C |
 
-The stretch row dc_gain_stretch (66 dB) is met too, and psrr (50 dB) is missed at 30.3 to 33.3 dB.
+The stretch row dc_gain_stretch (66 dB) is met too, and psrr (50 dB) is missed at 30.0 to 32.2 dB.
 The boosters' own loops are in runs/booster_corners.md (`make booster-corners`). The plain OTA's DC
 gain was 57.7 dB at worst, and with its input width divided by 4 it kept 55.5 dB or more
 (runs/quartered_pair_figures.md, made by `make quartered-pair` before the boosters).
@@ -351,8 +367,10 @@ operating point" and no figure, and a missing cycle, column or number stops the 
 reason.
 
 On the schematic the stage meets every row at every corner (runs/residue_corners.md, `make
-residue-corners`): gain_error 0.49 %, settling_error 0.078 %, output_cm_error 23.0 mV,
-supply_current 1.72 mA and clock_gap 0.25 ns at worst, and the doublet stays under 0.059 %.
+residue-corners`): gain_error 0.555 %, settling_error 0.169 %, output_cm_error 8.5 mV,
+supply_current 1.72 mA and clock_gap 0.25 ns at worst, and the doublet stays under 0.095 %. The
+stretch row gain_error_stretch (0.5 %) is missed at 85 C. With mismatch the output common mode keeps
+22.4 mV or less in 8 samples at ff and 85 C (signoff/mismatch.toml, runs/mismatch.md).
 runs/boosted_ota.md records how the boosters were sized and sets the plain folded cascode of the same
 sizes beside them, and runs/booster_study.md what each pair of boosters is worth. One residue run
 takes about 3 minutes.
@@ -376,6 +394,45 @@ The faults cs_unit_removed (one Csp unit removed from cap_array's schematic), cm
 (voutp's sense tie opened) and booster_disabled (the PMOS cascodes' gates moved from the fold-node
 boosters to vbfoldc) are planted on the schematic, and signoff catches them by the gain error, output
 common-mode and gain error rows.
+
+### Start-up
+
+benches/startup.sp ramps vdd, ibias and every bench level from zero over 1 us with clk held low, then
+clocks the stage at 50 MHz for 24 cycles with one full-residue input (vin = 0.4 V against vda = 0.3 V,
+residue +0.4 V) and the next stage's load precharged to 0.3 V opposite to it; the last amplify phase
+lasts 1.5 periods, and its residue at the end is the final value. Its post command, `python3 -m
+gumdrop_cells.stage.startup`, judges the last two ordinary cycles where clk rises to end p2, because
+in p1 the reset switches hold the outputs whatever the loop does:
+
+| Criterion | Figure when met |
+|---|---|
+| residue within 0.5 % of the final value | startup_residue_pct |
+| output common mode within 30 mV of vcm | startup_cm_error_mv |
+| fn and fp within 20 mV of vrefp, sn and sp within 20 mV of vrefn | startup_held_error_mv |
+
+It also prints startup_final_residue_v. A run that misses any criterion prints "startup miss:" and
+each criterion that failed, with its value and cycle, and no figure, and signoff sim then exits with 1.
+The held nodes are nets inside ota_fc, so the bench runs on the schematic only; `make startup`, part
+of `make check`, runs it at tt, ss and ff, 0 and 85 C (six runs side by side, about 3 minutes), and
+`make startup-corners` records the same runs in runs/startup_corners.md. The faults
+startup_booster_railed (the output of the booster on sn and the cascode gate it drives tied to vdd)
+and startup_cmfb_low (the OTA's cmfb input tied to vss) are caught by its misses at tt.
+tests/test_startup.py judges drawn waveforms: a residue 0.51 % and 0.49 % off, a common mode 31 and
+29 mV off and a held node 21 and 19 mV off, in either of the last two cycles, and truncated, missing
+and garbled waveforms, which fail.
+
+### Crossings and mismatch
+
+signoff/crossings.toml includes the stage's configuration, with its locked limits, and adds the
+corners of "Gumdrop-cells: architecture", section "Crossing runs": ss_low (ss, cap wcs, 1.14 V),
+ff_low (ff, cap bcs, 1.14 V), ss_capbcs and ff_capwcs (the capacitors against the transistors, 1.2 V)
+and ff_high (ff, cap bcs, 1.26 V, the fastest clocks). It is run with signoff sim only, never with
+signoff run. `make low-supply` runs the residue bench (runs/low_supply_rows.md) and the start-up,
+booster and swing benches (runs/low_supply_benches.md) at ss_low and ff_low, 0 and 85 C, and
+runs/low_supply.md sums them up; `make crossings` runs the residue bench at the other three
+(runs/crossings.md). signoff/mismatch.toml adds output_cm_error_mismatch, the output common-mode
+error in each of 8 mismatch samples at ff and 85 C, which the locked row judges at the nominal point
+only (runs/mismatch.md).
 
 ## Layout check
 
@@ -437,9 +494,13 @@ layout into build/gds, writes the schematics and intent files into build/cells, 
 `signoff run signoff/residue_stage.toml`. `make cells` copies the generated schematics and intent
 files over the committed ones in cells/, which is needed after a change of size.
 
-Eight studies on the schematic run outside CI and rewrite their records in runs/: `make ota-corners`
+Twelve studies on the schematic run outside CI and rewrite their records in runs/: `make ota-corners`
 (every OTA bench at every corner and temperature), `make residue-corners` (the residue bench
 likewise), `make booster-corners` (the booster bench at every corner, 0 and 85 C), `make
+startup-corners` (the start-up bench likewise), `make swing-corners` (the swing bench likewise),
+`make low-supply` (the residue, start-up, booster and swing benches at 1.14 V, from
+signoff/crossings.toml), `make crossings` (the residue bench at the capacitor crossings and at
+1.26 V), `make
 fold-current` (the least fold-cascode current and the peak pull-down current in p2, from the
 schematic-only copy of the residue deck), `make clock-corners` and `make switch-corners` (the clocks
 and switch_ron benches at every corner, 0 and 85 C), `make pair-choice` (the NMOS and PMOS pairs of
@@ -453,7 +514,8 @@ The test command is
     make check
 
 It builds, runs pytest, the layout check and the kit's KLayout LVS deck on every cell, the whole
-sign-off run, the matched-capacitance measurement and the tests of the extracted netlists
+sign-off run, the start-up bench at every corner on the schematic (`make startup`), the
+matched-capacitance measurement and the tests of the extracted netlists
 (`make extracted`), then prints the open items of signoff/pending.
 
 `bash .ci/run` is the CI job. It installs the Debian packages make, patch, rsync, python3.11 and

@@ -7,6 +7,11 @@ of the sink replica, so each held node sits where its replica says the device wa
 two of the ten sink units a side (k = 1/5), and the other eight take vbsink. Every figure below is on
 the schematic, with the 40-cycle residue bench and its precharged load, unless a run is named.
 
+Since this record, cmfb drives four of the ten units (k = 2/5), because with two the output common
+mode missed 30 mV in three of eight mismatch samples; runs/mismatch.md sets both designs side by
+side, and runs/residue_corners.md, runs/ota_schematic_corners.md and runs/low_supply.md hold the
+figures of the design now. The figures below are those of k = 1/5.
+
 ## Where it stands
 
 | Row | Limit | Boosted OTA, worst | Where | Plain OTA of the same sizes, worst | Landed plain OTA (e76e79c), worst |

@@ -2,9 +2,9 @@
 
 | Bench | Corner and temperature | Figures | Run |
 |---|---|---|---|
-| booster | tt temp=0.0 | output_cm_v = 0.60032, input_cm_v = 0.75028, booster_fn_error_mv = 7.4673, booster_fp_error_mv = 7.4673, booster_sn_error_mv = -6.1301, booster_sp_error_mv = -6.1301, booster_fn_m1_sat_margin_mv = 453.77, booster_fn_m2_sat_margin_mv = 421.16, booster_fn_m3_sat_margin_mv = 460.4, booster_fn_m4_sat_margin_mv = 414.67, booster_fn_m5_sat_margin_mv = -34.317, booster_fn_m6_sat_margin_mv = 121.94, booster_fn_m7_sat_margin_mv = 258.43, booster_fn_m8_sat_margin_mv = 389.73, booster_fn_m9_sat_margin_mv = 522.38, booster_fp_m1_sat_margin_mv = 453.77, booster_fp_m2_sat_margin_mv = 421.16, booster_fp_m3_sat_margin_mv = 460.4, booster_fp_m4_sat_margin_mv = 414.67, booster_fp_m5_sat_margin_mv = -34.317, booster_fp_m6_sat_margin_mv = 121.94, booster_fp_m7_sat_margin_mv = 258.43, booster_fp_m8_sat_margin_mv = 389.73, booster_fp_m9_sat_margin_mv = 522.38, booster_sn_m1_sat_margin_mv = 452.28, booster_sn_m2_sat_margin_mv = 469.48, booster_sn_m3_sat_margin_mv = 458.33, booster_sn_m4_sat_margin_mv = 463.45, booster_sn_m5_sat_margin_mv = 17.441, booster_sn_m6_sat_margin_mv = 325.68, booster_sn_m7_sat_margin_mv = 494.5, booster_sn_m8_sat_margin_mv = 266.99, booster_sn_m9_sat_margin_mv = 434.13, booster_sp_m1_sat_margin_mv = 452.28, booster_sp_m2_sat_margin_mv = 469.48, booster_sp_m3_sat_margin_mv = 458.33, booster_sp_m4_sat_margin_mv = 463.45, booster_sp_m5_sat_margin_mv = 17.441, booster_sp_m6_sat_margin_mv = 325.68, booster_sp_m7_sat_margin_mv = 494.5, booster_sp_m8_sat_margin_mv = 266.99, booster_sp_m9_sat_margin_mv = 434.13, booster_sat_margin_min_mv = -34.317, main_unity_hz = 1.1158e+08, main_phase = -107.29, main_phase_margin_deg = 72.707, main_second_pole_hz = 3.5842e+08, booster_fn_dc_gain_db = 22.209, booster_fn_unity_hz = 1.7589e+08, booster_fn_phase = -106.45, booster_fn_phase_margin_deg = 73.546, booster_fp_dc_gain_db = 22.209, booster_fp_unity_hz = 1.7589e+08, booster_fp_phase = -106.45, booster_fp_phase_margin_deg = 73.546, booster_sn_dc_gain_db = 26.925, booster_sn_unity_hz = 2.1878e+08, booster_sn_phase = -115.61, booster_sn_phase_margin_deg = 64.392, booster_sp_dc_gain_db = 26.925, booster_sp_unity_hz = 2.1878e+08, booster_sp_phase = -115.61, booster_sp_phase_margin_deg = 64.392 | `signoff sim signoff/residue_stage.toml booster --schematic --corner tt --at temp=0,85` |
-| booster | tt temp=85.0 | output_cm_v = 0.60008, input_cm_v = 0.75313, booster_fn_error_mv = 10.64, booster_fp_error_mv = 10.64, booster_sn_error_mv = -8.1942, booster_sp_error_mv = -8.1942, booster_fn_m1_sat_margin_mv = 408.12, booster_fn_m2_sat_margin_mv = 384.94, booster_fn_m3_sat_margin_mv = 417.49, booster_fn_m4_sat_margin_mv = 375.79, booster_fn_m5_sat_margin_mv = -55.193, booster_fn_m6_sat_margin_mv = 45.856, booster_fn_m7_sat_margin_mv = 209.26, booster_fn_m8_sat_margin_mv = 330.31, booster_fn_m9_sat_margin_mv = 488.44, booster_fp_m1_sat_margin_mv = 408.12, booster_fp_m2_sat_margin_mv = 384.94, booster_fp_m3_sat_margin_mv = 417.49, booster_fp_m4_sat_margin_mv = 375.79, booster_fp_m5_sat_margin_mv = -55.193, booster_fp_m6_sat_margin_mv = 45.856, booster_fp_m7_sat_margin_mv = 209.26, booster_fp_m8_sat_margin_mv = 330.31, booster_fp_m9_sat_margin_mv = 488.44, booster_sn_m1_sat_margin_mv = 406.13, booster_sn_m2_sat_margin_mv = 455.33, booster_sn_m3_sat_margin_mv = 414.23, booster_sn_m4_sat_margin_mv = 447.27, booster_sn_m5_sat_margin_mv = 45.244, booster_sn_m6_sat_margin_mv = 236.76, booster_sn_m7_sat_margin_mv = 441.94, booster_sn_m8_sat_margin_mv = 193.92, booster_sn_m9_sat_margin_mv = 397.1, booster_sp_m1_sat_margin_mv = 406.13, booster_sp_m2_sat_margin_mv = 455.33, booster_sp_m3_sat_margin_mv = 414.23, booster_sp_m4_sat_margin_mv = 447.27, booster_sp_m5_sat_margin_mv = 45.244, booster_sp_m6_sat_margin_mv = 236.76, booster_sp_m7_sat_margin_mv = 441.94, booster_sp_m8_sat_margin_mv = 193.92, booster_sp_m9_sat_margin_mv = 397.1, booster_sat_margin_min_mv = -55.193, main_unity_hz = 8.7497e+07, main_phase = -105.29, main_phase_margin_deg = 74.714, main_second_pole_hz = 3.2015e+08, booster_fn_dc_gain_db = 19.724, booster_fn_unity_hz = 1.3383e+08, booster_fn_phase = -101.8, booster_fn_phase_margin_deg = 78.197, booster_fp_dc_gain_db = 19.724, booster_fp_unity_hz = 1.3383e+08, booster_fp_phase = -101.8, booster_fp_phase_margin_deg = 78.197, booster_sn_dc_gain_db = 25.928, booster_sn_unity_hz = 1.7282e+08, booster_sn_phase = -113.73, booster_sn_phase_margin_deg = 66.268, booster_sp_dc_gain_db = 25.928, booster_sp_unity_hz = 1.7282e+08, booster_sp_phase = -113.73, booster_sp_phase_margin_deg = 66.268 | `signoff sim signoff/residue_stage.toml booster --schematic --corner tt --at temp=0,85` |
-| booster | ss temp=0.0 | output_cm_v = 0.60039, input_cm_v = 0.75035, booster_fn_error_mv = 8.3288, booster_fp_error_mv = 8.3288, booster_sn_error_mv = -6.2404, booster_sp_error_mv = -6.2404, booster_fn_m1_sat_margin_mv = 498.15, booster_fn_m2_sat_margin_mv = 377.27, booster_fn_m3_sat_margin_mv = 505.55, booster_fn_m4_sat_margin_mv = 370.03, booster_fn_m5_sat_margin_mv = -99.681, booster_fn_m6_sat_margin_mv = 149.39, booster_fn_m7_sat_margin_mv = 309.44, booster_fn_m8_sat_margin_mv = 428.41, booster_fn_m9_sat_margin_mv = 584.35, booster_fp_m1_sat_margin_mv = 498.15, booster_fp_m2_sat_margin_mv = 377.27, booster_fp_m3_sat_margin_mv = 505.55, booster_fp_m4_sat_margin_mv = 370.03, booster_fp_m5_sat_margin_mv = -99.681, booster_fp_m6_sat_margin_mv = 149.39, booster_fp_m7_sat_margin_mv = 309.44, booster_fp_m8_sat_margin_mv = 428.41, booster_fp_m9_sat_margin_mv = 584.35, booster_sn_m1_sat_margin_mv = 501.91, booster_sn_m2_sat_margin_mv = 421.61, booster_sn_m3_sat_margin_mv = 508.08, booster_sn_m4_sat_margin_mv = 415.47, booster_sn_m5_sat_margin_mv = -58.163, booster_sn_m6_sat_margin_mv = 348.51, booster_sn_m7_sat_margin_mv = 530.19, booster_sn_m8_sat_margin_mv = 316.96, booster_sn_m9_sat_margin_mv = 497, booster_sp_m1_sat_margin_mv = 501.91, booster_sp_m2_sat_margin_mv = 421.61, booster_sp_m3_sat_margin_mv = 508.08, booster_sp_m4_sat_margin_mv = 415.47, booster_sp_m5_sat_margin_mv = -58.163, booster_sp_m6_sat_margin_mv = 348.51, booster_sp_m7_sat_margin_mv = 530.19, booster_sp_m8_sat_margin_mv = 316.96, booster_sp_m9_sat_margin_mv = 497, booster_sat_margin_min_mv = -99.681, main_unity_hz = 1.0802e+08, main_phase = -108.36, main_phase_margin_deg = 71.639, main_second_pole_hz = 3.2545e+08, booster_fn_dc_gain_db = 22.649, booster_fn_unity_hz = 1.5977e+08, booster_fn_phase = -105.06, booster_fn_phase_margin_deg = 74.938, booster_fp_dc_gain_db = 22.649, booster_fp_unity_hz = 1.5977e+08, booster_fp_phase = -105.06, booster_fp_phase_margin_deg = 74.938, booster_sn_dc_gain_db = 27.471, booster_sn_unity_hz = 1.93e+08, booster_sn_phase = -112.59, booster_sn_phase_margin_deg = 67.41, booster_sp_dc_gain_db = 27.471, booster_sp_unity_hz = 1.93e+08, booster_sp_phase = -112.59, booster_sp_phase_margin_deg = 67.41 | `signoff sim signoff/residue_stage.toml booster --schematic --corner ss --at temp=0,85` |
-| booster | ss temp=85.0 | output_cm_v = 0.60021, input_cm_v = 0.75298, booster_fn_error_mv = 11.476, booster_fp_error_mv = 11.476, booster_sn_error_mv = -8.5432, booster_sp_error_mv = -8.5432, booster_fn_m1_sat_margin_mv = 453.95, booster_fn_m2_sat_margin_mv = 339.17, booster_fn_m3_sat_margin_mv = 464.05, booster_fn_m4_sat_margin_mv = 329.3, booster_fn_m5_sat_margin_mv = -120.88, booster_fn_m6_sat_margin_mv = 69.838, booster_fn_m7_sat_margin_mv = 258.11, booster_fn_m8_sat_margin_mv = 369.58, booster_fn_m9_sat_margin_mv = 552.36, booster_fp_m1_sat_margin_mv = 453.95, booster_fp_m2_sat_margin_mv = 339.17, booster_fp_m3_sat_margin_mv = 464.05, booster_fp_m4_sat_margin_mv = 329.3, booster_fp_m5_sat_margin_mv = -120.88, booster_fp_m6_sat_margin_mv = 69.838, booster_fp_m7_sat_margin_mv = 258.11, booster_fp_m8_sat_margin_mv = 369.58, booster_fp_m9_sat_margin_mv = 552.36, booster_sn_m1_sat_margin_mv = 465.12, booster_sn_m2_sat_margin_mv = 397.25, booster_sn_m3_sat_margin_mv = 473.56, booster_sn_m4_sat_margin_mv = 388.85, booster_sn_m5_sat_margin_mv = -41.706, booster_sn_m6_sat_margin_mv = 258.4, booster_sn_m7_sat_margin_mv = 483.91, booster_sn_m8_sat_margin_mv = 245.91, booster_sn_m9_sat_margin_mv = 469.38, booster_sp_m1_sat_margin_mv = 465.12, booster_sp_m2_sat_margin_mv = 397.25, booster_sp_m3_sat_margin_mv = 473.56, booster_sp_m4_sat_margin_mv = 388.85, booster_sp_m5_sat_margin_mv = -41.706, booster_sp_m6_sat_margin_mv = 258.4, booster_sp_m7_sat_margin_mv = 483.91, booster_sp_m8_sat_margin_mv = 245.91, booster_sp_m9_sat_margin_mv = 469.38, booster_sat_margin_min_mv = -120.88, main_unity_hz = 8.4874e+07, main_phase = -105.69, main_phase_margin_deg = 74.308, main_second_pole_hz = 3.0212e+08, booster_fn_dc_gain_db = 20.702, booster_fn_unity_hz = 1.2415e+08, booster_fn_phase = -101.46, booster_fn_phase_margin_deg = 78.542, booster_fp_dc_gain_db = 20.702, booster_fp_unity_hz = 1.2415e+08, booster_fp_phase = -101.46, booster_fp_phase_margin_deg = 78.542, booster_sn_dc_gain_db = 26.439, booster_sn_unity_hz = 1.5976e+08, booster_sn_phase = -111.93, booster_sn_phase_margin_deg = 68.067, booster_sp_dc_gain_db = 26.439, booster_sp_unity_hz = 1.5976e+08, booster_sp_phase = -111.93, booster_sp_phase_margin_deg = 68.067 | `signoff sim signoff/residue_stage.toml booster --schematic --corner ss --at temp=0,85` |
-| booster | ff temp=0.0 | output_cm_v = 0.60014, input_cm_v = 0.75023, booster_fn_error_mv = 7.407, booster_fp_error_mv = 7.407, booster_sn_error_mv = -6.1982, booster_sp_error_mv = -6.1982, booster_fn_m1_sat_margin_mv = 410.07, booster_fn_m2_sat_margin_mv = 466.19, booster_fn_m3_sat_margin_mv = 416.66, booster_fn_m4_sat_margin_mv = 459.74, booster_fn_m5_sat_margin_mv = 42.587, booster_fn_m6_sat_margin_mv = 97.254, booster_fn_m7_sat_margin_mv = 226.83, booster_fn_m8_sat_margin_mv = 340.78, booster_fn_m9_sat_margin_mv = 466.5, booster_fp_m1_sat_margin_mv = 410.07, booster_fp_m2_sat_margin_mv = 466.19, booster_fp_m3_sat_margin_mv = 416.66, booster_fp_m4_sat_margin_mv = 459.74, booster_fp_m5_sat_margin_mv = 42.587, booster_fp_m6_sat_margin_mv = 97.254, booster_fp_m7_sat_margin_mv = 226.83, booster_fp_m8_sat_margin_mv = 340.78, booster_fp_m9_sat_margin_mv = 466.5, booster_sn_m1_sat_margin_mv = 401.56, booster_sn_m2_sat_margin_mv = 519.22, booster_sn_m3_sat_margin_mv = 407.68, booster_sn_m4_sat_margin_mv = 513.12, booster_sn_m5_sat_margin_mv = 99.698, booster_sn_m6_sat_margin_mv = 296.84, booster_sn_m7_sat_margin_mv = 458.78, booster_sn_m8_sat_margin_mv = 216.65, booster_sn_m9_sat_margin_mv = 376.87, booster_sp_m1_sat_margin_mv = 401.56, booster_sp_m2_sat_margin_mv = 519.22, booster_sp_m3_sat_margin_mv = 407.68, booster_sp_m4_sat_margin_mv = 513.12, booster_sp_m5_sat_margin_mv = 99.698, booster_sp_m6_sat_margin_mv = 296.84, booster_sp_m7_sat_margin_mv = 458.78, booster_sp_m8_sat_margin_mv = 216.65, booster_sp_m9_sat_margin_mv = 376.87, booster_sat_margin_min_mv = 42.587, main_unity_hz = 1.1322e+08, main_phase = -107.09, main_phase_margin_deg = 72.914, main_second_pole_hz = 3.6834e+08, booster_fn_dc_gain_db = 21.765, booster_fn_unity_hz = 1.7774e+08, booster_fn_phase = -105.92, booster_fn_phase_margin_deg = 74.08, booster_fp_dc_gain_db = 21.765, booster_fp_unity_hz = 1.7774e+08, booster_fp_phase = -105.92, booster_fp_phase_margin_deg = 74.08, booster_sn_dc_gain_db = 26.457, booster_sn_unity_hz = 2.3622e+08, booster_sn_phase = -117.36, booster_sn_phase_margin_deg = 62.645, booster_sp_dc_gain_db = 26.457, booster_sp_unity_hz = 2.3622e+08, booster_sp_phase = -117.36, booster_sp_phase_margin_deg = 62.645 | `signoff sim signoff/residue_stage.toml booster --schematic --corner ff --at temp=0,85` |
-| booster | ff temp=85.0 | output_cm_v = 0.59971, input_cm_v = 0.75335, booster_fn_error_mv = 10.652, booster_fp_error_mv = 10.652, booster_sn_error_mv = -7.6009, booster_sp_error_mv = -7.6009, booster_fn_m1_sat_margin_mv = 363.25, booster_fn_m2_sat_margin_mv = 431.5, booster_fn_m3_sat_margin_mv = 372.65, booster_fn_m4_sat_margin_mv = 422.33, booster_fn_m5_sat_margin_mv = 20.941, booster_fn_m6_sat_margin_mv = 25.306, booster_fn_m7_sat_margin_mv = 177.94, booster_fn_m8_sat_margin_mv = 281.29, booster_fn_m9_sat_margin_mv = 428.56, booster_fp_m1_sat_margin_mv = 363.25, booster_fp_m2_sat_margin_mv = 431.5, booster_fp_m3_sat_margin_mv = 372.65, booster_fp_m4_sat_margin_mv = 422.33, booster_fp_m5_sat_margin_mv = 20.941, booster_fp_m6_sat_margin_mv = 25.306, booster_fp_m7_sat_margin_mv = 177.94, booster_fp_m8_sat_margin_mv = 281.29, booster_fp_m9_sat_margin_mv = 428.56, booster_sn_m1_sat_margin_mv = 338.75, booster_sn_m2_sat_margin_mv = 522.39, booster_sn_m3_sat_margin_mv = 346.25, booster_sn_m4_sat_margin_mv = 514.91, booster_sn_m5_sat_margin_mv = 143.44, booster_sn_m6_sat_margin_mv = 211.75, booster_sn_m7_sat_margin_mv = 390.94, booster_sn_m8_sat_margin_mv = 143.68, booster_sn_m9_sat_margin_mv = 321.01, booster_sp_m1_sat_margin_mv = 338.75, booster_sp_m2_sat_margin_mv = 522.39, booster_sp_m3_sat_margin_mv = 346.25, booster_sp_m4_sat_margin_mv = 514.91, booster_sp_m5_sat_margin_mv = 143.44, booster_sp_m6_sat_margin_mv = 211.75, booster_sp_m7_sat_margin_mv = 390.94, booster_sp_m8_sat_margin_mv = 143.68, booster_sp_m9_sat_margin_mv = 321.01, booster_sat_margin_min_mv = 20.941, main_unity_hz = 8.8633e+07, main_phase = -105.12, main_phase_margin_deg = 74.883, main_second_pole_hz = 3.2809e+08, booster_fn_dc_gain_db = 18.505, booster_fn_unity_hz = 1.3412e+08, booster_fn_phase = -100.35, booster_fn_phase_margin_deg = 79.651, booster_fp_dc_gain_db = 18.505, booster_fp_unity_hz = 1.3412e+08, booster_fp_phase = -100.35, booster_fp_phase_margin_deg = 79.651, booster_sn_dc_gain_db = 25.373, booster_sn_unity_hz = 1.8048e+08, booster_sn_phase = -114.38, booster_sn_phase_margin_deg = 65.616, booster_sp_dc_gain_db = 25.373, booster_sp_unity_hz = 1.8048e+08, booster_sp_phase = -114.38, booster_sp_phase_margin_deg = 65.616 | `signoff sim signoff/residue_stage.toml booster --schematic --corner ff --at temp=0,85` |
+| booster | tt temp=0.0 | output_cm_v = 0.60032, input_cm_v = 0.75028, booster_fn_error_mv = 7.4673, booster_fp_error_mv = 7.4673, booster_sn_error_mv = -6.1301, booster_sp_error_mv = -6.1301, booster_fn_m1_sat_margin_mv = 453.77, booster_fn_m1_vds_over_vdsat = 4.5655, booster_fn_m2_sat_margin_mv = 421.16, booster_fn_m2_vds_over_vdsat = 3.1292, booster_fn_m3_sat_margin_mv = 460.4, booster_fn_m3_vds_over_vdsat = 4.6217, booster_fn_m4_sat_margin_mv = 414.67, booster_fn_m4_vds_over_vdsat = 3.0964, booster_fn_m5_sat_margin_mv = -34.317, booster_fn_m5_vds_over_vdsat = 0.82651, booster_fn_m6_sat_margin_mv = 121.94, booster_fn_m6_vds_over_vdsat = 1.6903, booster_fn_m7_sat_margin_mv = 258.43, booster_fn_m7_vds_over_vdsat = 2.4947, booster_fn_m8_sat_margin_mv = 389.73, booster_fn_m8_vds_over_vdsat = 2.8087, booster_fn_m9_sat_margin_mv = 522.38, booster_fn_m9_vds_over_vdsat = 3.4237, booster_fp_m1_sat_margin_mv = 453.77, booster_fp_m1_vds_over_vdsat = 4.5655, booster_fp_m2_sat_margin_mv = 421.16, booster_fp_m2_vds_over_vdsat = 3.1292, booster_fp_m3_sat_margin_mv = 460.4, booster_fp_m3_vds_over_vdsat = 4.6217, booster_fp_m4_sat_margin_mv = 414.67, booster_fp_m4_vds_over_vdsat = 3.0964, booster_fp_m5_sat_margin_mv = -34.317, booster_fp_m5_vds_over_vdsat = 0.82651, booster_fp_m6_sat_margin_mv = 121.94, booster_fp_m6_vds_over_vdsat = 1.6903, booster_fp_m7_sat_margin_mv = 258.43, booster_fp_m7_vds_over_vdsat = 2.4947, booster_fp_m8_sat_margin_mv = 389.73, booster_fp_m8_vds_over_vdsat = 2.8087, booster_fp_m9_sat_margin_mv = 522.38, booster_fp_m9_vds_over_vdsat = 3.4237, booster_sn_m1_sat_margin_mv = 452.28, booster_sn_m1_vds_over_vdsat = 4.8558, booster_sn_m2_sat_margin_mv = 469.48, booster_sn_m2_vds_over_vdsat = 3.9169, booster_sn_m3_sat_margin_mv = 458.33, booster_sn_m3_vds_over_vdsat = 4.9083, booster_sn_m4_sat_margin_mv = 463.45, booster_sn_m4_vds_over_vdsat = 3.8795, booster_sn_m5_sat_margin_mv = 17.441, booster_sn_m5_vds_over_vdsat = 1.1085, booster_sn_m6_sat_margin_mv = 325.68, booster_sn_m6_vds_over_vdsat = 3.7845, booster_sn_m7_sat_margin_mv = 494.5, booster_sn_m7_vds_over_vdsat = 5.2898, booster_sn_m8_sat_margin_mv = 266.99, booster_sn_m8_vds_over_vdsat = 2.8411, booster_sn_m9_sat_margin_mv = 434.13, booster_sn_m9_vds_over_vdsat = 3.9936, booster_sp_m1_sat_margin_mv = 452.28, booster_sp_m1_vds_over_vdsat = 4.8558, booster_sp_m2_sat_margin_mv = 469.48, booster_sp_m2_vds_over_vdsat = 3.9169, booster_sp_m3_sat_margin_mv = 458.33, booster_sp_m3_vds_over_vdsat = 4.9083, booster_sp_m4_sat_margin_mv = 463.45, booster_sp_m4_vds_over_vdsat = 3.8795, booster_sp_m5_sat_margin_mv = 17.441, booster_sp_m5_vds_over_vdsat = 1.1085, booster_sp_m6_sat_margin_mv = 325.68, booster_sp_m6_vds_over_vdsat = 3.7845, booster_sp_m7_sat_margin_mv = 494.5, booster_sp_m7_vds_over_vdsat = 5.2898, booster_sp_m8_sat_margin_mv = 266.99, booster_sp_m8_vds_over_vdsat = 2.8411, booster_sp_m9_sat_margin_mv = 434.13, booster_sp_m9_vds_over_vdsat = 3.9936, booster_sat_margin_min_mv = -34.317, booster_headroom_min = 0.82651, main_unity_hz = 1.1158e+08, main_phase = -107.29, main_phase_margin_deg = 72.707, main_second_pole_hz = 3.5841e+08, booster_fn_dc_gain_db = 22.209, booster_fn_unity_hz = 1.7536e+08, booster_fn_phase = -106.64, booster_fn_phase_margin_deg = 73.365, booster_fp_dc_gain_db = 22.209, booster_fp_unity_hz = 1.7536e+08, booster_fp_phase = -106.64, booster_fp_phase_margin_deg = 73.365, booster_sn_dc_gain_db = 26.925, booster_sn_unity_hz = 2.1991e+08, booster_sn_phase = -115.5, booster_sn_phase_margin_deg = 64.502, booster_sp_dc_gain_db = 26.925, booster_sp_unity_hz = 2.1991e+08, booster_sp_phase = -115.5, booster_sp_phase_margin_deg = 64.502 | `signoff sim signoff/residue_stage.toml booster --schematic --corner tt --at temp=0,85` |
+| booster | tt temp=85.0 | output_cm_v = 0.60008, input_cm_v = 0.75313, booster_fn_error_mv = 10.64, booster_fp_error_mv = 10.64, booster_sn_error_mv = -8.1942, booster_sp_error_mv = -8.1942, booster_fn_m1_sat_margin_mv = 408.12, booster_fn_m1_vds_over_vdsat = 3.5577, booster_fn_m2_sat_margin_mv = 384.94, booster_fn_m2_vds_over_vdsat = 2.5562, booster_fn_m3_sat_margin_mv = 417.49, booster_fn_m3_vds_over_vdsat = 3.6199, booster_fn_m4_sat_margin_mv = 375.79, booster_fn_m4_vds_over_vdsat = 2.5192, booster_fn_m5_sat_margin_mv = -55.193, booster_fn_m5_vds_over_vdsat = 0.77688, booster_fn_m6_sat_margin_mv = 45.857, booster_fn_m6_vds_over_vdsat = 1.2063, booster_fn_m7_sat_margin_mv = 209.26, booster_fn_m7_vds_over_vdsat = 1.9639, booster_fn_m8_sat_margin_mv = 330.31, booster_fn_m8_vds_over_vdsat = 2.3151, booster_fn_m9_sat_margin_mv = 488.44, booster_fn_m9_vds_over_vdsat = 2.9441, booster_fp_m1_sat_margin_mv = 408.12, booster_fp_m1_vds_over_vdsat = 3.5577, booster_fp_m2_sat_margin_mv = 384.94, booster_fp_m2_vds_over_vdsat = 2.5562, booster_fp_m3_sat_margin_mv = 417.49, booster_fp_m3_vds_over_vdsat = 3.6199, booster_fp_m4_sat_margin_mv = 375.79, booster_fp_m4_vds_over_vdsat = 2.5192, booster_fp_m5_sat_margin_mv = -55.193, booster_fp_m5_vds_over_vdsat = 0.77688, booster_fp_m6_sat_margin_mv = 45.857, booster_fp_m6_vds_over_vdsat = 1.2063, booster_fp_m7_sat_margin_mv = 209.26, booster_fp_m7_vds_over_vdsat = 1.9639, booster_fp_m8_sat_margin_mv = 330.31, booster_fp_m8_vds_over_vdsat = 2.3151, booster_fp_m9_sat_margin_mv = 488.44, booster_fp_m9_vds_over_vdsat = 2.9441, booster_sn_m1_sat_margin_mv = 406.13, booster_sn_m1_vds_over_vdsat = 3.7812, booster_sn_m2_sat_margin_mv = 455.33, booster_sn_m2_vds_over_vdsat = 3.3653, booster_sn_m3_sat_margin_mv = 414.23, booster_sn_m3_vds_over_vdsat = 3.8371, booster_sn_m4_sat_margin_mv = 447.27, booster_sn_m4_vds_over_vdsat = 3.3235, booster_sn_m5_sat_margin_mv = 45.244, booster_sn_m5_vds_over_vdsat = 1.2352, booster_sn_m6_sat_margin_mv = 236.76, booster_sn_m6_vds_over_vdsat = 2.615, booster_sn_m7_sat_margin_mv = 441.94, booster_sn_m7_vds_over_vdsat = 4.0563, booster_sn_m8_sat_margin_mv = 193.92, booster_sn_m8_vds_over_vdsat = 2.0658, booster_sn_m9_sat_margin_mv = 397.1, booster_sn_m9_vds_over_vdsat = 3.1825, booster_sp_m1_sat_margin_mv = 406.13, booster_sp_m1_vds_over_vdsat = 3.7812, booster_sp_m2_sat_margin_mv = 455.33, booster_sp_m2_vds_over_vdsat = 3.3653, booster_sp_m3_sat_margin_mv = 414.23, booster_sp_m3_vds_over_vdsat = 3.8371, booster_sp_m4_sat_margin_mv = 447.27, booster_sp_m4_vds_over_vdsat = 3.3235, booster_sp_m5_sat_margin_mv = 45.244, booster_sp_m5_vds_over_vdsat = 1.2352, booster_sp_m6_sat_margin_mv = 236.76, booster_sp_m6_vds_over_vdsat = 2.615, booster_sp_m7_sat_margin_mv = 441.94, booster_sp_m7_vds_over_vdsat = 4.0563, booster_sp_m8_sat_margin_mv = 193.92, booster_sp_m8_vds_over_vdsat = 2.0658, booster_sp_m9_sat_margin_mv = 397.1, booster_sp_m9_vds_over_vdsat = 3.1825, booster_sat_margin_min_mv = -55.193, booster_headroom_min = 0.77688, main_unity_hz = 8.7497e+07, main_phase = -105.29, main_phase_margin_deg = 74.714, main_second_pole_hz = 3.2015e+08, booster_fn_dc_gain_db = 19.724, booster_fn_unity_hz = 1.3336e+08, booster_fn_phase = -102.06, booster_fn_phase_margin_deg = 77.941, booster_fp_dc_gain_db = 19.724, booster_fp_unity_hz = 1.3336e+08, booster_fp_phase = -102.06, booster_fp_phase_margin_deg = 77.941, booster_sn_dc_gain_db = 25.928, booster_sn_unity_hz = 1.7389e+08, booster_sn_phase = -113.9, booster_sn_phase_margin_deg = 66.104, booster_sp_dc_gain_db = 25.928, booster_sp_unity_hz = 1.7389e+08, booster_sp_phase = -113.9, booster_sp_phase_margin_deg = 66.104 | `signoff sim signoff/residue_stage.toml booster --schematic --corner tt --at temp=0,85` |
+| booster | ss temp=0.0 | output_cm_v = 0.60039, input_cm_v = 0.75035, booster_fn_error_mv = 8.3288, booster_fp_error_mv = 8.3288, booster_sn_error_mv = -6.2405, booster_sp_error_mv = -6.2405, booster_fn_m1_sat_margin_mv = 498.15, booster_fn_m1_vds_over_vdsat = 4.9786, booster_fn_m2_sat_margin_mv = 377.27, booster_fn_m2_vds_over_vdsat = 2.8923, booster_fn_m3_sat_margin_mv = 505.55, booster_fn_m3_vds_over_vdsat = 5.0428, booster_fn_m4_sat_margin_mv = 370.03, booster_fn_m4_vds_over_vdsat = 2.856, booster_fn_m5_sat_margin_mv = -99.681, booster_fn_m5_vds_over_vdsat = 0.50001, booster_fn_m6_sat_margin_mv = 149.39, booster_fn_m6_vds_over_vdsat = 1.9004, booster_fn_m7_sat_margin_mv = 309.44, booster_fn_m7_vds_over_vdsat = 2.9115, booster_fn_m8_sat_margin_mv = 428.41, booster_fn_m8_vds_over_vdsat = 3.1359, booster_fn_m9_sat_margin_mv = 584.35, booster_fn_m9_vds_over_vdsat = 3.9123, booster_fp_m1_sat_margin_mv = 498.15, booster_fp_m1_vds_over_vdsat = 4.9786, booster_fp_m2_sat_margin_mv = 377.27, booster_fp_m2_vds_over_vdsat = 2.8923, booster_fp_m3_sat_margin_mv = 505.55, booster_fp_m3_vds_over_vdsat = 5.0428, booster_fp_m4_sat_margin_mv = 370.03, booster_fp_m4_vds_over_vdsat = 2.856, booster_fp_m5_sat_margin_mv = -99.681, booster_fp_m5_vds_over_vdsat = 0.50001, booster_fp_m6_sat_margin_mv = 149.39, booster_fp_m6_vds_over_vdsat = 1.9004, booster_fp_m7_sat_margin_mv = 309.44, booster_fp_m7_vds_over_vdsat = 2.9115, booster_fp_m8_sat_margin_mv = 428.41, booster_fp_m8_vds_over_vdsat = 3.1359, booster_fp_m9_sat_margin_mv = 584.35, booster_fp_m9_vds_over_vdsat = 3.9123, booster_sn_m1_sat_margin_mv = 501.91, booster_sn_m1_vds_over_vdsat = 5.3451, booster_sn_m2_sat_margin_mv = 421.61, booster_sn_m2_vds_over_vdsat = 3.6192, booster_sn_m3_sat_margin_mv = 508.08, booster_sn_m3_vds_over_vdsat = 5.3995, booster_sn_m4_sat_margin_mv = 415.47, booster_sn_m4_vds_over_vdsat = 3.5811, booster_sn_m5_sat_margin_mv = -58.163, booster_sn_m5_vds_over_vdsat = 0.63825, booster_sn_m6_sat_margin_mv = 348.51, booster_sn_m6_vds_over_vdsat = 4.0767, booster_sn_m7_sat_margin_mv = 530.19, booster_sn_m7_vds_over_vdsat = 5.7492, booster_sn_m8_sat_margin_mv = 316.96, booster_sn_m8_vds_over_vdsat = 3.287, booster_sn_m9_sat_margin_mv = 497, booster_sn_m9_vds_over_vdsat = 4.586, booster_sp_m1_sat_margin_mv = 501.91, booster_sp_m1_vds_over_vdsat = 5.3451, booster_sp_m2_sat_margin_mv = 421.61, booster_sp_m2_vds_over_vdsat = 3.6192, booster_sp_m3_sat_margin_mv = 508.08, booster_sp_m3_vds_over_vdsat = 5.3995, booster_sp_m4_sat_margin_mv = 415.47, booster_sp_m4_vds_over_vdsat = 3.5811, booster_sp_m5_sat_margin_mv = -58.163, booster_sp_m5_vds_over_vdsat = 0.63825, booster_sp_m6_sat_margin_mv = 348.51, booster_sp_m6_vds_over_vdsat = 4.0767, booster_sp_m7_sat_margin_mv = 530.19, booster_sp_m7_vds_over_vdsat = 5.7492, booster_sp_m8_sat_margin_mv = 316.96, booster_sp_m8_vds_over_vdsat = 3.287, booster_sp_m9_sat_margin_mv = 497, booster_sp_m9_vds_over_vdsat = 4.586, booster_sat_margin_min_mv = -99.681, booster_headroom_min = 0.50001, main_unity_hz = 1.0802e+08, main_phase = -108.36, main_phase_margin_deg = 71.638, main_second_pole_hz = 3.2544e+08, booster_fn_dc_gain_db = 22.649, booster_fn_unity_hz = 1.592e+08, booster_fn_phase = -105.28, booster_fn_phase_margin_deg = 74.721, booster_fp_dc_gain_db = 22.649, booster_fp_unity_hz = 1.592e+08, booster_fp_phase = -105.28, booster_fp_phase_margin_deg = 74.721, booster_sn_dc_gain_db = 27.471, booster_sn_unity_hz = 1.9383e+08, booster_sn_phase = -112.46, booster_sn_phase_margin_deg = 67.542, booster_sp_dc_gain_db = 27.471, booster_sp_unity_hz = 1.9383e+08, booster_sp_phase = -112.46, booster_sp_phase_margin_deg = 67.542 | `signoff sim signoff/residue_stage.toml booster --schematic --corner ss --at temp=0,85` |
+| booster | ss temp=85.0 | output_cm_v = 0.6002, input_cm_v = 0.75297, booster_fn_error_mv = 11.476, booster_fp_error_mv = 11.476, booster_sn_error_mv = -8.5432, booster_sp_error_mv = -8.5432, booster_fn_m1_sat_margin_mv = 453.95, booster_fn_m1_vds_over_vdsat = 3.8827, booster_fn_m2_sat_margin_mv = 339.17, booster_fn_m2_vds_over_vdsat = 2.3599, booster_fn_m3_sat_margin_mv = 464.05, booster_fn_m3_vds_over_vdsat = 3.9512, booster_fn_m4_sat_margin_mv = 329.3, booster_fn_m4_vds_over_vdsat = 2.3203, booster_fn_m5_sat_margin_mv = -120.88, booster_fn_m5_vds_over_vdsat = 0.51533, booster_fn_m6_sat_margin_mv = 69.838, booster_fn_m6_vds_over_vdsat = 1.331, booster_fn_m7_sat_margin_mv = 258.11, booster_fn_m7_vds_over_vdsat = 2.2557, booster_fn_m8_sat_margin_mv = 369.58, booster_fn_m8_vds_over_vdsat = 2.5514, booster_fn_m9_sat_margin_mv = 552.36, booster_fn_m9_vds_over_vdsat = 3.3179, booster_fp_m1_sat_margin_mv = 453.95, booster_fp_m1_vds_over_vdsat = 3.8827, booster_fp_m2_sat_margin_mv = 339.17, booster_fp_m2_vds_over_vdsat = 2.3599, booster_fp_m3_sat_margin_mv = 464.05, booster_fp_m3_vds_over_vdsat = 3.9512, booster_fp_m4_sat_margin_mv = 329.3, booster_fp_m4_vds_over_vdsat = 2.3203, booster_fp_m5_sat_margin_mv = -120.88, booster_fp_m5_vds_over_vdsat = 0.51533, booster_fp_m6_sat_margin_mv = 69.838, booster_fp_m6_vds_over_vdsat = 1.331, booster_fp_m7_sat_margin_mv = 258.11, booster_fp_m7_vds_over_vdsat = 2.2557, booster_fp_m8_sat_margin_mv = 369.58, booster_fp_m8_vds_over_vdsat = 2.5514, booster_fp_m9_sat_margin_mv = 552.36, booster_fp_m9_vds_over_vdsat = 3.3179, booster_sn_m1_sat_margin_mv = 465.12, booster_sn_m1_vds_over_vdsat = 4.2206, booster_sn_m2_sat_margin_mv = 397.25, booster_sn_m2_vds_over_vdsat = 3.0562, booster_sn_m3_sat_margin_mv = 473.56, booster_sn_m3_vds_over_vdsat = 4.2797, booster_sn_m4_sat_margin_mv = 388.85, booster_sn_m4_vds_over_vdsat = 3.0127, booster_sn_m5_sat_margin_mv = -41.706, booster_sn_m5_vds_over_vdsat = 0.78395, booster_sn_m6_sat_margin_mv = 258.4, booster_sn_m6_vds_over_vdsat = 2.7965, booster_sn_m7_sat_margin_mv = 483.91, booster_sn_m7_vds_over_vdsat = 4.4128, booster_sn_m8_sat_margin_mv = 245.91, booster_sn_m8_vds_over_vdsat = 2.3889, booster_sn_m9_sat_margin_mv = 469.38, booster_sn_m9_vds_over_vdsat = 3.6511, booster_sp_m1_sat_margin_mv = 465.12, booster_sp_m1_vds_over_vdsat = 4.2206, booster_sp_m2_sat_margin_mv = 397.25, booster_sp_m2_vds_over_vdsat = 3.0562, booster_sp_m3_sat_margin_mv = 473.56, booster_sp_m3_vds_over_vdsat = 4.2797, booster_sp_m4_sat_margin_mv = 388.85, booster_sp_m4_vds_over_vdsat = 3.0127, booster_sp_m5_sat_margin_mv = -41.706, booster_sp_m5_vds_over_vdsat = 0.78395, booster_sp_m6_sat_margin_mv = 258.4, booster_sp_m6_vds_over_vdsat = 2.7965, booster_sp_m7_sat_margin_mv = 483.91, booster_sp_m7_vds_over_vdsat = 4.4128, booster_sp_m8_sat_margin_mv = 245.91, booster_sp_m8_vds_over_vdsat = 2.3889, booster_sp_m9_sat_margin_mv = 469.38, booster_sp_m9_vds_over_vdsat = 3.6511, booster_sat_margin_min_mv = -120.88, booster_headroom_min = 0.51533, main_unity_hz = 8.4874e+07, main_phase = -105.69, main_phase_margin_deg = 74.308, main_second_pole_hz = 3.0212e+08, booster_fn_dc_gain_db = 20.701, booster_fn_unity_hz = 1.2373e+08, booster_fn_phase = -101.75, booster_fn_phase_margin_deg = 78.249, booster_fp_dc_gain_db = 20.701, booster_fp_unity_hz = 1.2373e+08, booster_fp_phase = -101.75, booster_fp_phase_margin_deg = 78.249, booster_sn_dc_gain_db = 26.439, booster_sn_unity_hz = 1.6062e+08, booster_sn_phase = -111.94, booster_sn_phase_margin_deg = 68.06, booster_sp_dc_gain_db = 26.439, booster_sp_unity_hz = 1.6062e+08, booster_sp_phase = -111.94, booster_sp_phase_margin_deg = 68.06 | `signoff sim signoff/residue_stage.toml booster --schematic --corner ss --at temp=0,85` |
+| booster | ff temp=0.0 | output_cm_v = 0.60014, input_cm_v = 0.75023, booster_fn_error_mv = 7.407, booster_fp_error_mv = 7.407, booster_sn_error_mv = -6.1982, booster_sp_error_mv = -6.1982, booster_fn_m1_sat_margin_mv = 410.07, booster_fn_m1_vds_over_vdsat = 4.2008, booster_fn_m2_sat_margin_mv = 466.19, booster_fn_m2_vds_over_vdsat = 3.383, booster_fn_m3_sat_margin_mv = 416.66, booster_fn_m3_vds_over_vdsat = 4.256, booster_fn_m4_sat_margin_mv = 459.74, booster_fn_m4_vds_over_vdsat = 3.35, booster_fn_m5_sat_margin_mv = 42.587, booster_fn_m5_vds_over_vdsat = 1.2177, booster_fn_m6_sat_margin_mv = 97.254, booster_fn_m6_vds_over_vdsat = 1.5425, booster_fn_m7_sat_margin_mv = 226.83, booster_fn_m7_vds_over_vdsat = 2.2927, booster_fn_m8_sat_margin_mv = 340.78, booster_fn_m8_vds_over_vdsat = 2.5581, booster_fn_m9_sat_margin_mv = 466.5, booster_fn_m9_vds_over_vdsat = 3.1324, booster_fp_m1_sat_margin_mv = 410.07, booster_fp_m1_vds_over_vdsat = 4.2008, booster_fp_m2_sat_margin_mv = 466.19, booster_fp_m2_vds_over_vdsat = 3.383, booster_fp_m3_sat_margin_mv = 416.66, booster_fp_m3_vds_over_vdsat = 4.256, booster_fp_m4_sat_margin_mv = 459.74, booster_fp_m4_vds_over_vdsat = 3.35, booster_fp_m5_sat_margin_mv = 42.587, booster_fp_m5_vds_over_vdsat = 1.2177, booster_fp_m6_sat_margin_mv = 97.254, booster_fp_m6_vds_over_vdsat = 1.5425, booster_fp_m7_sat_margin_mv = 226.83, booster_fp_m7_vds_over_vdsat = 2.2927, booster_fp_m8_sat_margin_mv = 340.78, booster_fp_m8_vds_over_vdsat = 2.5581, booster_fp_m9_sat_margin_mv = 466.5, booster_fp_m9_vds_over_vdsat = 3.1324, booster_sn_m1_sat_margin_mv = 401.56, booster_sn_m1_vds_over_vdsat = 4.3816, booster_sn_m2_sat_margin_mv = 519.22, booster_sn_m2_vds_over_vdsat = 4.2354, booster_sn_m3_sat_margin_mv = 407.68, booster_sn_m3_vds_over_vdsat = 4.4339, booster_sn_m4_sat_margin_mv = 513.12, booster_sn_m4_vds_over_vdsat = 4.1975, booster_sn_m5_sat_margin_mv = 99.699, booster_sn_m5_vds_over_vdsat = 1.6219, booster_sn_m6_sat_margin_mv = 296.84, booster_sn_m6_vds_over_vdsat = 3.4918, booster_sn_m7_sat_margin_mv = 458.78, booster_sn_m7_vds_over_vdsat = 4.9076, booster_sn_m8_sat_margin_mv = 216.65, booster_sn_m8_vds_over_vdsat = 2.4723, booster_sn_m9_sat_margin_mv = 376.87, booster_sn_m9_vds_over_vdsat = 3.5612, booster_sp_m1_sat_margin_mv = 401.56, booster_sp_m1_vds_over_vdsat = 4.3816, booster_sp_m2_sat_margin_mv = 519.22, booster_sp_m2_vds_over_vdsat = 4.2354, booster_sp_m3_sat_margin_mv = 407.68, booster_sp_m3_vds_over_vdsat = 4.4339, booster_sp_m4_sat_margin_mv = 513.12, booster_sp_m4_vds_over_vdsat = 4.1975, booster_sp_m5_sat_margin_mv = 99.699, booster_sp_m5_vds_over_vdsat = 1.6219, booster_sp_m6_sat_margin_mv = 296.84, booster_sp_m6_vds_over_vdsat = 3.4918, booster_sp_m7_sat_margin_mv = 458.78, booster_sp_m7_vds_over_vdsat = 4.9076, booster_sp_m8_sat_margin_mv = 216.65, booster_sp_m8_vds_over_vdsat = 2.4723, booster_sp_m9_sat_margin_mv = 376.87, booster_sp_m9_vds_over_vdsat = 3.5612, booster_sat_margin_min_mv = 42.587, booster_headroom_min = 1.2177, main_unity_hz = 1.1322e+08, main_phase = -107.09, main_phase_margin_deg = 72.914, main_second_pole_hz = 3.6834e+08, booster_fn_dc_gain_db = 21.765, booster_fn_unity_hz = 1.772e+08, booster_fn_phase = -106.1, booster_fn_phase_margin_deg = 73.896, booster_fp_dc_gain_db = 21.765, booster_fp_unity_hz = 1.772e+08, booster_fp_phase = -106.1, booster_fp_phase_margin_deg = 73.896, booster_sn_dc_gain_db = 26.457, booster_sn_unity_hz = 2.3764e+08, booster_sn_phase = -117.3, booster_sn_phase_margin_deg = 62.7, booster_sp_dc_gain_db = 26.457, booster_sp_unity_hz = 2.3764e+08, booster_sp_phase = -117.3, booster_sp_phase_margin_deg = 62.7 | `signoff sim signoff/residue_stage.toml booster --schematic --corner ff --at temp=0,85` |
+| booster | ff temp=85.0 | output_cm_v = 0.59971, input_cm_v = 0.75335, booster_fn_error_mv = 10.652, booster_fp_error_mv = 10.652, booster_sn_error_mv = -7.6009, booster_sp_error_mv = -7.6009, booster_fn_m1_sat_margin_mv = 363.25, booster_fn_m1_vds_over_vdsat = 3.2638, booster_fn_m2_sat_margin_mv = 431.5, booster_fn_m2_vds_over_vdsat = 2.7628, booster_fn_m3_sat_margin_mv = 372.65, booster_fn_m3_vds_over_vdsat = 3.3256, booster_fn_m4_sat_margin_mv = 422.33, booster_fn_m4_vds_over_vdsat = 2.7253, booster_fn_m5_sat_margin_mv = 20.941, booster_fn_m5_vds_over_vdsat = 1.0856, booster_fn_m6_sat_margin_mv = 25.306, booster_fn_m6_vds_over_vdsat = 1.112, booster_fn_m7_sat_margin_mv = 177.94, booster_fn_m7_vds_over_vdsat = 1.8065, booster_fn_m8_sat_margin_mv = 281.29, booster_fn_m8_vds_over_vdsat = 2.1057, booster_fn_m9_sat_margin_mv = 428.56, booster_fn_m9_vds_over_vdsat = 2.6841, booster_fp_m1_sat_margin_mv = 363.25, booster_fp_m1_vds_over_vdsat = 3.2638, booster_fp_m2_sat_margin_mv = 431.5, booster_fp_m2_vds_over_vdsat = 2.7628, booster_fp_m3_sat_margin_mv = 372.65, booster_fp_m3_vds_over_vdsat = 3.3256, booster_fp_m4_sat_margin_mv = 422.33, booster_fp_m4_vds_over_vdsat = 2.7253, booster_fp_m5_sat_margin_mv = 20.941, booster_fp_m5_vds_over_vdsat = 1.0856, booster_fp_m6_sat_margin_mv = 25.306, booster_fp_m6_vds_over_vdsat = 1.112, booster_fp_m7_sat_margin_mv = 177.94, booster_fp_m7_vds_over_vdsat = 1.8065, booster_fp_m8_sat_margin_mv = 281.29, booster_fp_m8_vds_over_vdsat = 2.1057, booster_fp_m9_sat_margin_mv = 428.56, booster_fp_m9_vds_over_vdsat = 2.6841, booster_sn_m1_sat_margin_mv = 338.75, booster_sn_m1_vds_over_vdsat = 3.2986, booster_sn_m2_sat_margin_mv = 522.39, booster_sn_m2_vds_over_vdsat = 3.7279, booster_sn_m3_sat_margin_mv = 346.25, booster_sn_m3_vds_over_vdsat = 3.3499, booster_sn_m4_sat_margin_mv = 514.91, booster_sn_m4_vds_over_vdsat = 3.6889, booster_sn_m5_sat_margin_mv = 143.44, booster_sn_m5_vds_over_vdsat = 1.7496, booster_sn_m6_sat_margin_mv = 211.75, booster_sn_m6_vds_over_vdsat = 2.4265, booster_sn_m7_sat_margin_mv = 390.94, booster_sn_m7_vds_over_vdsat = 3.6671, booster_sn_m8_sat_margin_mv = 143.68, booster_sn_m8_vds_over_vdsat = 1.7808, booster_sn_m9_sat_margin_mv = 321.01, booster_sn_m9_vds_over_vdsat = 2.7446, booster_sp_m1_sat_margin_mv = 338.75, booster_sp_m1_vds_over_vdsat = 3.2986, booster_sp_m2_sat_margin_mv = 522.39, booster_sp_m2_vds_over_vdsat = 3.7279, booster_sp_m3_sat_margin_mv = 346.25, booster_sp_m3_vds_over_vdsat = 3.3499, booster_sp_m4_sat_margin_mv = 514.91, booster_sp_m4_vds_over_vdsat = 3.6889, booster_sp_m5_sat_margin_mv = 143.44, booster_sp_m5_vds_over_vdsat = 1.7496, booster_sp_m6_sat_margin_mv = 211.75, booster_sp_m6_vds_over_vdsat = 2.4265, booster_sp_m7_sat_margin_mv = 390.94, booster_sp_m7_vds_over_vdsat = 3.6671, booster_sp_m8_sat_margin_mv = 143.68, booster_sp_m8_vds_over_vdsat = 1.7808, booster_sp_m9_sat_margin_mv = 321.01, booster_sp_m9_vds_over_vdsat = 2.7446, booster_sat_margin_min_mv = 20.941, booster_headroom_min = 1.0856, main_unity_hz = 8.8633e+07, main_phase = -105.12, main_phase_margin_deg = 74.882, main_second_pole_hz = 3.2809e+08, booster_fn_dc_gain_db = 18.506, booster_fn_unity_hz = 1.3364e+08, booster_fn_phase = -100.61, booster_fn_phase_margin_deg = 79.389, booster_fp_dc_gain_db = 18.506, booster_fp_unity_hz = 1.3364e+08, booster_fp_phase = -100.61, booster_fp_phase_margin_deg = 79.389, booster_sn_dc_gain_db = 25.373, booster_sn_unity_hz = 1.8185e+08, booster_sn_phase = -114.77, booster_sn_phase_margin_deg = 65.233, booster_sp_dc_gain_db = 25.373, booster_sp_unity_hz = 1.8185e+08, booster_sp_phase = -114.77, booster_sp_phase_margin_deg = 65.233 | `signoff sim signoff/residue_stage.toml booster --schematic --corner ff --at temp=0,85` |

@@ -4,14 +4,14 @@ Each run is the residue bench on the schematic with the fold cascodes and the si
 
 | Corner | Temperature (C) | Least current (uA) | Bias current (uA) | Share | Peak pull-down (uA) | Sink current (uA) | Sink over peak |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 56.43 | 208.1 | 0.271 | 162.3 | 205.6 | 1.27 |
-| tt | 85 | 92.33 | 206.1 | 0.448 | 127.6 | 205.1 | 1.61 |
-| ss | 0 | 55.74 | 207 | 0.269 | 160 | 204.3 | 1.28 |
-| ss | 85 | 88.91 | 205.6 | 0.432 | 131.8 | 204.1 | 1.55 |
-| ff | 0 | 63.43 | 208 | 0.305 | 153.6 | 205.7 | 1.34 |
-| ff | 85 | 97.52 | 206.2 | 0.473 | 117.2 | 205.5 | 1.75 |
+| tt | 0 | 56.46 | 208 | 0.271 | 170.1 | 205.7 | 1.21 |
+| tt | 85 | 92.47 | 205.8 | 0.449 | 133.8 | 204.3 | 1.53 |
+| ss | 0 | 55.65 | 207.1 | 0.269 | 169.3 | 204.8 | 1.21 |
+| ss | 85 | 89.01 | 205.4 | 0.433 | 139.3 | 203.8 | 1.46 |
+| ff | 0 | 63.56 | 207.7 | 0.306 | 159.5 | 205.3 | 1.29 |
+| ff | 85 | 97.61 | 205.7 | 0.474 | 121.4 | 204.3 | 1.68 |
 
 The share is 0.2 or more at every corner and temperature.
-The sink current is below 1.3 times the peak pull-down at tt 0 C, ss 0 C.
+The sink current is below 1.3 times the peak pull-down at tt 0 C, ss 0 C, ff 0 C.
 
 Made by `python3 scripts/fold_current.py`.

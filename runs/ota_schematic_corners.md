@@ -7,57 +7,57 @@
 | dc_gain_stretch | at least 66 | tt temp=0 | 72.55 | dB | met (stretch) | `signoff sim signoff/residue_stage.toml ota_ac --schematic --corner tt` |
 | dc_gain_stretch | at least 66 | tt temp=85 | 69.02 | dB | met (stretch) | `signoff sim signoff/residue_stage.toml ota_ac --schematic --corner tt` |
 | dc_gain | at least 55 | ss temp=0 | 72.98 | dB | met | `signoff sim signoff/residue_stage.toml ota_ac --schematic --corner ss` |
-| dc_gain | at least 55 | ss temp=85 | 69.76 | dB | met | `signoff sim signoff/residue_stage.toml ota_ac --schematic --corner ss` |
+| dc_gain | at least 55 | ss temp=85 | 69.77 | dB | met | `signoff sim signoff/residue_stage.toml ota_ac --schematic --corner ss` |
 | dc_gain_stretch | at least 66 | ss temp=0 | 72.98 | dB | met (stretch) | `signoff sim signoff/residue_stage.toml ota_ac --schematic --corner ss` |
-| dc_gain_stretch | at least 66 | ss temp=85 | 69.76 | dB | met (stretch) | `signoff sim signoff/residue_stage.toml ota_ac --schematic --corner ss` |
+| dc_gain_stretch | at least 66 | ss temp=85 | 69.77 | dB | met (stretch) | `signoff sim signoff/residue_stage.toml ota_ac --schematic --corner ss` |
 | dc_gain | at least 55 | ff temp=0 | 72.34 | dB | met | `signoff sim signoff/residue_stage.toml ota_ac --schematic --corner ff` |
 | dc_gain | at least 55 | ff temp=85 | 68.15 | dB | met | `signoff sim signoff/residue_stage.toml ota_ac --schematic --corner ff` |
 | dc_gain_stretch | at least 66 | ff temp=0 | 72.34 | dB | met (stretch) | `signoff sim signoff/residue_stage.toml ota_ac --schematic --corner ff` |
 | dc_gain_stretch | at least 66 | ff temp=85 | 68.15 | dB | met (stretch) | `signoff sim signoff/residue_stage.toml ota_ac --schematic --corner ff` |
 | phase_margin | at least 55 | tt temp=0 | 72.71 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner tt` |
 | phase_margin | at least 55 | tt temp=85 | 74.71 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner tt` |
-| cm_phase_margin | at least 45 | tt temp=0 | 88.56 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner tt` |
-| cm_phase_margin | at least 45 | tt temp=85 | 88.71 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner tt` |
+| cm_phase_margin | at least 45 | tt temp=0 | 87.66 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner tt` |
+| cm_phase_margin | at least 45 | tt temp=85 | 87.9 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner tt` |
 | phase_margin | at least 55 | ss temp=0 | 71.64 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ss` |
 | phase_margin | at least 55 | ss temp=85 | 74.31 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ss` |
-| cm_phase_margin | at least 45 | ss temp=0 | 88.22 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ss` |
-| cm_phase_margin | at least 45 | ss temp=85 | 88.76 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ss` |
+| cm_phase_margin | at least 45 | ss temp=0 | 87.15 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ss` |
+| cm_phase_margin | at least 45 | ss temp=85 | 87.89 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ss` |
 | phase_margin | at least 55 | ff temp=0 | 72.91 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ff` |
 | phase_margin | at least 55 | ff temp=85 | 74.88 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ff` |
-| cm_phase_margin | at least 45 | ff temp=0 | 88.8 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ff` |
-| cm_phase_margin | at least 45 | ff temp=85 | 88.7 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ff` |
-| offset_sigma | at most 2.5 | tt temp=0, sigma of 40 samples | 1.138 | mV | met | `signoff sim signoff/residue_stage.toml offset --schematic --corner tt` |
-| offset_sigma | at most 2.5 | tt temp=85, sigma of 40 samples | 1.196 | mV | met | `signoff sim signoff/residue_stage.toml offset --schematic --corner tt` |
-| offset_sigma | at most 2.5 | ss temp=0, sigma of 40 samples | 1.14 | mV | met | `signoff sim signoff/residue_stage.toml offset --schematic --corner ss` |
-| offset_sigma | at most 2.5 | ss temp=85, sigma of 40 samples | 1.193 | mV | met | `signoff sim signoff/residue_stage.toml offset --schematic --corner ss` |
-| offset_sigma | at most 2.5 | ff temp=0, sigma of 40 samples | 1.136 | mV | met | `signoff sim signoff/residue_stage.toml offset --schematic --corner ff` |
-| offset_sigma | at most 2.5 | ff temp=85, sigma of 40 samples | 1.203 | mV | met | `signoff sim signoff/residue_stage.toml offset --schematic --corner ff` |
-| psrr | at least 50 | tt temp=0 | 31.29 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner tt` |
-| psrr | at least 50 | tt temp=85 | 31.88 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner tt` |
-| psrr | at least 50 | ss temp=0 | 32.75 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner ss` |
-| psrr | at least 50 | ss temp=85 | 33.29 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner ss` |
-| psrr | at least 50 | ff temp=0 | 30.26 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner ff` |
-| psrr | at least 50 | ff temp=85 | 30.82 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner ff` |
+| cm_phase_margin | at least 45 | ff temp=0 | 88.02 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ff` |
+| cm_phase_margin | at least 45 | ff temp=85 | 87.95 | deg | met | `signoff sim signoff/residue_stage.toml loop_gain --schematic --corner ff` |
+| offset_sigma | at most 2.5 | tt temp=0, sigma of 40 samples | 1.117 | mV | met | `signoff sim signoff/residue_stage.toml offset --schematic --corner tt` |
+| offset_sigma | at most 2.5 | tt temp=85, sigma of 40 samples | 1.177 | mV | met | `signoff sim signoff/residue_stage.toml offset --schematic --corner tt` |
+| offset_sigma | at most 2.5 | ss temp=0, sigma of 40 samples | 1.12 | mV | met | `signoff sim signoff/residue_stage.toml offset --schematic --corner ss` |
+| offset_sigma | at most 2.5 | ss temp=85, sigma of 40 samples | 1.173 | mV | met | `signoff sim signoff/residue_stage.toml offset --schematic --corner ss` |
+| offset_sigma | at most 2.5 | ff temp=0, sigma of 40 samples | 1.116 | mV | met | `signoff sim signoff/residue_stage.toml offset --schematic --corner ff` |
+| offset_sigma | at most 2.5 | ff temp=85, sigma of 40 samples | 1.183 | mV | met | `signoff sim signoff/residue_stage.toml offset --schematic --corner ff` |
+| psrr | at least 50 | tt temp=0 | 30.79 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner tt` |
+| psrr | at least 50 | tt temp=85 | 31.2 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner tt` |
+| psrr | at least 50 | ss temp=0 | 31.88 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner ss` |
+| psrr | at least 50 | ss temp=85 | 32.21 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner ss` |
+| psrr | at least 50 | ff temp=0 | 29.95 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner ff` |
+| psrr | at least 50 | ff temp=85 | 30.37 | dB | missed (stretch) | `signoff sim signoff/residue_stage.toml ota_psrr --schematic --corner ff` |
 
 Every figure that the runs without mismatch printed, by the same commands:
 
 | Bench | Corner and temperature | Figures |
 |---|---|---|
-| ota_ac | tt temp=0 | output_cm_v = 0.60035, input_cm_v = 0.74857, cmfb_offset_mv = 10.999, dc_gain_db = 72.552 |
-| ota_ac | tt temp=85 | output_cm_v = 0.6003, input_cm_v = 0.74828, cmfb_offset_mv = 10.987, dc_gain_db = 69.022 |
-| ota_ac | ss temp=0 | output_cm_v = 0.6004, input_cm_v = 0.74964, cmfb_offset_mv = 12.756, dc_gain_db = 72.977 |
-| ota_ac | ss temp=85 | output_cm_v = 0.60035, input_cm_v = 0.74959, cmfb_offset_mv = 13.112, dc_gain_db = 69.765 |
-| ota_ac | ff temp=0 | output_cm_v = 0.60031, input_cm_v = 0.74616, cmfb_offset_mv = 8.7265, dc_gain_db = 72.336 |
-| ota_ac | ff temp=85 | output_cm_v = 0.60026, input_cm_v = 0.74501, cmfb_offset_mv = 8.4954, dc_gain_db = 68.147 |
-| loop_gain | tt temp=0 | output_cm_v = 0.60032, input_cm_v = 0.75028, loop_unity_hz = 1.1158e+08, loop_phase = -107.29, phase_margin_deg = 72.707, input_cap_low = 5.6873e-13, input_cap_high = 3.8766e-13, feedback_factor = 0.088398, feedback_factor_unity = 0.10504, sampling_cap_low = 4.0407e-13, feedback_cap_low = 1.0102e-13, switch_cap_low = 6.8937e-14, input_cap_ff = 568.73, input_cap_unity_ff = 387.66, sampling_cap_ff = 404.07, feedback_cap_ff = 101.02, switch_cap_ff = 68.937, cm_unity_hz = 5.6541e+07, cm_phase = -91.445, cm_phase_margin_deg = 88.555 |
-| loop_gain | tt temp=85 | output_cm_v = 0.60008, input_cm_v = 0.75313, loop_unity_hz = 8.7497e+07, loop_phase = -105.29, phase_margin_deg = 74.714, input_cap_low = 5.5512e-13, input_cap_high = 3.7955e-13, feedback_factor = 0.089438, feedback_factor_unity = 0.10589, sampling_cap_low = 4.042e-13, feedback_cap_low = 1.0105e-13, switch_cap_low = 6.9469e-14, input_cap_ff = 555.12, input_cap_unity_ff = 379.55, sampling_cap_ff = 404.2, feedback_cap_ff = 101.05, switch_cap_ff = 69.469, cm_unity_hz = 4.4033e+07, cm_phase = -91.291, cm_phase_margin_deg = 88.709 |
-| loop_gain | ss temp=0 | output_cm_v = 0.60039, input_cm_v = 0.75035, loop_unity_hz = 1.0802e+08, loop_phase = -108.36, phase_margin_deg = 71.639, input_cap_low = 5.4983e-13, input_cap_high = 3.826e-13, feedback_factor = 0.094498, feedback_factor_unity = 0.1102, sampling_cap_low = 4.4374e-13, feedback_cap_low = 1.1094e-13, switch_cap_low = 6.9437e-14, input_cap_ff = 549.83, input_cap_unity_ff = 382.6, sampling_cap_ff = 443.74, feedback_cap_ff = 110.94, switch_cap_ff = 69.437, cm_unity_hz = 5.6922e+07, cm_phase = -91.782, cm_phase_margin_deg = 88.218 |
-| loop_gain | ss temp=85 | output_cm_v = 0.60021, input_cm_v = 0.75298, loop_unity_hz = 8.4874e+07, loop_phase = -105.69, phase_margin_deg = 74.308, input_cap_low = 5.3333e-13, input_cap_high = 3.7246e-13, feedback_factor = 0.09581, feedback_factor_unity = 0.11126, sampling_cap_low = 4.4388e-13, feedback_cap_low = 1.1097e-13, switch_cap_low = 7.0053e-14, input_cap_ff = 533.33, input_cap_unity_ff = 372.46, sampling_cap_ff = 443.88, feedback_cap_ff = 110.97, switch_cap_ff = 70.053, cm_unity_hz = 4.4541e+07, cm_phase = -91.237, cm_phase_margin_deg = 88.763 |
-| loop_gain | ff temp=0 | output_cm_v = 0.60014, input_cm_v = 0.75023, loop_unity_hz = 1.1322e+08, loop_phase = -107.09, phase_margin_deg = 72.914, input_cap_low = 5.9188e-13, input_cap_high = 4.0194e-13, feedback_factor = 0.08164, feedback_factor_unity = 0.098387, sampling_cap_low = 3.644e-13, feedback_cap_low = 9.11e-14, switch_cap_low = 6.8497e-14, input_cap_ff = 591.88, input_cap_unity_ff = 401.94, sampling_cap_ff = 364.4, feedback_cap_ff = 91.1, switch_cap_ff = 68.497, cm_unity_hz = 5.517e+07, cm_phase = -91.201, cm_phase_margin_deg = 88.799 |
-| loop_gain | ff temp=85 | output_cm_v = 0.59971, input_cm_v = 0.75335, loop_unity_hz = 8.8633e+07, loop_phase = -105.12, phase_margin_deg = 74.883, input_cap_low = 5.7711e-13, input_cap_high = 3.9312e-13, feedback_factor = 0.082716, feedback_factor_unity = 0.0993, sampling_cap_low = 3.6451e-13, feedback_cap_low = 9.1128e-14, switch_cap_low = 6.8947e-14, input_cap_ff = 577.11, input_cap_unity_ff = 393.12, sampling_cap_ff = 364.51, feedback_cap_ff = 91.128, switch_cap_ff = 68.947, cm_unity_hz = 4.2619e+07, cm_phase = -91.298, cm_phase_margin_deg = 88.702 |
-| ota_psrr | tt temp=0 | output_cm_v = 0.60032, input_cm_v = 0.75028, closed_loop_gain = 3.9445, psrr_db = 31.291 |
-| ota_psrr | tt temp=85 | output_cm_v = 0.60008, input_cm_v = 0.75313, closed_loop_gain = 3.9407, psrr_db = 31.884 |
-| ota_psrr | ss temp=0 | output_cm_v = 0.60039, input_cm_v = 0.75035, closed_loop_gain = 3.9533, psrr_db = 32.748 |
-| ota_psrr | ss temp=85 | output_cm_v = 0.60021, input_cm_v = 0.75298, closed_loop_gain = 3.9506, psrr_db = 33.288 |
-| ota_psrr | ff temp=0 | output_cm_v = 0.60014, input_cm_v = 0.75023, closed_loop_gain = 3.933, psrr_db = 30.259 |
-| ota_psrr | ff temp=85 | output_cm_v = 0.59971, input_cm_v = 0.75335, closed_loop_gain = 3.9275, psrr_db = 30.82 |
+| ota_ac | tt temp=0 | output_cm_v = 0.60035, input_cm_v = 0.74857, cmfb_offset_mv = 5.6856, dc_gain_db = 72.553 |
+| ota_ac | tt temp=85 | output_cm_v = 0.6003, input_cm_v = 0.74828, cmfb_offset_mv = 5.6442, dc_gain_db = 69.022 |
+| ota_ac | ss temp=0 | output_cm_v = 0.60039, input_cm_v = 0.74963, cmfb_offset_mv = 6.6249, dc_gain_db = 72.978 |
+| ota_ac | ss temp=85 | output_cm_v = 0.60034, input_cm_v = 0.74958, cmfb_offset_mv = 6.7687, dc_gain_db = 69.765 |
+| ota_ac | ff temp=0 | output_cm_v = 0.60032, input_cm_v = 0.74616, cmfb_offset_mv = 4.4825, dc_gain_db = 72.337 |
+| ota_ac | ff temp=85 | output_cm_v = 0.60028, input_cm_v = 0.74503, cmfb_offset_mv = 4.3379, dc_gain_db = 68.148 |
+| loop_gain | tt temp=0 | output_cm_v = 0.60032, input_cm_v = 0.75028, loop_unity_hz = 1.1158e+08, loop_phase = -107.29, phase_margin_deg = 72.707, input_cap_low = 5.6876e-13, input_cap_high = 3.8766e-13, feedback_factor = 0.088396, feedback_factor_unity = 0.10504, sampling_cap_low = 4.0407e-13, feedback_cap_low = 1.0102e-13, switch_cap_low = 6.8937e-14, input_cap_ff = 568.76, input_cap_unity_ff = 387.66, sampling_cap_ff = 404.07, feedback_cap_ff = 101.02, switch_cap_ff = 68.937, cm_unity_hz = 7.054e+07, cm_phase = -92.342, cm_phase_margin_deg = 87.658 |
+| loop_gain | tt temp=85 | output_cm_v = 0.60008, input_cm_v = 0.75313, loop_unity_hz = 8.7497e+07, loop_phase = -105.29, phase_margin_deg = 74.714, input_cap_low = 5.5512e-13, input_cap_high = 3.7955e-13, feedback_factor = 0.089437, feedback_factor_unity = 0.10589, sampling_cap_low = 4.042e-13, feedback_cap_low = 1.0105e-13, switch_cap_low = 6.9469e-14, input_cap_ff = 555.12, input_cap_unity_ff = 379.55, sampling_cap_ff = 404.2, feedback_cap_ff = 101.05, switch_cap_ff = 69.469, cm_unity_hz = 5.584e+07, cm_phase = -92.102, cm_phase_margin_deg = 87.898 |
+| loop_gain | ss temp=0 | output_cm_v = 0.60039, input_cm_v = 0.75035, loop_unity_hz = 1.0802e+08, loop_phase = -108.36, phase_margin_deg = 71.638, input_cap_low = 5.4985e-13, input_cap_high = 3.826e-13, feedback_factor = 0.094496, feedback_factor_unity = 0.1102, sampling_cap_low = 4.4374e-13, feedback_cap_low = 1.1094e-13, switch_cap_low = 6.9437e-14, input_cap_ff = 549.85, input_cap_unity_ff = 382.6, sampling_cap_ff = 443.74, feedback_cap_ff = 110.94, switch_cap_ff = 69.437, cm_unity_hz = 7.13e+07, cm_phase = -92.855, cm_phase_margin_deg = 87.145 |
+| loop_gain | ss temp=85 | output_cm_v = 0.6002, input_cm_v = 0.75297, loop_unity_hz = 8.4874e+07, loop_phase = -105.69, phase_margin_deg = 74.308, input_cap_low = 5.3333e-13, input_cap_high = 3.7246e-13, feedback_factor = 0.09581, feedback_factor_unity = 0.11126, sampling_cap_low = 4.4388e-13, feedback_cap_low = 1.1097e-13, switch_cap_low = 7.0053e-14, input_cap_ff = 533.33, input_cap_unity_ff = 372.46, sampling_cap_ff = 443.88, feedback_cap_ff = 110.97, switch_cap_ff = 70.052, cm_unity_hz = 5.6824e+07, cm_phase = -92.113, cm_phase_margin_deg = 87.887 |
+| loop_gain | ff temp=0 | output_cm_v = 0.60014, input_cm_v = 0.75023, loop_unity_hz = 1.1322e+08, loop_phase = -107.09, phase_margin_deg = 72.914, input_cap_low = 5.919e-13, input_cap_high = 4.0194e-13, feedback_factor = 0.081638, feedback_factor_unity = 0.098387, sampling_cap_low = 3.644e-13, feedback_cap_low = 9.11e-14, switch_cap_low = 6.8497e-14, input_cap_ff = 591.9, input_cap_unity_ff = 401.94, sampling_cap_ff = 364.4, feedback_cap_ff = 91.1, switch_cap_ff = 68.497, cm_unity_hz = 6.8598e+07, cm_phase = -91.978, cm_phase_margin_deg = 88.022 |
+| loop_gain | ff temp=85 | output_cm_v = 0.59971, input_cm_v = 0.75335, loop_unity_hz = 8.8633e+07, loop_phase = -105.12, phase_margin_deg = 74.882, input_cap_low = 5.7713e-13, input_cap_high = 3.9312e-13, feedback_factor = 0.082715, feedback_factor_unity = 0.0993, sampling_cap_low = 3.6451e-13, feedback_cap_low = 9.1128e-14, switch_cap_low = 6.8947e-14, input_cap_ff = 577.13, input_cap_unity_ff = 393.12, sampling_cap_ff = 364.51, feedback_cap_ff = 91.128, switch_cap_ff = 68.947, cm_unity_hz = 5.3746e+07, cm_phase = -92.049, cm_phase_margin_deg = 87.951 |
+| ota_psrr | tt temp=0 | output_cm_v = 0.60032, input_cm_v = 0.75028, closed_loop_gain = 3.9445, psrr_db = 30.794 |
+| ota_psrr | tt temp=85 | output_cm_v = 0.60008, input_cm_v = 0.75313, closed_loop_gain = 3.9407, psrr_db = 31.204 |
+| ota_psrr | ss temp=0 | output_cm_v = 0.60039, input_cm_v = 0.75035, closed_loop_gain = 3.9533, psrr_db = 31.878 |
+| ota_psrr | ss temp=85 | output_cm_v = 0.6002, input_cm_v = 0.75297, closed_loop_gain = 3.9506, psrr_db = 32.214 |
+| ota_psrr | ff temp=0 | output_cm_v = 0.60014, input_cm_v = 0.75023, closed_loop_gain = 3.933, psrr_db = 29.951 |
+| ota_psrr | ff temp=85 | output_cm_v = 0.59971, input_cm_v = 0.75335, closed_loop_gain = 3.9275, psrr_db = 30.372 |

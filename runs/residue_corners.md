@@ -2,62 +2,62 @@
 
 | Row | Limit | Corner and temperature | Value | Unit | Status | Run |
 |---|---|---|---|---|---|---|
-| settling_error | at most 0.5 | tt temp=0 | 0.05349 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| settling_error | at most 0.5 | tt temp=85 | 0.07363 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| gain_error | at most 1.5 | tt temp=0 | 0.2701 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| gain_error | at most 1.5 | tt temp=85 | 0.4676 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| settling_error | at most 0.5 | tt temp=0 | 0.08496 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| settling_error | at most 0.5 | tt temp=85 | 0.1662 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| gain_error | at most 1.5 | tt temp=0 | 0.288 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| gain_error | at most 1.5 | tt temp=85 | 0.5551 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
 | supply_current | at most 2.5 | tt temp=0 | 1.698 | mA | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
 | supply_current | at most 2.5 | tt temp=85 | 1.694 | mA | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| output_cm_error | at most 30 | tt temp=0 | 12.03 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| output_cm_error | at most 30 | tt temp=85 | 16.43 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| clock_gap | at least 0.1 | tt temp=0 | 0.3065 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| output_cm_error | at most 30 | tt temp=0 | 3.851 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| output_cm_error | at most 30 | tt temp=85 | 7.282 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| clock_gap | at least 0.1 | tt temp=0 | 0.3064 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
 | clock_gap | at least 0.1 | tt temp=85 | 0.3153 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| gain_error_stretch | at most 0.5 | tt temp=0 | 0.2701 | % | met (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| gain_error_stretch | at most 0.5 | tt temp=85 | 0.4676 | % | met (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| stage_gain |  | tt temp=0 | 3.993 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| stage_gain |  | tt temp=85 | 3.987 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| stage_offset |  | tt temp=0 | 1.339 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| stage_offset |  | tt temp=85 | 1.624 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
-| settling_error | at most 0.5 | ss temp=0 | 0.0347 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| settling_error | at most 0.5 | ss temp=85 | 0.07826 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| gain_error | at most 1.5 | ss temp=0 | 0.1741 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| gain_error | at most 1.5 | ss temp=85 | 0.49 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| gain_error_stretch | at most 0.5 | tt temp=0 | 0.288 | % | met (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| gain_error_stretch | at most 0.5 | tt temp=85 | 0.5551 | % | missed (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| stage_gain |  | tt temp=0 | 3.992 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| stage_gain |  | tt temp=85 | 3.983 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| stage_offset |  | tt temp=0 | 1.338 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| stage_offset |  | tt temp=85 | 1.621 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner tt` |
+| settling_error | at most 0.5 | ss temp=0 | 0.05675 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| settling_error | at most 0.5 | ss temp=85 | 0.169 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| gain_error | at most 1.5 | ss temp=0 | 0.1796 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| gain_error | at most 1.5 | ss temp=85 | 0.5457 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
 | supply_current | at most 2.5 | ss temp=0 | 1.653 | mA | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
 | supply_current | at most 2.5 | ss temp=85 | 1.657 | mA | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| output_cm_error | at most 30 | ss temp=0 | 8.622 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| output_cm_error | at most 30 | ss temp=85 | 11.68 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| clock_gap | at least 0.1 | ss temp=0 | 0.3748 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| clock_gap | at least 0.1 | ss temp=85 | 0.3856 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| gain_error_stretch | at most 0.5 | ss temp=0 | 0.1741 | % | met (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| gain_error_stretch | at most 0.5 | ss temp=85 | 0.49 | % | met (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| output_cm_error | at most 30 | ss temp=0 | 3.899 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| output_cm_error | at most 30 | ss temp=85 | 6.099 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| clock_gap | at least 0.1 | ss temp=0 | 0.3749 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| clock_gap | at least 0.1 | ss temp=85 | 0.3857 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| gain_error_stretch | at most 0.5 | ss temp=0 | 0.1796 | % | met (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| gain_error_stretch | at most 0.5 | ss temp=85 | 0.5457 | % | missed (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
 | stage_gain |  | ss temp=0 | 3.996 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| stage_gain |  | ss temp=85 | 3.986 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| stage_offset |  | ss temp=0 | 0.6829 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| stage_offset |  | ss temp=85 | 1.221 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
-| settling_error | at most 0.5 | ff temp=0 | 0.02607 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| settling_error | at most 0.5 | ff temp=85 | 0.04241 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| gain_error | at most 1.5 | ff temp=0 | 0.2762 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| gain_error | at most 1.5 | ff temp=85 | 0.3857 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| stage_gain |  | ss temp=85 | 3.984 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| stage_offset |  | ss temp=0 | 0.6848 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| stage_offset |  | ss temp=85 | 1.22 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ss` |
+| settling_error | at most 0.5 | ff temp=0 | 0.06829 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| settling_error | at most 0.5 | ff temp=85 | 0.04429 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| gain_error | at most 1.5 | ff temp=0 | 0.3094 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| gain_error | at most 1.5 | ff temp=85 | 0.5116 | % | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
 | supply_current | at most 2.5 | ff temp=0 | 1.724 | mA | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
 | supply_current | at most 2.5 | ff temp=85 | 1.719 | mA | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| output_cm_error | at most 30 | ff temp=0 | 18.42 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| output_cm_error | at most 30 | ff temp=85 | 23 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| clock_gap | at least 0.1 | ff temp=0 | 0.2504 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| clock_gap | at least 0.1 | ff temp=85 | 0.258 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| gain_error_stretch | at most 0.5 | ff temp=0 | 0.2762 | % | met (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| gain_error_stretch | at most 0.5 | ff temp=85 | 0.3857 | % | met (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| stage_gain |  | ff temp=0 | 3.994 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| stage_gain |  | ff temp=85 | 3.99 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| stage_offset |  | ff temp=0 | 1.673 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
-| stage_offset |  | ff temp=85 | 1.711 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| output_cm_error | at most 30 | ff temp=0 | 5.099 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| output_cm_error | at most 30 | ff temp=85 | 8.454 | mV | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| clock_gap | at least 0.1 | ff temp=0 | 0.2503 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| clock_gap | at least 0.1 | ff temp=85 | 0.2578 | ns | met | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| gain_error_stretch | at most 0.5 | ff temp=0 | 0.3094 | % | met (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| gain_error_stretch | at most 0.5 | ff temp=85 | 0.5116 | % | missed (stretch) | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| stage_gain |  | ff temp=0 | 3.993 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| stage_gain |  | ff temp=85 | 3.985 |  | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| stage_offset |  | ff temp=0 | 1.672 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
+| stage_offset |  | ff temp=85 | 1.709 | mV | measured | `signoff sim signoff/residue_stage.toml residue --schematic --corner ff` |
 
 Every figure that the runs without mismatch printed, by the same commands:
 
 | Bench | Corner and temperature | Figures |
 |---|---|---|
-| residue | tt temp=0 | settling_error_pct = 0.053486, gain_error_pct = 0.27013, supply_current_ma = 1.6978, output_cm_error_mv = 12.028, clock_gap_ns = 0.30646, stage_gain = 3.9931, stage_offset_mv = 1.3387, residue_4ns_pct = -1.7219, residue_5ns_pct = -0.14871, residue_6ns_pct = -0.06813, residue_7ns_pct = -0.061356, residue_8ns_pct = -0.050077, doublet_pct = 0.045941, doublet_at_ns = 12 |
-| residue | tt temp=85 | settling_error_pct = 0.073635, gain_error_pct = 0.46759, supply_current_ma = 1.6943, output_cm_error_mv = 16.432, clock_gap_ns = 0.31533, stage_gain = 3.9868, stage_offset_mv = 1.6236, residue_4ns_pct = -10.447, residue_5ns_pct = -3.3801, residue_6ns_pct = -1.0466, residue_7ns_pct = -0.30523, residue_8ns_pct = -0.070955, doublet_pct = 0.030905, doublet_at_ns = 18.882 |
-| residue | ss temp=0 | settling_error_pct = 0.034699, gain_error_pct = 0.17411, supply_current_ma = 1.6525, output_cm_error_mv = 8.6219, clock_gap_ns = 0.37483, stage_gain = 3.9961, stage_offset_mv = 0.68288, residue_4ns_pct = -2.7224, residue_5ns_pct = 0.19043, residue_6ns_pct = 0.24302, residue_7ns_pct = 0.051428, residue_8ns_pct = -0.036131, doublet_pct = 0.058609, doublet_at_ns = 12 |
-| residue | ss temp=85 | settling_error_pct = 0.078264, gain_error_pct = 0.49, supply_current_ma = 1.657, output_cm_error_mv = 11.68, clock_gap_ns = 0.38563, stage_gain = 3.9859, stage_offset_mv = 1.2211, residue_4ns_pct = -13.543, residue_5ns_pct = -4.4886, residue_6ns_pct = -1.3156, residue_7ns_pct = -0.33536, residue_8ns_pct = -0.074302, doublet_pct = 0.054955, doublet_at_ns = 15.425 |
-| residue | ff temp=0 | settling_error_pct = 0.026072, gain_error_pct = 0.2762, supply_current_ma = 1.7243, output_cm_error_mv = 18.424, clock_gap_ns = 0.25041, stage_gain = 3.9942, stage_offset_mv = 1.6731, residue_4ns_pct = -0.93125, residue_5ns_pct = 0.004437, residue_6ns_pct = -0.013631, residue_7ns_pct = -0.021127, residue_8ns_pct = -0.018514, doublet_pct = 0.038717, doublet_at_ns = 14.235 |
-| residue | ff temp=85 | settling_error_pct = 0.04241, gain_error_pct = 0.3857, supply_current_ma = 1.7193, output_cm_error_mv = 23, clock_gap_ns = 0.25797, stage_gain = 3.9896, stage_offset_mv = 1.711, residue_4ns_pct = -8.5102, residue_5ns_pct = -2.5692, residue_6ns_pct = -0.69542, residue_7ns_pct = -0.12358, residue_8ns_pct = 0.046394, doublet_pct = 0.053565, doublet_at_ns = 12 |
+| residue | tt temp=0 | settling_error_pct = 0.084958, gain_error_pct = 0.28797, supply_current_ma = 1.6978, output_cm_error_mv = 3.8515, clock_gap_ns = 0.30642, stage_gain = 3.9924, stage_offset_mv = 1.3383, residue_4ns_pct = -1.733, residue_5ns_pct = -0.17728, residue_6ns_pct = -0.10692, residue_7ns_pct = -0.099115, residue_8ns_pct = -0.081518, doublet_pct = 0.053551, doublet_at_ns = 12 |
+| residue | tt temp=85 | settling_error_pct = 0.16623, gain_error_pct = 0.5551, supply_current_ma = 1.6942, output_cm_error_mv = 7.2824, clock_gap_ns = 0.31529, stage_gain = 3.9835, stage_offset_mv = 1.6211, residue_4ns_pct = -10.482, residue_5ns_pct = -3.4408, residue_6ns_pct = -1.1278, residue_7ns_pct = -0.39691, residue_8ns_pct = -0.1642, doublet_pct = 0.061854, doublet_at_ns = 13.557 |
+| residue | ss temp=0 | settling_error_pct = 0.056752, gain_error_pct = 0.17957, supply_current_ma = 1.6526, output_cm_error_mv = 3.8989, clock_gap_ns = 0.37485, stage_gain = 3.9959, stage_offset_mv = 0.68476, residue_4ns_pct = -2.7291, residue_5ns_pct = 0.16527, residue_6ns_pct = 0.21038, residue_7ns_pct = 0.021827, residue_8ns_pct = -0.058024, doublet_pct = 0.056019, doublet_at_ns = 12 |
+| residue | ss temp=85 | settling_error_pct = 0.16903, gain_error_pct = 0.54567, supply_current_ma = 1.657, output_cm_error_mv = 6.0987, clock_gap_ns = 0.38566, stage_gain = 3.9839, stage_offset_mv = 1.2196, residue_4ns_pct = -13.586, residue_5ns_pct = -4.5575, residue_6ns_pct = -1.4024, residue_7ns_pct = -0.42895, residue_8ns_pct = -0.16543, doublet_pct = 0.095274, doublet_at_ns = 12 |
+| residue | ff temp=0 | settling_error_pct = 0.068285, gain_error_pct = 0.30941, supply_current_ma = 1.7245, output_cm_error_mv = 5.0987, clock_gap_ns = 0.25033, stage_gain = 3.9929, stage_offset_mv = 1.6716, residue_4ns_pct = -0.95334, residue_5ns_pct = -0.032172, residue_6ns_pct = -0.061095, residue_7ns_pct = -0.06874, residue_8ns_pct = -0.060875, doublet_pct = 0.054115, doublet_at_ns = 12 |
+| residue | ff temp=85 | settling_error_pct = 0.044295, gain_error_pct = 0.51165, supply_current_ma = 1.7193, output_cm_error_mv = 8.4539, clock_gap_ns = 0.25784, stage_gain = 3.9848, stage_offset_mv = 1.7085, residue_4ns_pct = -8.53, residue_5ns_pct = -2.6162, residue_6ns_pct = -0.76538, residue_7ns_pct = -0.20616, residue_8ns_pct = -0.040167, doublet_pct = 0.042609, doublet_at_ns = 17.582 |
