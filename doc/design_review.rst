@@ -8,7 +8,7 @@ The table M1 to M5 holds what was found while the mirrors and the capacitor arra
 O5 what was found while the OTA was sized on the schematic, C1 to C3 what was found while the
 clocks, the switches and the CMFB were drawn, A1 to A4 what the residue bench showed once the stage
 was assembled, F1 to F5 a review of what had landed by then, tried as a new user
-would and against a second simulation, B1 to B7 what was found while the boosted OTA was drawn, and
+would and against a second simulation, B1 to B8 what was found while the boosted OTA was drawn, and
 G1 to G6 the review of the boosted OTA by one reader who did not design it. No limit of the specification was eased for any of them.
 
 A finding is closed only when the test or run in its last column exists and passes. Until then it
@@ -611,7 +611,7 @@ The gain-boosted OTA on the schematic
 -------------------------------------
 
 These rows follow the findings of "Design review of the residue stage plan" that concern the
-boosted OTA (18, 19, 21 to 27, 30 and 32), and B1 to B7 were found while it was drawn and sized. The
+boosted OTA (18, 19, 21 to 27, 30 and 32), and B1 to B8 were found while it was drawn and sized. The
 record of the sizing is runs/boosted_ota.md; the start-up bench, the runs at 1.14 V and the attempts
 on the boosters' headroom are in runs/low_supply.md.
 
@@ -720,8 +720,8 @@ on the boosters' headroom are in runs/low_supply.md.
        and its sinks 0.5 um long (runs/booster_study.md).
    * - B1
      - booster_n drove the NMOS cascode's gate (0.55 to 0.65 V) from a PMOS pair whose drain stays
-       saturated only up to its gate plus |Vtp|, about 0.6 V, so it sat at its rail and sn was 40 to
-       100 mV off vrefn.
+       saturated only up to its gate plus the magnitude of Vtp, about 0.6 V, so it sat at its rail
+       and sn was 40 to 100 mV off vrefn.
      - serious
      - PMOS source followers, in wells tied to their sources, lift sn and vrefn before the pair.
      - booster_sn_error_mv of the booster bench, 6.1 to 8.5 mV below vrefn at every corner
@@ -780,6 +780,15 @@ on the boosters' headroom are in runs/low_supply.md.
        own (TMPDIR).
      - tests/test_primitives.py (test_each_klayout_run_has_a_temporary_folder_of_its_own, which
        fails on the old command), and the clean-clone CI run of this release.
+   * - B8
+     - With four of ten sink units on cmfb, the fault cmfb_sense_open gave an error in a clean-clone
+       CI run, not a catch: at ss and 0 C ngspice found no operating point for the opened sense net,
+       which only capacitors and an open switch hold, and a run without a value voids the row.
+     - serious
+     - The fault's patch also starts the opened net at vcm in the copy's residue bench (.ic), as the
+       bench starts the stage's other such nets; the product's bench is unchanged. With it the
+       output common-mode error is 60.7 to 101.6 mV at the six corners.
+     - signoff's faults check in the clean-clone CI run of this release.
 
 Review of the boosted OTA
 -------------------------
