@@ -122,14 +122,20 @@ def _same(first, second, what):
                             f"{first.vin:.4f} V and {first.vda:.4f} V were expected")
 
 
-def pick(found):
-    """The zero-residue, positive, negative and long cycles"""
-    if len(found) < 4:
-        raise WaveformError(f"{len(found)} amplify phases; the bench gives four or more")
+def last_long(found):
+    """The last amplify phase, which must be the only one longer than LONG times the shortest"""
     shortest = min(cycle.length for cycle in found)
     long = [cycle for cycle in found if cycle.length > LONG * shortest]
     if len(long) != 1 or long[0] is not found[-1]:
         raise WaveformError("the last amplify phase, and only that one, must be long")
+    return long[0]
+
+
+def pick(found):
+    """The zero-residue, positive, negative and long cycles"""
+    if len(found) < 4:
+        raise WaveformError(f"{len(found)} amplify phases; the bench gives four or more")
+    long = last_long(found)
     regular = found[:-1]
     positive = _last(regular, lambda cycle: cycle.vin - cycle.vda > SIDE_V, "positive")
     negative = _last(regular, lambda cycle: cycle.vin - cycle.vda < -SIDE_V, "negative")
@@ -137,8 +143,8 @@ def pick(found):
     for cycle, what in ((positive, "positive cycle"), (negative, "negative cycle")):
         if abs(cycle.vda - zero.vda) > SAME_V:
             raise WaveformError(f"{what}: vda {cycle.vda:.4f} V differs from the zero cycle's {zero.vda:.4f} V")
-    _same(positive, long[0], "long amplify phase")
-    return zero, positive, negative, long[0]
+    _same(positive, long, "long amplify phase")
+    return zero, positive, negative, long
 
 
 def check_operating_point(chosen):

@@ -14,7 +14,7 @@ import sys
 from dataclasses import dataclass
 
 from gumdrop_cells.stage.clocks import WaveformError, crossings, waveform_command
-from gumdrop_cells.stage.residue import LONG, PROBED, SAME_V, IDEAL_GAIN, at, cycles
+from gumdrop_cells.stage.residue import IDEAL_GAIN, PROBED, SAME_V, at, cycles, last_long
 
 # each booster's held node inside ota_fc and the reference that it is held to
 HELD = {"xdut.xota.fn": "xdut.vrefp", "xdut.xota.fp": "xdut.vrefp",
@@ -49,11 +49,7 @@ def clocked(columns, vdd):
     found = [cycle for cycle in cycles(columns, vdd) if cycle.start > rises[0]]
     if len(found) < JUDGED + 1:
         raise WaveformError(f"{len(found)} amplify phases after clk starts; the judge needs {JUDGED + 1} or more")
-    shortest = min(cycle.length for cycle in found)
-    long = [cycle for cycle in found if cycle.length > LONG * shortest]
-    if len(long) != 1 or long[0] is not found[-1]:
-        raise WaveformError("the last amplify phase, and only that one, must be long")
-    final = found[-1]
+    final = last_long(found)
     judged = found[-1 - JUDGED:-1]
     for cycle in judged:
         if abs(cycle.vin - final.vin) > SAME_V or abs(cycle.vda - final.vda) > SAME_V:
