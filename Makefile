@@ -114,8 +114,10 @@ clock-corners: build
 switch-corners: build
 	$(INFORMATION) --out runs/switch_corners.md switch_ron
 
+# the bench's load switches are ideal, which the record says above its table
+RESIDUE_NOTE := The residue bench joins the next stage's load through ideal 250 ohm switches, and with the next stage's sw_input in their place the settling row fails at 85 C.
 residue-corners: build
-	$(TABLE) --config $(CONFIG) \
+	$(TABLE) --config $(CONFIG) --note "$(RESIDUE_NOTE)" \
 	  --out runs/residue_corners.md residue
 
 # boosters and fold-cascode current, on the schematic only

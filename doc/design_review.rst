@@ -6,7 +6,7 @@ The first review of the plan (findings 1 to 14) fixed the plan before any cell w
 second (cases S1 to S4) came after it. The third (R1 to R9) was a review of the first cells as built.
 The table M1 to M5 holds what was found while the mirrors and the capacitor array were drawn, O1 to
 O5 what was found while the OTA was sized on the schematic, C1 to C3 what was found while the
-clocks, the switches and the CMFB were drawn, A1 to A4 what the residue bench showed once the stage
+clocks, the switches and the CMFB were drawn, A1 to A5 what the residue bench showed once the stage
 was assembled, F1 to F5 a review of what had landed by then, tried as a new user
 would and against a second simulation, B1 to B8 what was found while the boosted OTA was drawn, and
 G1 to G6 the review of the boosted OTA by one reader who did not design it. No limit of the specification was eased for any of them.
@@ -201,10 +201,11 @@ built yet, so each case has become a rule for its part, and the open item of tha
      - serious
      - In the residue bench the 400 fF load joins the output through switches during p2 only and
        is precharged during p1 to the DAC level opposite to the residue (0.3 V differential).
-     - benches/residue.sp: 450 fF of cap_cmim a side, joined to the outputs by bench switches on
-       the stage's own p2 and precharged through others on p1 to 0.3 V opposite to the residue. The
-       output starts each positive step near -0.21 V, so the step is about 0.6 V. The settling row is
-       missed on the schematic at 85 C (finding A2).
+     - benches/residue.sp: 450 fF of cap_cmim a side, joined to the outputs by ideal bench switches
+       of 250 ohm on the stage's own p2 and precharged through others on p1 to 0.3 V opposite to the
+       residue. The output starts each positive step near -0.21 V, so the step is about 0.6 V. The
+       settling row is met on the schematic with these switches, and missed at 85 C with the next
+       stage's sw_input and sw_dac in their place (A5).
    * - S4
      - A gain error taken as the slope between the segment edges sees only plus and minus 0.2 V of
        residue, so a cascode that leaves saturation at full swing is not caught.
@@ -522,6 +523,12 @@ These came from the residue bench on the schematic (runs/residue_stage.md).
      - The residue bench clocks 40 warm-up cycles before its zero-residue cycle. Start-up from a
        supply ramp comes with the boosted OTA.
      - The output common mode of the warm-up cycles in runs/residue_stage.md.
+   * - A5
+     - The bench's load switches are ideal 250 ohm. With the next stage's sw_input and sw_dac
+       instead, settling_error fails at 85 C, and gain_error too once cap_array is extracted.
+     - serious
+     - Open, step 5.
+     - Both rows' reasons in signoff/pending.
 
 Review of the landed stage
 --------------------------
@@ -693,8 +700,9 @@ on the boosters' headroom are in runs/low_supply.md.
      - k = 4/10, chosen against output_cm_error with mismatch (G2); the replica copies the sink
        unit with its drain at vrefn.
      - output_cm_error at every corner: 8.5 mV at worst against 30 mV (runs/residue_corners.md),
-       and 22.4 mV at worst over 8 mismatch samples at ff and 85 C (runs/mismatch.md). With k =
-       2/10 it was 23.0 mV, and 50.0 mV in one of those samples.
+       and 22.4 mV at worst in the 8 mismatch samples that signoff gives at ff and 85 C
+       (runs/mismatch.md), while other samples exceed 30 mV. With k = 2/10 it was 23.0 mV, and
+       50.0 mV in one of those samples.
    * - 27
      - With boosting no fault of the request tests the boosters.
      - minor
@@ -818,7 +826,7 @@ nor the capacitor crossings. The review stopped at three serious findings.
        a doublet of 0.207 % and a gain error of 0.953 % at ff, 85 C, 1.14 V, and 1.131 % at ss,
        85 C, 1.14 V (the review's runs, with two of ten sink units on cmfb). With four units the
        output common mode sits about 15 mV higher and the gain error at ss, 85 C, 1.14 V is
-       1.349 %. Every binding row is still met.
+       1.349 %. With the residue bench's ideal load switches every binding row is still met.
      - serious
      - Listed. Budget the upper headroom at 1.14 V: a fold source and a PMOS cascode of lower
        saturation voltage, and vrefp from a replica that puts the fold source's drain at its own
@@ -837,8 +845,9 @@ nor the capacitor crossings. The review stopped at three serious findings.
        missed at 85 C). References of four times the area in ota_bias and a smaller offset of
        booster_p are left to the optimiser's issue.
      - signoff/mismatch.toml adds output_cm_error_mismatch (8 samples at ff and 85 C) for signoff
-       sim. With two of ten units 3 of 8 samples missed 30 mV (50.0 mV at worst); with four, the
-       design now, every sample is under 22.4 mV (runs/mismatch.md).
+       sim. With two of ten units 3 of 8 samples missed 30 mV (50.0 mV at worst). With four, the
+       design now, those 8 samples give 22.4 mV at worst (runs/mismatch.md), but other samples
+       exceed 30 mV, so the row of the mismatch configuration is no bound.
    * - G3
      - vrefp and vrefn are differences of gate voltages and do not follow the saturation voltages
        that they protect: the fold sources keep 4.6 to 11 mV over saturation and the sinks 8 to

@@ -123,8 +123,9 @@ by 0.4 um each) sits on a cascoded tail of 720 uA. PMOS folding sources of 560 u
 drains (fn and fp) and, through PMOS cascodes, the outputs. NMOS cascodes and NMOS sinks of 200 uA
 pull the outputs down. cmfb drives four of the ten sink units a side (k = 2/5) and vbsink the other
 six, so cmfb sets the output common mode through part of the sink gate. With two of ten units the
-output common mode missed 30 mV in three of eight mismatch samples (runs/mismatch.md). A rise of vinp steers current away
-from voutn, so voutp rises.
+output common mode missed 30 mV in three of the eight mismatch samples that signoff gives
+(runs/mismatch.md). Four units narrow the spread but do not hold every sample within 30 mV. A rise
+of vinp steers current away from voutn, so voutp rises.
 
 Each cascode has a booster that holds its source at a reference by driving its gate. booster_p holds
 the fold nodes at vrefp: NMOS source followers bring fn and vrefp down by about 0.4 V to an NMOS pair
@@ -345,9 +346,11 @@ benches/residue.sp clocks the stage at 50 MHz with one DAC code (N = 3, vda = 0.
 Forty warm-up cycles sample vin = vda while the switched CMFB settles from the operating point, and
 the last of them is the zero-residue cycle. Then come vin = 0.4 V (residue +0.4 V), vin = 0.2 V
 (-0.4 V), and vin = 0.4 V again with clk held low for a whole period more, so that amplify phase
-lasts 1.5 periods and its residue at the end is the final value. The load is 450 fF of cap_cmim a side, joined to the outputs by bench switches on the stage's
-own p2 and precharged on p1 to 0.3 V opposite to the residue. The bench writes its waveform to
-residue.txt, and its post command, `python3 -m gumdrop_cells.stage.residue`, prints the rows:
+lasts 1.5 periods and its residue at the end is the final value. The load is 450 fF of cap_cmim a
+side, joined to the outputs by ideal bench switches of 250 ohm, without the capacitance of the next
+stage's sw_input, on the stage's own p2, and precharged on p1 to 0.3 V opposite to the residue. The
+bench writes its waveform to residue.txt, and its post command,
+`python3 -m gumdrop_cells.stage.residue`, prints the rows:
 
 | Figure | Meaning |
 |---|---|
@@ -366,11 +369,15 @@ run whose output common mode lies outside 0.4 to 0.8 V at the end of a measured 
 operating point" and no figure, and a missing cycle, column or number stops the command with the
 reason.
 
-On the schematic the stage meets every row at every corner (runs/residue_corners.md, `make
-residue-corners`): gain_error 0.555 %, settling_error 0.169 %, output_cm_error 8.5 mV,
-supply_current 1.72 mA and clock_gap 0.25 ns at worst, and the doublet stays under 0.095 %. The
-stretch row gain_error_stretch (0.5 %) is missed at 85 C. With mismatch the output common mode keeps
-22.4 mV or less in 8 samples at ff and 85 C (signoff/mismatch.toml, runs/mismatch.md).
+On the schematic, with these ideal load switches, the stage meets every row at every corner
+(runs/residue_corners.md, `make residue-corners`): gain_error 0.555 %, settling_error 0.169 %,
+output_cm_error 8.5 mV, supply_current 1.72 mA and clock_gap 0.25 ns at worst, and the doublet stays
+under 0.095 %. The stretch row gain_error_stretch (0.5 %) is missed at 85 C. With the next stage's
+own sw_input and sw_dac in place of the bench switches, settling_error is missed at 85 C at tt, ss
+and ff, and gain_error at 85 C at tt and ss once cap_array is extracted. With mismatch the output
+common mode is 22.4 mV at worst in the 8 samples that signoff gives at ff and 85 C
+(signoff/mismatch.toml, runs/mismatch.md). Other samples exceed 30 mV, so four of ten sink units on
+cmfb narrow the spread but do not hold every sample within 30 mV.
 runs/boosted_ota.md records how the boosters were sized and sets the plain folded cascode of the same
 sizes beside them, and runs/booster_study.md what each pair of boosters is worth. One residue run
 takes about 3 minutes.

@@ -48,13 +48,14 @@ Both printed a miss and no figure.
 | supply_current, clock_gap | met | met | met | met | |
 | doublet (no row) | 0.158 % | 0.261 % | 0.122 % | 0.053 % | |
 
-Every binding row is met; gain_error_stretch (0.5 %) is missed at 85 C and at ff_low 0 C. At 1.2 V the
-worst gain error is 0.555 % (tt, 85 C, runs/residue_corners.md), so at 85 C the low supply more than
-doubles it and leaves 0.15 points of the 1.5 % row. The design review's G1 traces this to the PMOS fold
-cascode of the output at 0.8 V, which the swing bench shows at 0.66 of its saturation voltage at
-ss_low and 85 C and 0.68 at ff_low and 85 C (0.95 to 0.98 at 85 C and 1.2 V). With two of ten sink
-units on cmfb the output common mode sat about 15 mV lower and the gain error was 1.131 % (ss_low,
-85 C), and the doublet 0.207 % (ff_low, 85 C).
+With the residue bench's ideal load switches every binding row is met, and gain_error_stretch
+(0.5 %) is missed at 85 C and at ff_low 0 C. The next stage's sw_input was not run at 1.14 V. At
+1.2 V the worst gain error is 0.555 % (tt, 85 C, runs/residue_corners.md), so at 85 C the low supply more
+than doubles it and leaves 0.15 points of the 1.5 % row. The design review's G1 traces this to the
+PMOS fold cascode of the output at 0.8 V, which the swing bench shows at 0.66 of its saturation
+voltage at ss_low and 85 C and 0.68 at ff_low and 85 C (0.95 to 0.98 at 85 C and 1.2 V). With two of
+ten sink units on cmfb the output common mode sat about 15 mV lower and the gain error was 1.131 %
+(ss_low, 85 C), and the doublet 0.207 % (ff_low, 85 C).
 
 ## The boosters' headroom (vds over vdsat, booster bench)
 
@@ -114,9 +115,10 @@ constraint.
 ## The other crossings
 
 `make crossings` ran the residue bench at ss with cap bcs, ff with cap wcs (both 1.2 V) and ff with
-cap bcs at 1.26 V, each at 0 and 85 C (runs/crossings.md). Every binding row is met: gain error
-0.594 % at worst (ss_capbcs, 85 C), settling 0.207 % (ff_capwcs, 85 C), output_cm_error 8.7 mV, and
-the clock gap 0.228 ns at ff, 0 C and 1.26 V against 0.1 ns.
+cap bcs at 1.26 V, each at 0 and 85 C (runs/crossings.md). With the ideal load switches every
+binding row is met, with a gain error of 0.594 % at worst (ss_capbcs, 85 C), settling 0.207 %
+(ff_capwcs, 85 C), output_cm_error 8.7 mV, and the clock gap 0.228 ns at ff, 0 C and 1.26 V against
+0.1 ns.
 
 ## Not run
 
